@@ -1,0 +1,107 @@
+# analysis/design.tcl -- the design plan the hand analysis evaluates.
+#
+# Device choices and sizes (W, L in um). The hand analysis (analysis/hand.tcl) reads this plan,
+# extracts device data for it with ngspice (analysis/devices.tcl) and derives from it the keeper
+# widths, lambda, the delay element, the timing budget, energy, leakage and area. The netlists in
+# netlist/ carry the sizes that result; tests compare the two.
+#
+# Naming: model {W L} per device role. Models are sky130_fd_pr__<model>.
+#
+# Leakage rule (from the hand analysis, section "Device data"): at ff/110 C/1.98 V a minimum
+# pfet_01v8 leaks ~9 nA and a 1 um one ~130 nA, against 0.08 nA and 0.4 nA for pfet_01v8_hvt.
+# So every pfet that is OFF in the standby state is a pfet_01v8_hvt; pfet_01v8 is kept only where
+# the device is ON in standby (the LBL and GBL precharge devices, clock parked low).
+
+namespace eval plan {
+  # ---- organisation
+  variable words 32 bits 8 rports 2 wports 1 lbl_cells 16
+
+  # ---- bitcell (11 devices: latch 2N+2P, write pass N on the Q side, write stack 2N on the QB
+  #      side, two read ports: select N over LVT data pull-down)
+  variable cell_pd    {nfet_01v8     0.42 0.15}
+  variable cell_pu    {pfet_01v8_hvt 0.42 0.15}
+  variable cell_wpass {nfet_01v8     0.63 0.15}
+  variable cell_wstk  {nfet_01v8     0.42 0.15}
+  variable rsel       {nfet_01v8     0.64 0.15}
+  variable rdata      {nfet_01v8_lvt 0.64 0.15}
+  # the planned bitcell footprint (cell_w x cell_h) comes from the stick diagram in the hand analysis.
+  # Wire plan: the three vertical bitlines of a cell (LBL0, WBL, LBL1, met1) are spread evenly over the
+  # cell width; clock nets are routed at double spacing; everything else at minimum spacing.
+  variable bitlines_per_cell 3
+  variable clock_space 0.28
+  # a drain shared by two neighbouring read stacks (mirrored rows): diffusion length per side, um
+  variable drain_len 0.29
+
+  # ---- local bitline
+  variable pre_lbl    {pfet_01v8     0.52 0.15}
+  # keepers: one channel length for PK0, PK1, PK2 (W(PK0) = W(PK1) + W(PK2)); the hand analysis
+  # picks the length among these options (section 4)
+  variable keeper_l_options {0.15 0.25 0.35 0.5 0.75 1.0 1.5}
+  variable keeper_model pfet_01v8_hvt
+  # keeper NAND (LBL, delayed clock) -> PK2 gate
+  variable knand_n    {nfet_01v8     0.42 0.15}
+  variable knand_p    {pfet_01v8_hvt 0.42 0.15}
+  # two-way NAND merge (LBL0, LBL1) -> drives the GBL pull-down and the keeper gates
+  variable nand_n     {nfet_01v8     0.84 0.15}
+  variable nand_p     {pfet_01v8_hvt 1.26 0.15}
+
+  # ---- global bitline and output
+  variable gbl_pd     {nfet_01v8     1.26 0.15}
+  variable pre_gbl    {pfet_01v8     0.42 0.15}
+  variable gbl_keep   {pfet_01v8_hvt 0.42 0.5}
+  variable inv_n      {nfet_01v8     0.42 0.15}
+  variable inv_p      {pfet_01v8_hvt 0.84 0.15}
+  # output driver per read port and bit (x2 of the first cut: the extracted DOUT bar is ~14 fF)
+  variable out_n      {nfet_01v8     0.84 0.15}
+  variable out_p      {pfet_01v8_hvt 1.68 0.15}
+  # output load at the macro pin, fF (one sky130 flop input plus a short wire)
+  variable c_out_pin  5.0
+
+  # ---- clock buffer per read port: RCLK pin -> two inverters -> internal clock (row NAND3s,
+  #      precharge gates, output latches, delay element)
+  #      x2.5 of the first cut: the extracted macro's internal clock carries ~230 fF (porting note 3d)
+  variable ckb1_n     {nfet_01v8     2.1 0.15}
+  variable ckb1_p     {pfet_01v8_hvt 4.2 0.15}
+  variable ckb2_n     {nfet_01v8     8.4 0.15}
+  variable ckb2_p     {pfet_01v8_hvt 16.8 0.15}
+
+  # ---- write driver per column: WD -> inverter pair -> WBL (32 cells)
+  variable wdrv_n     {nfet_01v8     0.84 0.15}
+  variable wdrv_p     {pfet_01v8_hvt 2.52 0.15}
+
+  # ---- delay element: an inverter chain (even stage count, in phase with the clock); standard pfet
+  #      at L = 0.25: it tracks the LBL path (the hvt pfet's ss corner is not slower than its tt one)
+  #      and leaks ~170 pA per device at FF
+  variable dly_n      {nfet_01v8     0.42 0.25}
+  variable dly_p      {pfet_01v8     0.42 0.25}
+
+  # ---- row (read-select) driver: NAND3(PA, PB, RCLK) + inverter, drives 8 cells of a row
+  variable row_nand_n {nfet_01v8     1.26 0.15}
+  variable row_nand_p {pfet_01v8_hvt 0.42 0.15}
+  variable row_inv_n  {nfet_01v8     0.84 0.15}
+  variable row_inv_p  {pfet_01v8_hvt 2.52 0.15}
+
+  # ---- noise target for the keeper sizing: the spec's UGNM limit plus a guard band for mismatch
+  #      and post-layout coupling (the guard band is a design choice, the limit stays in spec/)
+  variable ugnm_guard 0.05
+  # starting points from the paper, to be re-derived
+  variable lambda_paper 0.3333
+  variable tk_ratio_paper 1.25
+}
+
+# the sizes as built (netlist/): the benches refined the first cut of this plan; tests/t_plan.tcl
+# compares this plan with the netlists device by device.
+# candidate devices whose leakage and drive the hand analysis compares (minimum width)
+namespace eval plan {
+  variable candidates {
+    c_p15  {pfet_01v8     0.42 0.15}
+    c_p18  {pfet_01v8     0.42 0.18}
+    c_p25  {pfet_01v8     0.42 0.25}
+    c_ph15 {pfet_01v8_hvt 0.42 0.15}
+    c_n15  {nfet_01v8     0.42 0.15}
+    c_nl15 {nfet_01v8_lvt 0.42 0.15}
+    c_n1   {nfet_01v8     1.00 0.15}
+    c_p1   {pfet_01v8     1.00 0.15}
+    c_ph1  {pfet_01v8_hvt 1.00 0.15}
+  }
+}

@@ -1,0 +1,39 @@
+#!/usr/bin/env tclsh
+# bench/macropex.tcl OUTDIR ?-rc 0|1?
+# The extracted macro as a netlist folder for bench/macro.tcl (the post-layout figures of the spec
+# check): signoff/pex.tcl on build/layout/rf32x8_2r1w (flat, coupling caps, cthresh 0.01 fF; -rc 1 adds
+# the wire R network), with two probe labels put on the flat layout before extraction -- the internal
+# read clock CK0 (its met1 line in column 0's periphery strip) and LBL0A of bit 0 (its pin pad in the
+# strip's lbl_ckp_a) -- and OUTDIR/PROBES naming them for the bench. Written to OUTDIR.tmp, renamed.
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out [lindex $argv 0]
+if {$out eq ""} { puts stderr "usage: tclsh bench/macropex.tcl OUTDIR ?-rc 0|1?"; exit 2 }
+set rc 0
+if {[set i [lsearch $argv -rc]] >= 0} { set rc [lindex $argv [expr {$i+1}]] }
+set out [file normalize $out]
+set lay $root/build/layout
+foreach f {rf32x8_2r1w.geom.tcl periph.geom.tcl} { if {![file readable $lay/$f]} { puts stderr "macropex: $lay/$f missing (make macro)"; exit 2 } }
+source $lay/rf32x8_2r1w.geom.tcl
+source $lay/periph.geom.tcl
+set XD $mgeom(XD); set Ys $mgeom(Ys)
+# column 0 is unmirrored: strip cell coordinates + (XD, Ys)
+set yck [expr {$Ys + $pgeom(colstrip,CK0)}]
+lassign $pgeom(colstrip,inst,L0A) lc lo ly
+if {$lc ne "lbl_ckp_a" || $lo ne "0"} { puts stderr "macropex: L0A is $lc/$lo, expected lbl_ckp_a unmirrored"; exit 2 }
+lassign $pgeom(lbl_ckp_a,LBL) lx lyy
+set probes [list PCK0 m1 [expr {$XD + 1.90}] $yck PLBL0A m1 [expr {$XD + $lx}] [expr {$Ys + $ly + $lyy}]]
+set tmp $out.tmp
+file delete -force $tmp; file mkdir $tmp
+set p [exec tclsh $root/signoff/pex.tcl rf32x8_2r1w -sch $root/netlist/rf32x8_2r1w.sp -net PLBL0A -rc $rc \
+        -cthresh 0.01 -check 0 -probes $probes -out $root/build/pex/rf32x8_2r1w[expr {$rc ? "_rc" : ""}] 2>@1]
+puts [lindex [split $p \n] end]
+set src $root/build/pex/rf32x8_2r1w[expr {$rc ? "_rc" : ""}]/rf32x8_2r1w.spice
+set f [open $src]; set t [read $f]; close $f
+foreach n {PCK0 PLBL0A} { if {![regexp "\[ \n\]$n\[ \n\]" $t]} { puts stderr "macropex: probe $n is not a node of the extracted netlist"; exit 1 } }
+file copy $src $tmp/rf32x8_2r1w.sp
+set f [open $tmp/PROBES w]
+puts $f "# bench/macropex.tcl: probe nodes of the extracted macro (labels put on the flat layout)"
+puts $f "set probe(ck) xdut.pck0\nset probe(lbl) xdut.plbl0a"
+close $f
+file delete -force $out
+file rename $tmp $out

@@ -1,0 +1,132 @@
+# rf32x8_2r1w — SKY130 32x8 2R1W dynamic register file with a conditional keeper
+
+A 32-word x 8-bit register-file macro with two read ports and one write port for SKY130 at 1.8 V,
+ported from the 0.13 um dynamic register file with a conditional keeper (CKP) of Alvandpour et al.
+(`docs/references/`). Read path: single-ended read selects, 16-cell dynamic local bitlines (LBL)
+with a fixed keeper PK1 and a conditional keeper PK2, a two-way static NAND merge, a dynamic global
+bitline (GBL) and an output latch. The customer's brief is `../shared/brief/customer_brief.md`;
+the specification table is `spec/spec.tcl`.
+
+## Set-up on a fresh machine
+
+    make
+    make test
+
+`make` runs the preflight, the hand analysis (`reports/hand_analysis.md`), the specification table
+check, generates the layouts (bitcell, LBL slices, periphery strip, driver column, the macro
+`rf32x8_2r1w` and the trimmed `rf16x8_2r1w`) in `build/layout*/`, signs them off (`make drc lvs`) and
+runs the short spec check, then regenerates the hand-over views (`make views`: LEF, symbol, behavioural
+Verilog, Liberty from the committed characterisation results, datasheet). `make test` is the CI
+form (`.ci/run` calls it); its last line is `N passed, N failed` and it exits non-zero on any
+failure. `make -j$(nproc) test` runs the independent parts in parallel.
+
+## Tools
+
+Every tool comes from the machine image; nothing is downloaded: ngspice 45, Magic, Netgen, KLayout,
+Verilator, Icarus Verilog, tclsh, xschem, OpenSTA (`sta`, to read the Liberty views in their test),
+and the sky130A PDK at `$PDK_ROOT`. The Makefile's
+preflight stops with one line naming whatever is missing. Icarus Verilog serves only the
+controller's own unit tests (`make rtl-test`); the transistor-level co-simulation uses Verilator
+through ngspice's d_cosim.
+
+## Targets
+
+| target | what it does |
+|---|---|
+| `make preflight` | checks `PDK_ROOT`, the sky130A files used, each tool, and `../shared` |
+| `make refs` | copies `../shared/references/*` into `docs/references/` with `cp` |
+| `make hand` | hand analysis as code -> `reports/hand_analysis.md` (device data from small ngspice runs, cached in `build/hand/`) |
+| `make spec-table` | checks `spec/spec.tcl` against the brief (all 11 rows, brief figures, reasons) |
+| `make rtl-test` | Icarus unit tests of the controller (`rtl/`), pattern-file checks, planted faults |
+| `make bench-short` | every bench at tt/27/1.8 and the extreme corners (ss/110/1.62, ss/-40/1.62, ff/110/1.98, ff/-40/1.98) |
+| `make spec-short` | bench-short, then `spec/check.tcl` holds every figure against the table (CI form) |
+| `make sweep` | every bench at all 27 PVT points (run with `make -j$(nproc) sweep`) |
+| `make spec-report` | sweep, then `reports/spec_check.md`: one row per spec row and corner |
+| `make ckp-report` | `reports/ckp_vs_pk0.md`: the paper's Table 1 re-measured (with an all-LVT variant), UGNM and T_keeper/T_MAX plots |
+| `make faults-brief` | the brief's three circuit faults through the checker -> `reports/faults_brief_circuit.md` |
+| `make macro` | the macro layout `build/layout/rf32x8_2r1w.{mag,gds}` (bitcell, `colstrip`, `drvcol`, top) |
+| `make drc` / `make lvs` | Magic full DRC + KLayout sky130A_mr (feol/beol/offgrid) / netgen LVS with pins, sizes and the hard-connection check, every layout cell and both macros |
+| `make pex` | RC extraction of the LBL slices; C extraction of the trimmed macro as the co-simulation's DUT (`build/netdir/w16pex`) |
+| `make cosim` | `rf_ctrl` (Verilator, d_cosim) against the extracted trimmed macro: proof pattern at tt, ss/110/1.62, ff/-40/1.98, malformed patterns, planted predecoder fault |
+| `make post-macro` | `bench/macro.tcl` on the macro schematic and on the extracted macro at the short corners -> `reports/post_layout_macro.md` |
+| `make views` | every hand-over view below from its sources |
+| `make lef` / `make datasheet` | `views/rf32x8_2r1w.lef` from the macro GDS / `views/datasheet.md` from the reports |
+| `make lib` | Liberty per corner: `views/char.tcl` characterises the extracted macro through its pins (tt/27/1.80, ss/110/1.62, ff/-40/1.98, ff/110/1.98; about 70 CPU-minutes per corner), `views/gen_lib.tcl` writes `views/lib/rf32x8_2r1w__<corner>.lib`; the results files (`.char`) are committed beside them and carry the design fingerprint their test checks |
+| `make mc` / `make mc500` | mismatch Monte Carlo, 30 seeds (CI) / 500 seeds -> `reports/mc.md` |
+| `make test` | everything above that CI needs, as tests, then `N passed, N failed` |
+
+## Benches
+
+One bench = one Tcl file in `bench/` taking `CORNER TEMP VDD ?-netdir DIR? ?-out FILE?` and printing
+`name value unit` lines; the device-under-test netlists are a folder (`netlist/`, a fault copy in
+`build/faults/`, or later an extracted netlist), never edited by hand. An unknown corner, a missing
+netlist folder or a missing PDK stops a bench with one line naming the problem.
+
+| bench | figures |
+|---|---|
+| `read` | LBL evaluation, clock-to-read-data, fmax, function of both ports and the write port, keeper contention, T_keeper/T_MAX of the design, for the CKP design and the standard keeper |
+| `ugnm` | UGNM (DC sweep of noise on all read selects; CKP case 2, PK1 alone, case 1 transient, PK0) |
+| `tkeeper` | T_keeper/T_MAX sweep: LBL delay and NAND-output noise against the keeper delay |
+| `bitcell` | hold butterfly SNM, write trip through the write driver, transient write |
+| `leakage` | standby leakage of the whole 32x8 array and periphery, per block |
+| `energy` | read energy per 8-bit port access at 250 MHz, clock and precharge included |
+| `macro` | the whole macro through its pins (schematic or extracted): function, clock-to-data, LBL delay (probe), read energy |
+| `cosim` | controller + macro co-simulation of a pattern file (tests/cases/pattern_proof.txt) |
+| `layout` | the area rows, read off the generated layout (bitcell pitch, macro GDS bounding box) |
+
+## Organisation (32 words)
+
+Per bit and read port: two 16-cell LBLs (words 0-15 and 16-31), merged by a static NAND2 that drives
+a one-input dynamic GBL and a latch. Read selects are decoded in the macro from predecoded lines
+(`PA` = one-hot of addr[4:3], `PB` = one-hot of addr[2:0]) gated with the port's read clock.
+The controller (`rtl/rf_ctrl.v`) latches addresses while `clk` is high and raises the read clocks
+`rclk0`, `rclk1` and the write clock `wclk` while `clk` is low; read data is valid at the next
+rising edge. A read of the word being written in the same cycle returns undefined data.
+
+Controller pins: `clk`, `rst_n`, `ren0`, `raddr0[4:0]`, `ren1`, `raddr1[4:0]`, `wen`, `waddr[4:0]`,
+`wdata[7:0]` in; `r0_pa[3:0]`, `r0_pb[7:0]`, `r1_pa[3:0]`, `r1_pb[7:0]`, `w_pa[3:0]`, `w_pb[7:0]`,
+`wd[7:0]`, `rclk0`, `rclk1`, `wclk` out. The macro's pin list is fixed with its layout (issue 6).
+
+## Macro pins (`rf32x8_2r1w`)
+
+| pin | dir | function |
+|---|---|---|
+| `RCLK0`, `RCLK1` | in | read clock of port 0 / 1 (from the controller's `rclk0/1`): high = evaluate, low = precharge |
+| `WCLK` | in | write clock (controller's `wclk`): high = write the selected word |
+| `R0_PA0..3`, `R0_PB0..7` | in | port 0 predecoded read address, one-hot: PA = addr[4:3], PB = addr[2:0]; word w = 8 PA + PB |
+| `R1_PA0..3`, `R1_PB0..7` | in | port 1, the same |
+| `W_PA0..3`, `W_PB0..7` | in | write port, the same |
+| `WD0..7` | in | write data (low when not writing) |
+| `DOUT0_0..7`, `DOUT1_0..7` | out | read data of port 0 / 1, latched: valid from the end of the evaluate phase until the next one |
+| `VPWR`, `VGND` | power | 1.8 V supply and ground: met4 stripes (interleaved combs) over every met3 strap |
+
+Layout: 47.94 x 116.36 um drawn (GDS bounding box 48.03 x 116.36 um = 0.00559 mm^2, array efficiency
+0.45). Address and clock pins on the bottom edge (drvcol, met2/met3), `DOUT` on the bottom edge (met3),
+`WD` on the top edge (met3), supply on met4; met5 is free for the chip's PDN.
+
+## Layout of the repository
+
+`spec/` specification table · `analysis/` hand analysis (Tcl) · `netlist/` SPICE subcircuits ·
+`bench/` ngspice benches · `rtl/` controller Verilog and Icarus tests · `layout/` Magic generators ·
+`signoff/` DRC/LVS/PEX · `views/` hand-over views · `tests/` test drivers, `tests/cases/` our inputs,
+`tests/fixtures/` files from elsewhere · `reports/` short committed reports · `docs/` porting note
+and references · `build/` everything generated (not committed).
+
+## Status
+
+See `docs/porting_note.md`, `reports/` and the issues. In: milestone 1 (skeleton, hand analysis, fixed
+spec table), the controller and its unit tests, the schematic netlists and benches over the 27 PVT
+points, mismatch Monte Carlo (500 seeds in `reports/mc.md`), layout of the bitcell, LBL slices and the
+whole macro (DRC/LVS clean, `make test` signs it off with planted faults), the co-simulation proof on the
+extracted trimmed macro, the behavioural view.
+
+**Known limits (post-layout, `reports/post_layout_macro.md`).** On the extracted macro the read path is
+about twice as slow and twice as costly as the schematic: the extracted wiring capacitance (clock lines,
+LBL routes through the strip, DOUT bars) roughly equals the gate load. With the clock buffers (x2.5) and
+output drivers (x2) sized for it, the extracted macro reads correctly at 250 MHz at every short corner
+and meets t_lbl (ss: 584 / 553 ps), but clock-to-read-data is 1.96 / 2.14 ns at ss/110 C / ss/-40 C
+(limit 1.6 ns) and the read energy is 2.0-3.6 pJ (limit 1.5 pJ) at every corner. These two rows fail
+post-layout; the limits stay. Porting note 3d gives the stage delays and the energy by net and the
+design changes still needed (row drivers off the read clock, one clock line per port in the strip,
+per-half precharge and keeper clocks, late precharge), tracked in the issues. The Liberty views describe
+the macro as built (its real, slower timing).

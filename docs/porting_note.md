@@ -1,0 +1,213 @@
+# Porting note v1: 0.13 um dual-Vt CKP register file -> SKY130 rf32x8_2r1w
+
+Source: Alvandpour, Krishnamurthy, Soumyanath, Borkar, "A Low-Leakage Dynamic Multi-Ported Register
+File in 0.13 um CMOS", ISLPED 2001 (`docs/references/alvandpour2001_ckp_register_file.txt`).
+Every figure below is produced by `make hand` (`reports/hand_analysis.md`, section numbers in
+brackets); this note explains the choices, the report holds the numbers.
+
+## 1. Device mapping (dual-Vt -> SKY130)
+
+| role | 0.13 um (paper, dual-Vt) | SKY130 | why |
+|---|---|---|---|
+| read select M1 | high-Vt nfet | `nfet_01v8` (0.64/0.15) | SKY130 has no high-Vt nfet; the standard nfet is the higher of the two nfet thresholds |
+| data pull-down M2 | low-Vt nfet | `nfet_01v8_lvt` | speed of the 2-stack |
+| keepers PK0/PK1/PK2 | high-Vt pfet | `pfet_01v8_hvt` | as the paper |
+| latch pull-ups, every pfet that is off in standby | - | `pfet_01v8_hvt` | at ff/110 C/1.98 V a minimum `pfet_01v8` leaks ~120x more than an hvt one; one 1 um standard pfet off in standby would use ~6 % of the 2 uA budget [1, 8] |
+| precharge pfets (on in standby) | - | `pfet_01v8` | speed; they conduct no leakage while the clock is parked low |
+| everything else | low-Vt | `nfet_01v8` | |
+
+Supply 1.2 V -> 1.8 V +-10 %. SKY130's Vth/VDD is higher than the paper's process, so the
+select-noise leakage is far smaller relative to C_LBL: the UGNM target is reached by almost any
+keeper [3, 4]. That changes how the keepers are sized (section 3).
+
+## 2. Organisation: 256x32 4R4W -> 32x8 2R1W
+
+- Paper: 256 words, 16-cell LBLs, two-way NAND merge (32 words per NAND), 8-way dynamic GBL, 32 bits,
+  4 read and 4 write ports, address decoded in the previous cycle, two-phase domino timing.
+- Here: 32 words = two 16-cell LBLs per bit and read port, merged by one static NAND2. The GBL keeps
+  its place as a dynamic stage but is one-way (one NAND output per bit); it isolates the NAND from
+  the output wire and latch and keeps the 64-word growth path unchanged.
+- 64 words: four 16-cell LBLs per bit and port, two NAND merges, a two-way dynamic GBL. The brief's
+  "64-word option with a 4-way GBL" is reached with 8-cell LBLs (eight LBLs, four NAND merges, four-way
+  GBL), which also halves C_LBL; the choice is left to the next release and costs one more keeper
+  set per 8 words.
+- Two read ports: port 0 senses Q, port 1 senses QB (symmetric loading of the storage nodes, as the
+  paper's cell); port 1's output stage takes the opposite latch node so both ports return Q.
+- One write port, single write bitline WBL per column: a pass nfet on the Q side (WBL -> Q, gate WWL)
+  and a matched WWL device in a stack with a WBL-gated nfet on the QB side (pulls QB low when WBL = 1).
+  A single nfet pass alone cannot write a 1 at ss/1.62 V (Q cannot rise above about VDD - Vth), so
+  the second side is needed; it keeps one write bitline as in the paper's cell. 11 devices per cell.
+- Timing: the controller (`rtl/rf_ctrl.v`) latches predecoded addresses while `clk` is high (precharge
+  phase) and raises the read clocks while `clk` is low (evaluate); writes happen in the same low
+  phase. Read data is latched in the macro and valid at the next rising edge.
+
+## 3. Keepers, lambda and T_keeper/T_MAX as re-derived [4, 5]
+
+- Keeper gates are driven by the NAND-merge output (the standard keeper's feedback); PK2's gate by a
+  keeper NAND of the LBL and the delayed clock (Fig. 7 of the paper).
+- The UGNM target (spec limit + 0.05 V guard band) is met by a minimum keeper at every length tried:
+  the stack leakage at FF rises by about a decade per 0.13 V of select noise, so keeper width buys
+  little UGNM (0.54 V with one minimum keeper, 0.59 V with two, at ff/110 C/1.98 V). The keeper length
+  is set by contention: the shortest length at which a minimum PK1 costs at most 10 % of the read-
+  stack current at SS, L = 0.5 um.
+- Case 1 (PK1 alone keeps the NAND output below the reference UGN level during T_keeper) does not
+  bind: the leakage droop during T_keeper is tens of mV. PK2 is therefore the smallest device the
+  UGNM allows, the minimum: its gate pulses on every access for each LBL that stays high, and the
+  paper's PK2 = 3 PK1 would cost three times that energy for UGNM the target does not need.
+  Re-derived **lambda = W(PK1)/W(PK2) = 0.42/0.42 = 1** (the paper: 0.25/0.75); W(PK0) = 0.84 um.
+- T_MAX (SS, one cell conducting, 15 leaking) is taken from the internal read clock at the LBL. The
+  delay element is six L = 0.25 inverters with standard pfets (the hvt pfet's ss corner is not slower
+  than its tt one, so an hvt chain would not track the LBL path). Measured T_keeper/T_MAX (bench/read.tcl)
+  is 1.2..1.6 over the corners, **1.36 at ss/110 C/1.62 V** (the paper's 1.25); the hand analysis'
+  stage model is optimistic for the long channel, the bench sets the count.
+
+## 3a. Design revisions made by the benches (first cut -> as built)
+
+| item | first cut | as built | why |
+|---|---|---|---|
+| read stack (select, data) | 0.42/0.42 | 0.64/0.64 | LBL evaluation margin at ss/110 C/1.62 V (the LBL wire dominates C_LBL) |
+| GBL | unfooted, wire to the array edge | footed (CK), local: latch beside the NAND merge in the central strip | without the foot the precharge fought the pull-down every cycle (38 fJ per bit); a local GBL removes its wire |
+| output latch | local clock inverter per bit | inverted clock from the clock buffer | energy |
+| keepers | PK0 1.68/0.75, PK2 3 x PK1 | PK1 = PK2 = 0.42/0.5 | contention rule and energy (section 3) |
+| delay element | 12 x L = 0.5, hvt pfets | 6 x L = 0.25, standard pfets | tracking over the corners; measured ratio |
+| write pass | 0.42 | 0.63 | write-trip margin at ss/110 C/1.62 V (0.246 -> 0.317 VDD) against mismatch |
+| wire plan | every wire at minimum spacing | bitlines spread over the cell width, clocks at double spacing | the floorplan's own plan; extraction will check it |
+
+Floorplan assumed by the wire estimates: words 0-15 above and 16-31 below a central periphery strip
+that holds, per bit, the LBL precharge and keepers of both halves, the NAND merge, the GBL, the latch
+and the output driver; row drivers in a column at the side.
+
+## 3b. The brief's planted circuit faults in this design
+
+`make faults-brief` (reports/faults_brief_circuit.md) applies each to a copy of the netlists and runs
+the checker at the row's worst corner:
+
+- PK1 at a quarter of its strength: UGNM stays about 0.60 V at ff/110 C/1.98 V (limit 0.35 V); the
+  DC margin comes from the read stack's subthreshold slope, not from PK1. Not caught.
+- Delay element halved: T_keeper/T_MAX falls to 0.76, PK2 turns on during the evaluation, but a
+  minimum PK2 against a 0.64 um read stack moves the LBL delay by a few ps (limit 600 ps, design
+  ~400 ps). Not caught.
+- Write pass at minimum width: write trip 0.246 VDD at ss/110 C/1.62 V against 0.317 nominal and the
+  0.2 VDD limit: the nominal check does not catch it; the Monte Carlo check (mean - 3 sigma) is meant to.
+
+These faults assume keepers strong enough to matter, as in the paper's 0.13 um process. In SKY130 with
+nfet_01v8 selects the keepers are minimum devices, so these faults are within margin. The checker
+itself is shown to fail on mis-sized key devices that do cross a limit (tests/t_faults_circuit.tcl).
+
+## 3c. Mismatch Monte Carlo and the resizing it forced (issue 4)
+
+`make mc` (30 fixed seeds, in `make test`; 3.0 min on 2 cores, `taskset -c 0,1 make mc MCJOBS=2`)
+and `make mc500` (500 seeds, 18 min on 6 jobs) run UGNM, hold SNM, write trip and the LBL delay on the
+`*_mm` models (`reports/mc.md`).
+
+| item | before | after | why | area cost |
+|---|---|---|---|---|
+| write-driver pull-up XP2 (pfet_01v8_hvt) | 1.68/0.15 | 2.52/0.15 | 500 seeds at ss/-40 C/1.62 V: 5 cells could not be written to 1 through the 1.68 um pull-up (WBL sagged under the cell's pull-down fight); write trip mean - 3 sigma 0.199 VDD < 0.2 | one device per bit column (8 in the macro): +0.84 um of gate width, about 0.3 um^2 per column in the periphery strip; none in the bitcell |
+
+After the change the 500-seed run passes every figure: write trip min 0.261 VDD (mean - 3 sigma
+0.255), SNM min 563 mV, UGNM min 0.40 V (mean 0.567), LBL delay max 425 ps. No keeper, latch or delay
+element needed resizing.
+
+## 3d. The macro after layout: what extraction showed (issue 6)
+
+The macro `rf32x8_2r1w` is laid out whole (bitcell array, per-column periphery strip `colstrip`, driver
+column `drvcol`), DRC- and LVS-clean, 47.9 x 115.5 um (0.0055 mm^2). Driven through its pins on the
+extracted netlist (`bench/macro.tcl`, `make post-macro`, `reports/post_layout_macro.md`) it is about
+twice as slow and twice as costly as its schematic:
+
+| figure | schematic macro | extracted macro | limit |
+|---|---|---|---|
+| t_lbl tt / ss-110-1.62 | 191 / 299 ps | 404 / 653 ps | 600 ps |
+| t_clk2q tt / ss-110-1.62 | 0.66 / 1.02 ns | 1.49 ns / read not complete in 2 ns | 1.6 ns |
+| e_read tt / ff-110-1.98 | 1.15 / 1.59 pJ | 2.39 / 3.32 pJ | 1.5 pJ |
+
+Where the time goes (tt, cycle A, port 0, bit 0; probe labels on the extracted layout; wire caps removed
+in brackets): RCLK pin -> CK0 398 (181) ps, CK0 -> RS0 219 (135), RS0 -> LBL 185 (82), LBL -> M 185 (93),
+M -> GBL 34 (14), GBL -> GB 118 (80), GB -> Z 138 (89), Z -> DOUT 209 (81). Removing the junction areas
+instead changes little (e_read 2.25 pJ): the **wiring capacitance** is the cause. It is about equal to
+the gate load everywhere: CK0 carries 108 fF of wire (four full-width met1 lines per column in the strip
+plus their met2 ties, and the 115 um CK track of the row drivers), each LBL 16 fF (the far LBLs run 27 um
+through the strip), each DOUT bar 14 fF.
+
+Where the energy goes (schematic macro, ff/110 C/1.98 V, per cycle with both ports reading, supplies split
+by block): clock buffers 0.42 pC, delay elements 0.13, row drivers 0.08, LBL precharge/keepers/keeper NAND
+0.52, GBL 0.20, NAND merge 0.09, output latch 0.07, output driver 0.10 (per port access: half of it,
+x VDD = 1.58 pJ). The pre-layout energy bench (one column with lumped loads) gave 1.23 pJ there: it
+underestimates the real macro by 25 %, and its wire estimates were about half the extracted wiring.
+
+What it takes (the next design iteration; the limits stay):
+- timing: clock buffers and output drivers sized for the extracted loads (RCLK -> CK0 and Z -> DOUT are
+  a third of the path), GB and Z inverters x2, NAND merge x1.5;
+- energy: (1) precharge released late: the LBL precharge turns on at the clock's fall while the read
+  select is still high for ~150 ps (a crowbar through the read stack of every discharged LBL); a
+  precharge clock = CK or CKD ends it; (2) per-half clock gating: only the LBL half that holds the word
+  is clocked (half the precharge gates, keeper NANDs and K2 pulses); (3) the row drivers' clock: 32 NAND3
+  inputs and a 115 um track per port on CK; gating the clock into the 4 PA lines instead takes them off;
+  (4) the strip: one clock line per port and column, the far LBL routes shortened (the periphery cells
+  reordered), shorter output bars. Even so, 1.5 pJ at ff/1.98 V post-layout needs the switched
+  capacitance per access cut by more than half; each step is re-measured with `make post-macro`.
+
+Measured steps toward it (this session; netlist copies in build/exp, not in the design yet):
+
+| change | how measured | e_read tt / ff-110-1.98 | t_clk2q ss-110-1.62 | t_lbl ss-110-1.62 |
+|---|---|---|---|---|
+| as built | extracted macro | 2.39 / 3.32 pJ | read incomplete at 250 MHz | 653 ps |
+| as built | macro schematic | 1.15 / 1.59 pJ | 1.02 ns | 299 ps |
+| + precharge clock PCK = CK or CKD (late precharge) | macro schematic | 1.05 / 1.49 pJ | - | - |
+| + row drivers clocked through the 4 PA lines (PAC = PA and CK; rows NAND2 of PAC, PB) | macro schematic | 1.01 / 1.42 pJ | - | - |
+| clock buffers x2, output drivers x2 | extracted macro, device widths scaled in the netlist | 2.53 pJ (tt) | 2.00 ns, function passes | 595 ps |
+| + NAND merge, GB inverter, row-driver output x1.5-2 | the same | - | 1.94 ns | 593 ps |
+
+So sizing alone makes the macro work at 250 MHz at ss but leaves clock-to-data near 2 ns (limit 1.6): the
+path has eleven stages (two clock-buffer inverters, NAND3 and inverter of the row driver, read stack, NAND
+merge, dynamic GBL, GB inverter, latch, Z inverter, output driver). The brief keeps the GBL, so the stages
+stay; what can move is the load on them.
+
+**Taken into the design (this session).** Clock buffers x2.5 (stage 2: 16.8/8.4 um, the largest that the
+strip's driver stack holds: x3 does not fit the 33 um strip height) and output drivers x2 (outdrv: two
+pfet fingers). Signed off again (DRC 0, LVS clean for colstrip, drvcol and the macro). On the extracted
+macro (`reports/post_layout_macro.md`) the macro now reads correctly at 250 MHz at ss/110 C and ss/-40 C,
+and t_lbl passes at every short corner (ss: 584 / 553 ps); t_clk2q is still 1.96 / 2.14 ns at ss and the
+energy rose by 8 % at tt (2.39 -> 2.59 pJ: bigger buffers).
+
+Where the ss/-40 C/1.62 V read goes now (extracted macro, port 0, bit 0, cycle A, 50 % points, in ps):
+RCLK pin -> CK0 333, CK0 -> RS 312, RS -> LBL 250, LBL -> M 410, M -> GBL 82, GBL -> GB 199, GB -> Y 141,
+Y -> Z 179, Z -> DOUT 235 (total 2.14 ns). The slowest stages are the rising outputs of hvt pfets at cold
+ss (NAND merge, GB inverter, output driver): a pfet that is off in standby is hvt for leakage, and the
+standard pfet leaks 127 nA/um at ff/110 C/1.98 V against 0.38 nA/um for the hvt one (one ngspice
+operating point), so swapping the 40 um of NAND-merge pfets alone would cost 5 uA against the 2 uA limit.
+Wider hvt pfets in the GB inverter and the latch do not fit the 3.81 um column at one finger (tried: DRC
+errors in gbl_s and rdlatch_s); they need the two-finger treatment outdrv got.
+
+**Where the read energy goes** (extracted macro before this sizing, tt, four cycles with both ports
+reading = 8 port accesses, 19.1 pJ measured; per node: its extracted wire C plus gate and junction C of
+the devices on it, times its rising swing, times VDD; sums to 19.5 pJ): the two internal read clocks CK0/CK1
+6.2 pJ (31 %; each 228 fF: 108 fF wire, 120 fF gates, of which 32 row-driver NAND3 inputs ~55 fF), their
+inverted clocks CKB 1.45 pJ (7 %), the delayed clocks CKD 1.12 pJ (6 %, 40 fF of wire each), the 32 keeper
+NAND outputs K2 1.38 pJ (7 %: every LBL that stays high toggles its K2 each cycle), the LBLs ~2.8 pJ (14 %),
+the M nodes 0.9, the read selects 0.8, GBL/GB/latch/outputs the rest. The clock system (CK, CKB, CKD, K2)
+is half of the read energy. What it would take to reach 1.5 pJ at ff/110 C/1.98 V (3.5 pJ measured now):
+the row drivers off CK (clock the four PA lines instead: -30 % of CK), one CK line per port through the strip
+instead of four, per-half precharge and keeper clocks (only the half that holds the word is clocked), and
+the late precharge (PCK = CK or CKD, -9 % measured); by this breakdown those together remove about 35-40 %,
+which still leaves the ff/1.98 V corner above 1.5 pJ. The energy row is therefore not closed in this
+release; the limit stays as the brief set it.
+
+## 4. The paper's relative gains (Table 1): to compare later, never pass marks
+
+| (normalised to standard all-LVT) | LVT standard | LVT CKP | DVT standard | DVT CKP |
+|---|---|---|---|---|
+| bit-line evaluation delay | 1 | 0.81 | 1.12 | 0.93 |
+| total local read delay | 1 | 0.90 | 1.05 | 0.96 |
+| robustness | 1 | 1 | 1.96 | 1.96 |
+| contention | 1 | 0.24 | 0.95 | 0.17 |
+| leakage power | 1 | 1 | 0.21 | 0.21 |
+
+These are re-measured on this design by the benches (`reports/ckp_vs_pk0.md`, issue 3), for an
+all-LVT variant and the mapped dual-Vt design, and reported beside the paper's figures.
+
+## 5. Specification decisions (milestone 1)
+
+All eleven limits are confirmed as the brief wrote them (`reports/hand_analysis.md` section 10).
+The LBL-evaluation figure is defined from the internal read clock at the LBL (the row driver is
+inside it, the macro's clock buffer is in clock-to-read-data).
