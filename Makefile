@@ -278,6 +278,9 @@ CHAR_JOBS ?= 4
 RT    := tclsh $(ROOT)/tests/runtest.tcl $(B)/tests
 TESTS := preflight_ok preflight_badpdk preflight_notool refs spec_table spec_faults hand readme rtl bitcell plan layout_bitcell layout_lbl16 spec_short faults_circuit mc mc_tests cosim views_beh layout_strip layout_drvcol layout_macro views_lef views_datasheet views_lib
 
+# The t-* rules that run a sub-make name the build products they share (hand analysis, layouts) as
+# prerequisites, so that the top-level make builds each once: two sub-makes must never write the same
+# file at the same time (that race broke the hand analysis in CI).
 test:
 	@rm -rf $(B)/tests; mkdir -p $(B)/tests
 	@$(MAKE) --no-print-directory -k $(addprefix t-,$(TESTS)) || true
@@ -299,9 +302,9 @@ t-hand:
 	@$(RT) hand 'tclsh tests/t_hand.tcl'
 t-rtl:
 	@$(RT) rtl 'tclsh tests/t_rtl.tcl'
-t-bitcell:
+t-bitcell: $(HANDRES) $(LAYGEOM)
 	@$(RT) bitcell 'tclsh tests/t_bitcell.tcl'
-t-spec_short:
+t-spec_short: $(HANDRES) $(LAYGEOM) $(LBLGEOM) $(MACGEOM)
 	@$(RT) spec_short '$(MAKE) --no-print-directory spec-short'
 t-faults_circuit: $(HANDRES) $(LAYGEOM)
 	@$(RT) faults_circuit 'tclsh tests/t_faults_circuit.tcl'
@@ -311,7 +314,7 @@ t-layout_bitcell:
 	@$(RT) layout_bitcell 'tclsh tests/t_layout_bitcell.tcl'
 t-layout_lbl16:
 	@$(RT) layout_lbl16 'tclsh tests/t_layout_lbl16.tcl'
-t-mc:
+t-mc: $(HANDRES) $(LAYGEOM)
 	@$(RT) mc '$(MAKE) --no-print-directory mc'
 t-mc_tests: $(HANDRES) $(LAYGEOM)
 	@$(RT) mc_tests 'tclsh tests/t_mc.tcl'
