@@ -148,11 +148,14 @@ From README.md:
 
 > **Known limits (post-layout, `reports/post_layout_macro.md`).** On the extracted macro the read path is
 > about twice as slow and twice as costly as the schematic: the extracted wiring capacitance (clock lines,
-> LBL routes through the strip, DOUT bars) roughly equals the gate load. At ss/110 C/1.62 V the read does not
-> complete in the 2 ns evaluate phase of 250 MHz, and the read energy exceeds 1.5 pJ at every corner. The
-> spec rows t_lbl, t_clk2q, fmax and e_read therefore fail post-layout; the limits stay. The fix is a
-> design change (clock-buffer and output-driver sizing, per-half clock gating, row-driver clock
-> decoupling, a shorter strip clock tree), tracked in the issues.
+> LBL routes through the strip, DOUT bars) roughly equals the gate load. With the clock buffers (x2.5) and
+> output drivers (x2) sized for it, the extracted macro reads correctly at 250 MHz at every short corner
+> and meets t_lbl (ss: 584 / 553 ps), but clock-to-read-data is 1.96 / 2.14 ns at ss/110 C / ss/-40 C
+> (limit 1.6 ns) and the read energy is 2.0-3.6 pJ (limit 1.5 pJ) at every corner. These two rows fail
+> post-layout; the limits stay. Porting note 3d gives the stage delays and the energy by net and the
+> design changes still needed (row drivers off the read clock, one clock line per port in the strip,
+> per-half precharge and keeper clocks, late precharge), tracked in the issues. The Liberty views describe
+> the macro as built (its real, slower timing).
 
 From reports/layout.md (LEF pins):
 
