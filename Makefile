@@ -22,7 +22,7 @@ PDK_FILES := sky130A/libs.tech/combined/sky130.lib.spice \
 
 export PDK_ROOT SHARED
 
-.PHONY: all preflight refs hand spec-table rtl-test cosim macro post-macro lef lib views datasheet layout-cell layout drc lvs pex post-short mc mc500 bench-short sweep spec-short spec-report ckp-report faults-brief test clean
+.PHONY: all preflight refs hand spec-table rtl-test cosim macro post-macro lef lib views datasheet layout-cell layout drc lvs pex post-short mc mc500 bench-short sweep spec-short spec-report ckp-report faults-brief faults test clean
 .DELETE_ON_ERROR:
 
 all: preflight hand spec-table layout drc lvs spec-short views
@@ -194,8 +194,18 @@ mc500: $(foreach f,$(MC_FIGS),$(MCR)/500/$(f).txt)
 	tclsh bench/mc_report.tcl -title "Mismatch Monte Carlo, 500 seeds (make mc500)" -out reports/mc.md $^
 
 # planted circuit faults: the brief's three (report) and the checker's own (test)
-faults-brief: $(HANDRES)
-	tclsh tests/t_faults_circuit.tcl -brief -report reports/faults_brief_circuit.md
+# brief fault 1 (PK1 at a quarter) does not break UGNM in this design (porting note 3b): -benign reports
+# it as such instead of as missed; its bench must still run and its figures pass
+BRIEF_BENIGN := pk1_quarter
+faults-brief: $(HANDRES) $(LAYGEOM)
+	tclsh tests/t_faults_circuit.tcl -brief -benign "$(BRIEF_BENIGN)" -report reports/faults_brief_circuit.md
+# the planted-fault table (issue 9): each fault is applied and checked by the test that owns its check;
+# tests/t_faults.tcl reads their logs -> reports/faults.md
+FAULT_TESTS := faults_brief faults_circuit layout_macro layout_lbl16 layout_bitcell layout_strip layout_drvcol cosim
+faults:
+	@mkdir -p $(B)/tests
+	@$(MAKE) --no-print-directory -k $(addprefix t-,$(FAULT_TESTS)) || true
+	tclsh tests/t_faults.tcl $(B)/tests -report reports/faults.md
 
 # post-layout: the column with its port-0 half A replaced by the RC-extracted LBL slice
 PEXDIR := $(B)/netdir/pex
@@ -276,7 +286,7 @@ CHAR_JOBS ?= 4
 
 # ---------------------------------------------------------------- tests
 RT    := tclsh $(ROOT)/tests/runtest.tcl $(B)/tests
-TESTS := preflight_ok preflight_badpdk preflight_notool refs spec_table spec_faults hand readme rtl bitcell plan layout_bitcell layout_lbl16 spec_short faults_circuit mc mc_tests cosim views_beh layout_strip layout_drvcol layout_macro views_lef views_datasheet views_lib
+TESTS := preflight_ok preflight_badpdk preflight_notool refs spec_table spec_faults hand readme rtl bitcell plan layout_bitcell layout_lbl16 spec_short faults_circuit faults_brief mc mc_tests cosim views_beh layout_strip layout_drvcol layout_macro views_lef views_datasheet views_lib faults
 
 # The t-* rules that run a sub-make name the build products they share (hand analysis, layouts) as
 # prerequisites, so that the top-level make builds each once: two sub-makes must never write the same
@@ -308,6 +318,10 @@ t-spec_short: $(HANDRES) $(LAYGEOM) $(LBLGEOM) $(MACGEOM)
 	@$(RT) spec_short '$(MAKE) --no-print-directory spec-short'
 t-faults_circuit: $(HANDRES) $(LAYGEOM)
 	@$(RT) faults_circuit 'tclsh tests/t_faults_circuit.tcl'
+t-faults_brief: $(HANDRES) $(LAYGEOM)
+	@$(RT) faults_brief 'tclsh tests/t_faults_circuit.tcl -brief -benign "$(BRIEF_BENIGN)"'
+t-faults: $(addprefix t-,$(FAULT_TESTS))
+	@$(RT) faults 'tclsh tests/t_faults.tcl $(B)/tests'
 t-plan: $(HANDRES)
 	@$(RT) plan 'tclsh tests/t_plan.tcl'
 t-layout_bitcell:

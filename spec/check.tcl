@@ -82,11 +82,13 @@ proc postfig {bench c fig kind lim unit} {
   return [list "$val $unit ([format %+.1f [expr {100*$m}]] %)" [expr {$m >= 0 ? "" : "FAIL"}]]
 }
 proc cols {args} { global post; if {!$post} { return [lreplace $args 1 1] }; return $args }
-foreach r $SPEC {
+if {![info exists DESIGN_RULES]} { set DESIGN_RULES {} }
+foreach r [concat $SPEC $DESIGN_RULES] {
   set id [dict get $r id]; set bench [dict get $r bench]; set fig [dict get $r figure]
   set kind [dict get $r kind]; set lim [dict get $r limit]; set blim [dict get $r brief_limit]; set unit [dict get $r unit]
+  set bl [expr {$blim eq "-" ? "- (design rule)" : "$blim $unit"}]
   if {$bench ni $opt(-benches)} {
-    lappend md "| $id | - | $fig | [join [cols "not held by this run (bench '$bench')" -] { | }] | $lim $unit | $blim $unit | - | - |"
+    lappend md "| $id | - | $fig | [join [cols "not held by this run (bench '$bench')" -] { | }] | $lim $unit | $bl | - | - |"
     puts [format "%-7s not held by this run (bench %s)" $id $bench]
     continue
   }
@@ -109,7 +111,7 @@ foreach r $SPEC {
       lassign [postfig $bench $c $fig range $lim $unit] pv pf
       set res [expr {$why eq "" && $val eq "1" && $pf eq "" ? "PASS" : "FAIL"}]
       if {$res eq "FAIL"} { set rowok 0 }
-      lappend md "| $id | [join $c /] | $fig | [join [cols [expr {$why ne "" ? $why : $val}] [expr {$pv eq "" ? "-" : $pv}]] { | }] | 1 at $vlo..$vhi V | $blim $unit | - | $res |"
+      lappend md "| $id | [join $c /] | $fig | [join [cols [expr {$why ne "" ? $why : $val}] [expr {$pv eq "" ? "-" : $pv}]] { | }] | 1 at $vlo..$vhi V | $bl | - | $res |"
     }
     if {!$ends} { lappend md "| $id | - | - | [join [cols "VDD range ends not both checked" -] { | }] | $vlo..$vhi | | - | FAIL |" }
     if {$rowok} { incr npass } else { incr nfail }
@@ -126,21 +128,21 @@ foreach r $SPEC {
     if {$pv eq ""} { set pv "-" }
     if {$why ne ""} {
       set rowok 0
-      lappend md "| $id | [join $c /] | $fig | [join [cols $why $pv] { | }] | $lim $unit | $blim $unit | - | FAIL |"
+      lappend md "| $id | [join $c /] | $fig | [join [cols $why $pv] { | }] | $lim $unit | $bl | - | FAIL |"
       continue
     }
     if {$kind eq "min"} { set m [expr {($val - $lim)/double($lim)}] } else { set m [expr {($lim - $val)/double($lim)}] }
     set res [expr {$m >= 0 && $pf eq "" ? "PASS" : "FAIL"}]
     if {$res eq "FAIL"} { set rowok 0 }
     if {$worst eq "" || $m < [lindex $worst 0]} { set worst [list $m $c $val] }
-    lappend md "| $id | [join $c /] | $fig | [join [cols "$val $unit" $pv] { | }] | $lim $unit | $blim $unit | [format %+.1f [expr {100*$m}]] % | $res |"
+    lappend md "| $id | [join $c /] | $fig | [join [cols "$val $unit" $pv] { | }] | $lim $unit | $bl | [format %+.1f [expr {100*$m}]] % | $res |"
   }
-  if {![llength $held]} { lappend md "| $id | - | $fig | [join [cols "no corner of this set matches the row's condition" -] { | }] | $lim $unit | $blim $unit | - | FAIL |" }
+  if {![llength $held]} { lappend md "| $id | - | $fig | [join [cols "no corner of this set matches the row's condition" -] { | }] | $lim $unit | $bl | - | FAIL |" }
   if {$rowok} { incr npass } else { incr nfail }
   set w [expr {$worst eq "" ? "" : "worst [join [lindex $worst 1] /] [lindex $worst 2] $unit, margin [format %+.1f [expr {100*[lindex $worst 0]}]] %"}]
   puts [format "%-7s %s (%d corners) %s" $id [expr {$rowok ? "PASS" : "FAIL"}] [llength $held] $w]
 }
-lappend md "" "Rows held: [expr {$npass + $nfail}], passed $npass, failed $nfail."
+lappend md "" "Rows held: [expr {$npass + $nfail}], passed $npass, failed $nfail ([llength $SPEC] specification rows of the brief, [llength $DESIGN_RULES] design rules: [join [lmap r $DESIGN_RULES {dict get $r id}] {, }]; brief \"-\" marks a design rule)."
 file mkdir [file dirname $opt(-report)]
 set f [open $opt(-report).tmp w]; puts $f [join $md \n]; close $f
 file rename -force $opt(-report).tmp $opt(-report)

@@ -92,3 +92,13 @@ set SPEC {
    reason {}
    note {Bounding box of the macro GDS. Design target 0.006 mm^2 is reported, not held.}}
 }
+
+# Design rules: not lines of the brief (the brief's table above is unchanged), held by the same checker
+# beside the specification rows at the same corners, because the circuit relies on them. Same fields as
+# a row; brief_limit "-" (no brief figure); reason = the engineering reason for the rule.
+set DESIGN_RULES {
+  {id ckp_race brief {} figure tk_ratio bench read cond {{* * *}} kind min
+   brief_limit - limit 1.0 unit ratio
+   reason {The conditional keeper PK2 may turn on only after the worst-case LBL evaluation (paper, section 3: T_keeper at or after T_MAX; design point 1.25). Below 1 PK2 fights the discharging LBL: the race the keeper delay element exists to avoid. In this design a minimum PK2 against the 0.64 um read stack moves t_lbl by only a few ps, so the LBL-delay row alone would not see a halved delay element; this rule does.}
+   note {tk_ratio = t_keeper / t_lbl at the same corner: CK (50 %) to the PK2 gate of the LBL that stays high (50 %, falling) over CK (50 %) to LBL (50 %), port 0, worst pattern (bench/read.tcl).}}
+}

@@ -43,7 +43,8 @@ through ngspice's d_cosim.
 | `make sweep` | every bench at all 27 PVT points (run with `make -j$(nproc) sweep`) |
 | `make spec-report` | sweep, then `reports/spec_check.md`: one row per spec row and corner |
 | `make ckp-report` | `reports/ckp_vs_pk0.md`: the paper's Table 1 re-measured (with an all-LVT variant), UGNM and T_keeper/T_MAX plots |
-| `make faults-brief` | the brief's three circuit faults through the checker -> `reports/faults_brief_circuit.md` |
+| `make faults-brief` | the brief's three circuit faults through the checker (spec rows, the design rule `ckp_race`, the 30-seed MC) -> `reports/faults_brief_circuit.md` |
+| `make faults` | every planted fault (brief 1-6, mis-sized key devices, layout shorts/opens/spacing, the co-simulation's predecoder fault) through the check that must catch it -> table `reports/faults.md`; in `make test` as the test `faults`, which reads the logs of the tests that plant them |
 | `make macro` | the macro layout `build/layout/rf32x8_2r1w.{mag,gds}` (bitcell, `colstrip`, `drvcol`, top) |
 | `make drc` / `make lvs` | Magic full DRC + KLayout sky130A_mr (feol/beol/offgrid) / netgen LVS with pins, sizes and the hard-connection check, every layout cell and both macros |
 | `make pex` | RC extraction of the LBL slices; C extraction of the trimmed macro as the co-simulation's DUT (`build/netdir/w16pex`) |

@@ -79,20 +79,28 @@ and the output driver; row drivers in a column at the side.
 
 ## 3b. The brief's planted circuit faults in this design
 
-`make faults-brief` (reports/faults_brief_circuit.md) applies each to a copy of the netlists and runs
-the checker at the row's worst corner:
+`make faults-brief` (reports/faults_brief_circuit.md, and the test `faults_brief` in `make test`)
+applies each to a copy of the netlists and runs the checker at the row's worst corner; `make faults`
+(reports/faults.md) puts them in one table with the layout and co-simulation faults:
 
-- PK1 at a quarter of its strength: UGNM stays about 0.60 V at ff/110 C/1.98 V (limit 0.35 V); the
-  DC margin comes from the read stack's subthreshold slope, not from PK1. Not caught.
-- Delay element halved: T_keeper/T_MAX falls to 0.76, PK2 turns on during the evaluation, but a
-  minimum PK2 against a 0.64 um read stack moves the LBL delay by a few ps (limit 600 ps, design
-  ~400 ps). Not caught.
+- PK1 at a quarter of its strength: UGNM stays 0.60 V at ff/110 C/1.98 V (limit 0.35 V); the DC margin
+  comes from the read stack's subthreshold slope, not from PK1 (a quarter of the keeper current moves
+  the UGN point by about log10(4) x 0.13 V/decade = 0.08 V of the case-2 curve, and case 1 does not
+  bind: the LBL droops tens of mV during T_keeper). **Not caught: the fault does not break the row in
+  this design.** The test reports it as such (`-benign pk1_quarter`): its bench must run and its
+  figures pass; it is never counted as caught.
+- Delay element halved: T_keeper/T_MAX falls to 0.79 and PK2 turns on during the evaluation, but a
+  minimum PK2 against a 0.64 um read stack moves the LBL delay by a few ps (357 ps against the 600 ps
+  limit). **Caught by the design rule `ckp_race`** (spec/spec.tcl, DESIGN_RULES: T_keeper/T_MAX >= 1 at
+  every corner, the paper's condition that PK2 turns on only after the worst-case evaluation), held by
+  the same checker beside the brief's rows; not by the LBL-delay row.
 - Write pass at minimum width: write trip 0.246 VDD at ss/110 C/1.62 V against 0.317 nominal and the
-  0.2 VDD limit: the nominal check does not catch it; the Monte Carlo check (mean - 3 sigma) is meant to.
+  0.2 VDD limit: the nominal row passes; **caught by the 30-seed Monte Carlo row** (mean - 3 sigma
+  0.175 VDD, 2 of 30 samples below 0.2 VDD at ss/-40 C/1.62 V).
 
-These faults assume keepers strong enough to matter, as in the paper's 0.13 um process. In SKY130 with
-nfet_01v8 selects the keepers are minimum devices, so these faults are within margin. The checker
-itself is shown to fail on mis-sized key devices that do cross a limit (tests/t_faults_circuit.tcl).
+The faults assume keepers strong enough to matter, as in the paper's 0.13 um process. In SKY130 with
+nfet_01v8 selects the keepers are minimum devices, so PK1 and PK2 faults stay within margin. The
+checker itself is shown to fail on mis-sized key devices that do cross a limit (tests/t_faults_circuit.tcl).
 
 ## 3c. Mismatch Monte Carlo and the resizing it forced (issue 4)
 
