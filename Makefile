@@ -201,7 +201,7 @@ faults-brief: $(HANDRES) $(LAYGEOM)
 	tclsh tests/t_faults_circuit.tcl -brief -benign "$(BRIEF_BENIGN)" -report reports/faults_brief_circuit.md
 # the planted-fault table (issue 9): each fault is applied and checked by the test that owns its check;
 # tests/t_faults.tcl reads their logs -> reports/faults.md
-FAULT_TESTS := faults_brief faults_circuit layout_macro layout_lbl16 layout_bitcell layout_strip layout_drvcol cosim
+FAULT_TESTS := faults_brief faults_circuit layout_macro layout_lbl16 layout_bitcell layout_strip layout_drvcol cosim bench_guards
 faults:
 	@mkdir -p $(B)/tests
 	@$(MAKE) --no-print-directory -k $(addprefix t-,$(FAULT_TESTS)) || true
@@ -286,7 +286,7 @@ CHAR_JOBS ?= 4
 
 # ---------------------------------------------------------------- tests
 RT    := tclsh $(ROOT)/tests/runtest.tcl $(B)/tests
-TESTS := preflight_ok preflight_badpdk preflight_notool refs spec_table spec_faults hand readme rtl bitcell plan layout_bitcell layout_lbl16 spec_short faults_circuit faults_brief mc mc_tests cosim views_beh layout_strip layout_drvcol layout_macro views_lef views_datasheet views_lib faults
+TESTS := preflight_ok preflight_badpdk preflight_notool refs spec_table spec_faults hand readme rtl bitcell bench_guards plan layout_bitcell layout_lbl16 spec_short faults_circuit faults_brief mc mc_tests cosim views_beh layout_strip layout_drvcol layout_macro views_lef views_datasheet views_lib faults
 
 # The t-* rules that run a sub-make name the build products they share (hand analysis, layouts) as
 # prerequisites, so that the top-level make builds each once: two sub-makes must never write the same
@@ -316,6 +316,8 @@ t-bitcell: $(HANDRES) $(LAYGEOM)
 	@$(RT) bitcell 'tclsh tests/t_bitcell.tcl'
 t-spec_short: $(HANDRES) $(LAYGEOM) $(LBLGEOM) $(MACGEOM)
 	@$(RT) spec_short '$(MAKE) --no-print-directory spec-short'
+t-bench_guards:
+	@$(RT) bench_guards 'tclsh tests/t_bench_guards.tcl'
 t-faults_circuit: $(HANDRES) $(LAYGEOM)
 	@$(RT) faults_circuit 'tclsh tests/t_faults_circuit.tcl'
 t-faults_brief: $(HANDRES) $(LAYGEOM)

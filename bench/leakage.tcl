@@ -7,7 +7,8 @@
 # its own supply so the current is reported per block. Standby state: clock pins parked low (LBL and
 # GBL precharged), predecoded lines and write data low (controller disabled), read selects and word
 # lines low; cells hold a checkerboard (half 1, half 0); latches hold 0.
-#   i_standby  total VPWR current                 [uA]
+#   i_standby  total VPWR current                 [uA]  (FAIL when the cells lost their set state or the
+#              current has not settled: the two late averaging windows differ by more than 10 %)
 #   i_cells_cols, i_rows, i_clk, i_dly  per block  [uA]
 source [file join [file dirname [info script]] lib.tcl]
 set opts [bench::init leakage $argv]
@@ -70,9 +71,14 @@ foreach {k n} {i_COL i_cells_cols i_ROW i_rows i_CK i_clk i_DLY i_dly} {
   bench::fig $n $x uA %.4g
   if {$x eq "" || $tot eq ""} { set tot "" } else { set tot [expr {$tot + $x}] }
 }
-bench::fig i_standby [expr {$held ? $tot : ""}] uA %.4g
-# settling: the two late windows agree (summed over the blocks)
+# settling: the two late windows agree (summed over the blocks); the standby figure is held only when
+# they agree within SETTLE_MAX (a current still decaying at 400 ns is not the standby leakage)
+set SETTLE_MAX 0.10
 set ta 0; set tb 0
 foreach b {COL ROW CK DLY} { set a [ua $d j_$b]; set bb [ua $d i_$b]; if {$a eq "" || $bb eq ""} { set ta ""; break }; set ta [expr {$ta + $a}]; set tb [expr {$tb + $bb}] }
-bench::fig i_settle_err [expr {$ta eq "" || $tb == 0 ? "" : abs($ta - $tb)/abs($tb)}] frac %.3g
+set err [expr {$ta eq "" || $tb == 0 ? "" : abs($ta - $tb)/abs($tb)}]
+set settled [expr {$err ne "" && $err <= $SETTLE_MAX}]
+if {!$settled} { puts stderr "leakage: the supply current has not settled (late windows differ by [expr {$err eq "" ? "?" : [format %.3g $err]}], limit $SETTLE_MAX)" }
+bench::fig i_standby [expr {$held && $settled ? $tot : ""}] uA %.4g
+bench::fig i_settle_err $err frac %.3g
 bench::finish

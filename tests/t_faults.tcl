@@ -12,6 +12,7 @@
 #   layout_strip    tests/t_layout_strip.tcl            LBL-GBL short in the periphery strip (LVS)
 #   layout_drvcol   tests/t_layout_drvcol.tcl           a predecode stub cut in the driver column (LVS)
 #   cosim           tests/t_cosim.tcl                   predecoder select lines swapped (co-simulation)
+#   bench_guards    tests/t_bench_guards.tcl            the benches' own guards (lost state, unsettled, killed ngspice)
 # This script reads their logs in RESDIR (written by tests/runtest.tcl) and finds each fault's verdict
 # line. A fault whose line is missing, or whose log shows the check did not go red, is NOT caught; the
 # script exits 1 if any fault is not caught (a brief fault that the design's margins absorb is shown as
@@ -54,6 +55,12 @@ set F {
     {^ok\s+fault RS0 shorted to LBL0 -> (lvs rf_bitcell_2r1w FAIL.*)$}                         ok
   {driver column: a predecode stub cut}       {LVS drvcol}                                 layout_drvcol
     {^ok\s+fault: word 5's R0 PB stub cut .* -> (lvs drvcol FAIL.*)$}                          ok
+  {leakage bench: cells that cannot hold their state} {bench guard: i_standby FAIL}       bench_guards
+    {^ok\s+cells that cannot hold their state -> (i_standby FAIL)$}                            ok
+  {leakage bench: supply current not settled at 400 ns} {bench guard: i_standby FAIL}     bench_guards
+    {^ok\s+supply current not settled at 400 ns -> (i_standby FAIL.*)$}                        ok
+  {ngspice killed during a bench}             {bench guard: exit 2, no result file}        bench_guards
+    {^ok\s+killed ngspice: (exit 2, no result file written.*)$}                                ok
 }
 set md [list "| fault | check | expected | caught | evidence |" "|---|---|---|---|---|"]
 set nok 0; set nbad 0; set nabs 0
