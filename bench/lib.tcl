@@ -155,17 +155,17 @@ proc bench::context {variant {wires 1}} {
     # CK load of the 7 other bits (per bit: 2 LBL precharge pfets 0.52 and a GBL one 0.42, GBL foot
     # 1.26, latch transmission nfet 0.42) and of the row NAND3 clock inputs (the decoder adds the rows
     # it drives itself; the other rows' clock inputs are loads: see bench::decoder)
-    lappend L "XLCKP$p 0 CK$p 0 VPWR sky130_fd_pr__pfet_01v8 w=0.52 l=0.15 mult=14"
-    lappend L "XLCKG$p 0 CK$p 0 VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=7"
-    lappend L "XLCKF$p 0 CK$p 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 mult=7"
-    lappend L "XLCKN$p 0 CK$p 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=7"
+    lappend L "XLCKP$p 0 CK$p 0 VPWR sky130_fd_pr__pfet_01v8 w=0.52 l=0.15 m=14"
+    lappend L "XLCKG$p 0 CK$p 0 VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=7"
+    lappend L "XLCKF$p 0 CK$p 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 m=7"
+    lappend L "XLCKN$p 0 CK$p 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=7"
     # CKB load of the 7 other latches: transmission pfet and clocked-inverter nfet 0.42
-    lappend L "XLCKBP$p 0 CKB$p 0 VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 mult=7"
-    lappend L "XLCKBN$p 0 CKB$p 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=7"
+    lappend L "XLCKBP$p 0 CKB$p 0 VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 m=7"
+    lappend L "XLCKBN$p 0 CKB$p 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=7"
     # CKD load: keeper NANDs of the 7 other bits (2 per bit)
-    lappend L "XLKN$p 0 CKD$p 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=14"
-    lappend L "XLKP$p 0 CKD$p 0 VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 mult=14"
-    lappend L "XOUTLD$p 0 DOUT$p 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=2"
+    lappend L "XLKN$p 0 CKD$p 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=14"
+    lappend L "XLKP$p 0 CKD$p 0 VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 m=14"
+    lappend L "XOUTLD$p 0 DOUT$p 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2"
   }
   if {$wires} {
     # met1 wire estimates from the hand analysis' wire plan: bitlines (LBL, WBL) c_bl = [format %.3g $cb] F/um,
@@ -213,13 +213,13 @@ proc bench::decoder {port ck sched {wires 1}} {
   }
   set nu [llength $used]
   # clock inputs of the row drivers not simulated (NAND3: nfet 0.63, hvt pfet 0.42)
-  lappend L "XLRCN$port 0 $ck 0 0 sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 mult=[expr {32-$nu}]"
-  lappend L "XLRCP$port 0 $ck 0 VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 mult=[expr {32-$nu}]"
+  lappend L "XLRCN$port 0 $ck 0 0 sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 m=[expr {32-$nu}]"
+  lappend L "XLRCP$port 0 $ck 0 VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 m=[expr {32-$nu}]"
   for {set w 0} {$w < 32} {incr w} {
     if {$w in $used} {
       lappend L "XRD${port}_$w PA${port}_[expr {$w >> 3}] PB${port}_[expr {$w & 7}] $ck ${rl}_$w VPWR VGND rowdrv"
       set m [expr {$port eq "W" ? 14 : 7}]
-      lappend L "XLD_${rl}_$w 0 ${rl}_$w 0 0 sky130_fd_pr__nfet_01v8 w=[expr {$port eq "W" ? 0.42 : 0.64}] l=0.15 mult=$m"
+      lappend L "XLD_${rl}_$w 0 ${rl}_$w 0 0 sky130_fd_pr__nfet_01v8 w=[expr {$port eq "W" ? 0.42 : 0.64}] l=0.15 m=$m"
       if {$wires} { lappend L "CW_${rl}_$w ${rl}_$w 0 [format %.4g [expr {8*$h(cell_w)*$h(c_m1)}]]" }
     } else {
       lappend L "V${rl}_$w ${rl}_$w 0 0"

@@ -42,7 +42,7 @@ proc deck {mode} {
   if {$mode eq "delay"} {
     # word 0 on port 0 through its real row driver; clock qualifies it
     lappend L "VPA PA 0 $V" "XRD0 PA VPWR CK0 RS0_0 VPWR VGND rowdrv"
-    lappend L "XLD_RS0_0 0 RS0_0 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 mult=7"
+    lappend L "XLD_RS0_0 0 RS0_0 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 m=7"
     for {set w 1} {$w < 32} {incr w} { lappend L "VRS0_$w RS0_$w 0 0" }
   } else {
     lappend L "VN VN 0 $vn"
