@@ -24,6 +24,7 @@
 #   t_lbl      internal read clock CK0 (50 %) -> LBL0A of bit 0 at 50 % (falling), cycle A          [ps]
 #   e_read     supply charge x VDD per 8-bit port access: mean over C-F of the cycle's energy / 2
 #              (both ports read in each), clock buffers, delay elements, row drivers included         [pJ]
+#   e_cyc4..7, e_lbl8, e_out8, e_pulse   the energy of each cycle C-F and its split (below, at e_read) [pJ]
 #   i_standby  (-standby 1 only) VPWR current at the DC operating point of the standby state (below).
 #              Off by default: the operating point of the flat extracted macro with its 256 latches does
 #              not converge reliably (direct Newton ran 20 min at some corners; the gmin/source-stepping
@@ -251,6 +252,25 @@ set es {}
 set np [expr {$eport eq "both" ? 2.0 : 1.0}]
 for {set k 4} {$k <= 7} {incr k} { set qk [num q_$k]; if {$qk ne ""} { lappend es [expr {-$qk*$V/$np}] } }
 bench::fig e_read [expr {[llength $es] == 4 ? ([tcl::mathop::+ {*}$es]/4.0)*1e12 : ""}] pJ
+# energy by evaluation cycle (both ports together; -eport both only) and what it splits into. In C-F the
+# outputs make, in 8-bit units (transitions of all 8 DOUT of a port): C 1 (port 0 0->1; port 1 1->1),
+# D 3 (port 0 1->1: the latch passes the precharged GB when it opens, so the outputs fall and rise
+# again; port 1 1->0), E 3 (port 0 1->0; port 1 0->0: its outputs rise and fall again), F 1 (port 1
+# 0->1); the LBLs discharge (8-bit units) C 1, D 2, E 1, F 0. Hence
+#   e_lbl8   = C - F               the 8 LBLs that discharge against 8 that stay high (with all that follows)
+#   e_out8   = (D - 2C + F)/2      one 8-bit output transition (latch output, output driver, DOUT wire, load)
+#   e_pulse  = e_out8 / 2          per 8-bit port access, random data: the share spent on the pulses of
+#                                  the unchanged reads (1->1 on port 0, 0->0 on port 1)
+if {$eport eq "both"} {
+  for {set k 4} {$k <= 7} {incr k} { set qk [num q_$k]; bench::fig e_cyc$k [expr {$qk eq "" ? "" : -$qk*$V*1e12}] pJ }
+  if {[llength $es] == 4} {
+    lassign [lmap e $es {expr {2*$e*1e12}}] eC eD eE eF
+    bench::fig e_lbl8 [expr {$eC - $eF}] pJ
+    set eo [expr {($eD - 2*$eC + $eF)/2.0}]
+    bench::fig e_out8 $eo pJ
+    bench::fig e_pulse [expr {$eo/2.0}] pJ
+  } else { foreach n {e_lbl8 e_out8 e_pulse} { bench::fig $n "" pJ } }
+}
 # ---- standby leakage: DC operating point, every input low (clock pins parked low), every cell holding
 # Q = 1. The transient cannot give it: after the last access the supply current still decays (high-
 # impedance stack nodes charging through leakage; 136 nA 12 ns after the last clock, 27 nA after 100 ns,

@@ -51,6 +51,20 @@ foreach r $SPEC {
   }
 }
 lappend md "" "Layout: $np row-corners pass, $nf fail."
+# where the read energy goes (bench/macro.tcl: the four evaluation cycles C-F, both ports, and their split)
+lappend md "" "## Read energy by cycle (both ports per cycle) and its split" ""
+lappend md "bench/macro.tcl, cycles C-F: C port 0 0->1 / port 1 1->1, D 1->1 / 1->0, E 1->0 / 0->0, F 0->0 / 0->1. e_lbl8 = C - F (8 LBLs discharging against 8 staying high), e_out8 = (D - 2C + F)/2 (one 8-bit output transition), e_pulse = e_out8/2: the share of e_read spent, for random data, on the output pulses of unchanged reads (the output latch passes the precharged GB when it opens)." ""
+lappend md "| corner | netlist | C | D | E | F | e_read | e_lbl8 | e_out8 | e_pulse | e_pulse / e_read |" "|---|---|---|---|---|---|---|---|---|---|---|"
+foreach c $SPEC_SHORT {
+  foreach {tag name} {sch macro pex layout} {
+    set v {}
+    foreach n {e_cyc4 e_cyc5 e_cyc6 e_cyc7 e_read e_lbl8 e_out8 e_pulse} { set x [fig $opt(-results)/$tag macro $c $n]; lappend v [expr {$x eq "" ? "-" : $x}] }
+    set er [lindex $v 4]; set ep [lindex $v 7]
+    lappend v [expr {[string is double -strict $er] && [string is double -strict $ep] && $er > 0 ? [format %.2f [expr {$ep/$er}]] : "-"}]
+    lappend md "| [join $c /] | $name | [join $v { | }] |"
+  }
+}
+lappend md "" "(pJ; C-F are whole cycles with both ports reading, e_read is per 8-bit port access.)"
 set f [open $opt(-out).tmp w]; puts $f [join $md \n]; close $f
 file rename -force $opt(-out).tmp $opt(-out)
 puts "report_macro: $np pass, $nf fail -> $opt(-out)"
