@@ -74,6 +74,11 @@ namespace eval plan {
   #      and leaks ~170 pA per device at FF
   variable dly_n      {nfet_01v8     0.42 0.25}
   variable dly_p      {pfet_01v8     0.42 0.25}
+  #      the chain's last stage is the driver of the delayed clock CKD: it loads the 16 keeper-NAND inputs of
+  #      its port and the CKD line across the strip (a minimum L = 0.25 inverter took ~0.6 ns for that at SS,
+  #      which put T_keeper at 2 T_MAX); L = 0.18 leaks 7 nA/um at FF, 110 C (0.13 um pfet of L 0.15: 127)
+  variable dly_drv_n  {nfet_01v8     0.84 0.18}
+  variable dly_drv_p  {pfet_01v8     1.68 0.18}
 
   # ---- row (read-select) driver: NAND3(PA, PB, RCLK) + inverter, drives 8 cells of a row
   variable row_nand_n {nfet_01v8     1.26 0.15}

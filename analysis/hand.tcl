@@ -191,10 +191,20 @@ proc t_lblfall {c wk cl} {
   if {$inet <= 0} { return 1e-6 }
   return [expr {$cl*$v/2.0/$inet}]
 }
-proc t_delay {c n} {
+# the delayed clock CKD of one port: the CKD inputs of its 16 keeper NANDs and the line across the strip
+proc c_ckd {c} { return [expr {2*$::plan::bits*[cgate {knand_n knand_p} $c] + $::plan::bits*$::plan::cell_w*$::c_clk}] }
+# one chain stage loaded by the next (L = 0.25)
+proc t_stage {c} {
   set cs [expr {[cgate {dly_n dly_p} $c] + [cjunc {dly_n dly_p} $c]}]
-  set tr [tgate $cs [iavg dly_p $c] $c]; set tf [tgate $cs [iavg dly_n $c] $c]
-  return [expr {$n*($tr+$tf)/2.0}]
+  return [expr {([tgate $cs [iavg dly_p $c] $c] + [tgate $cs [iavg dly_n $c] $c])/2.0}]
+}
+# the delay element of n inverters (n >= 2): n - 2 chain stages, the chain stage that drives the driver's
+# gate, and the driver (CKD rising: its pfet) with the CKD load
+proc t_delay {c n} {
+  set cpre [expr {[cgate {dly_drv_n dly_drv_p} $c] + [cjunc {dly_n dly_p} $c]}]
+  set tpre [expr {([tgate $cpre [iavg dly_p $c] $c] + [tgate $cpre [iavg dly_n $c] $c])/2.0}]
+  set tdrv [tgate [expr {[c_ckd $c] + [cjunc {dly_drv_n dly_drv_p} $c]}] [iavg dly_drv_p $c] $c]
+  return [expr {($n-2)*[t_stage $c] + $tpre + $tdrv}]
 }
 proc t_knand {c wk2} {
   # keeper NAND output falls (two series nfets) onto the PK2 gate
@@ -249,8 +259,8 @@ for {set it 0} {$it < 6} {incr it} {
   set tmax_ss [expr {[t_row $SS] + [t_lblfall $SS $w1 $cl_ss]}]
   # delay element: even stage count so that T_keeper >= 1.25 T_MAX at SS
   set need [expr {$plan::tk_ratio_paper*$tmax_ss - [t_knand $SS [expr {$w0-$w1}]]}]
-  set ts [t_delay $SS 1]
-  set nstage [expr {max(2, 2*int(ceil($need/$ts/2.0)))}]
+  set nstage 2
+  while {[t_delay $SS $nstage] < $need && $nstage < 40} { incr nstage 2 }
   # case 1 at FF: PK1 alone holds the NAND output at or below the reference UGN level for T_keeper
   set tk_ff [expr {[t_delay $FF $nstage] + [t_knand $FF [expr {$w0-$w1}]]}]
   set cl_ff [dict get [c_lbl $FF $w0] total]
@@ -409,7 +419,8 @@ out "| LBL to VDD/2 | C_LBL [fs $cl_ss]F | stack [fs [expr {0.5*([D ion_hi $SS]+
 out "| **T_MAX** | | | **[fs $tmax_ss]s** |"
 out ""
 set tk_ss [expr {[t_delay $SS $nstage] + [t_knand $SS $w2]}]
-out "Delay element: a chain of $nstage inverters (n [W $plan::dly_n]/[Lr $plan::dly_n], p hvt [W $plan::dly_p]/[Lr $plan::dly_p]), stage delay [fs [t_delay $SS 1]]s at SS;"
+out "Delay element: a chain of $nstage inverters, [expr {$nstage-1}] of them n [W $plan::dly_n]/[Lr $plan::dly_n], p [W $plan::dly_p]/[Lr $plan::dly_p] (standard pfet; stage delay [fs [t_stage $SS]]s at SS),"
+out "the last the CKD driver n [W $plan::dly_drv_n]/[Lr $plan::dly_drv_n], p [W $plan::dly_drv_p]/[Lr $plan::dly_drv_p] into C_CKD = [fs [c_ckd $SS]]F (16 keeper-NAND inputs and the line across the strip);"
 out "T_keeper = T_delay + T_NAND = [fs [t_delay $SS $nstage]]s + [fs [t_knand $SS $w2]]s = [fs $tk_ss]s;"
 out "the stage count is the smallest even number with T_keeper >= 1.25 T_MAX at SS."
 out ""
@@ -483,7 +494,7 @@ proc e_read {c w0 w2 nstage} {
   set c_pk2 [expr {$w2*[D cg_c_ph1 $c] + [cjunc {knand_n knand_p} $c]}]
   set e_pk2 [expr {$b*1.5*$c_pk2*$v*$v}]
   set cs [expr {[cgate {dly_n dly_p} $c] + [cjunc {dly_n dly_p} $c]}]
-  set e_dly [expr {$nstage*$cs*$v*$v + 2*$b*[cgate {knand_n knand_p} $c]*$v*$v}]
+  set e_dly [expr {(($nstage-1)*$cs + [cgate {dly_drv_n dly_drv_p} $c] + [cjunc {dly_drv_n dly_drv_p} $c] + [c_ckd $c])*$v*$v}]
   # output: latch node and pin toggle with probability 1/2
   set e_out [expr {$b*0.5*($::plan::c_out_pin*1e-15 + 2*[cgate {inv_n inv_p} $c])*$v*$v}]
   set tot [expr {$e_clk+$e_row+$e_lbl+$e_data+$e_pk2+$e_dly+$e_out}]
@@ -528,7 +539,7 @@ lappend L rows "$nrow row drivers (inverter hvt pfet off)" [expr {$nrow*$i_row}]
 set i_ck [expr {[D ioff_ckb1_n $FF] + [D ioff_ckb2_p $FF]}]
 lappend L clk "3 clock buffers" [expr {3*$i_ck}]
 # delay element per port: half the stages have the hvt pfet off, half the nfet
-set i_dly [expr {$nstage*0.5*([D ioff_dly_n $FF]+[D ioff_dly_p $FF])}]
+set i_dly [expr {($nstage-1)*0.5*([D ioff_dly_n $FF]+[D ioff_dly_p $FF]) + 0.5*([D ioff_dly_drv_n $FF]+[D ioff_dly_drv_p $FF])}]
 lappend L dly "$plan::rports delay elements ($nstage stages)" [expr {$plan::rports*$i_dly}]
 # write drivers: WBL parked low -> second inverter hvt pfet off, first inverter nfet off
 set i_wd [expr {[D ioff_wdrv_n $FF] + [D ioff_wdrv_p $FF]}]
@@ -604,7 +615,7 @@ out "|---|---|---|---|"
 out "| PK0 (standard keeper) | $plan::keeper_model | $w0 | $KLEN |"
 out "| PK1 (fixed keeper) | $plan::keeper_model | $w1 | $KLEN |"
 out "| PK2 (conditional keeper) | $plan::keeper_model | $w2 | $KLEN |"
-out "| delay element | $nstage inverters, n [W $plan::dly_n]/[Lr $plan::dly_n], p [lindex $plan::dly_p 0] [W $plan::dly_p]/[Lr $plan::dly_p] | | |"
+out "| delay element | $nstage inverters: [expr {$nstage-1}] x n [W $plan::dly_n]/[Lr $plan::dly_n], p [lindex $plan::dly_p 0] [W $plan::dly_p]/[Lr $plan::dly_p]; CKD driver n [W $plan::dly_drv_n]/[Lr $plan::dly_drv_n], p [lindex $plan::dly_drv_p 0] [W $plan::dly_drv_p]/[Lr $plan::dly_drv_p] | | |"
 foreach {tag role} [dev::roles] {
   if {[string match c_* $tag]} continue
   out "| $tag | [lindex $role 0] | [W $role] | [Lr $role] |"

@@ -1008,7 +1008,7 @@ set nrow [draw_rowdrv]
 cellname create ckbuf; load ckbuf; drc off
 set nck [draw_invrow ckbuf ckbuf {{XP1 XN1 1} {XP2 XN2 auto}} {A CKN CK} {out1pin 1}]
 cellname create drvdly; load drvdly; drc off
-set ndl [draw_invrow drvdly dly {{XP1 XN1 1} {XP2 XN2 1} {XP3 XN3 1} {XP4 XN4 1} {XP5 XN5 1} {XP6 XN6 1}} {A - Y} {}]
+set ndl [draw_invrow drvdly dly {{XP1 XN1 1} {XP2 XN2 1} {XP3 XN3 1} {XP4 XN4 1} {XP5 XN5 1} {XP6 XN6 2}} {A - Y} {}]
 if {$nrow || $nck || $ndl} { puts "ERROR: leaf cell DRC (rowdrv $nrow ckbuf $nck drvdly $ndl)" }
 if {[info exists env(DRVCOL_STAGE)] && $env(DRVCOL_STAGE) eq "cells"} { quit -noprompt }
 load_pgeom

@@ -151,7 +151,9 @@ set dsp  0.27  ;# diffusion spacing
 # pair's output), lower = its second inverter (li from OUTa). A and Y come out on met2 stubs at the top.
 proc draw_dly {} {
   global cend cmid dsp dg
-  set Ld [sameL dly XP1 dly XN1 dly XP2 dly XN2 dly XP3 dly XN3 dly XP4 dly XN4 dly XP5 dly XN5 dly XP6 dly XN6]
+  # each inverter's pfet and nfet share one poly line (one L per stage; the last stage, the CKD driver, may
+  # have another L and wider devices: the rows take the widest device)
+  for {set i 1} {$i <= 6} {incr i} { set Ls($i) [sameL dly XP$i dly XN$i] }
   set cout 0.35                          ;# output end region (room for the input contact beside it)
   set yvg 0.15                           ;# VGND rail centre (met1 0.30 wide)
   set ynb 0.45
@@ -168,7 +170,12 @@ proc draw_dly {} {
   set x 0.30; set prevout ""
   for {set p 0} {$p < 3} {incr p} {
     set a [expr {2*$p+1}]; set b [expr {2*$p+2}]
-    set s [strip $x [list [list c oa $cout] [list g ga $Ld] [list c sup $cmid] [list g gb $Ld] [list c ob $cout]]]
+    # a pair of unequal widths (the CKD driver after a chain stage): the width step sits mid-way in a supply
+    # region wide enough that each gate keeps 0.25 of its own diffusion (poly.7); a gate shorter than 0.25
+    # gets a wider output region, so that OUTb's li column stays 0.17 from its input contact (li.3)
+    set cm [expr {abs([W dly XN$a]-[W dly XN$b]) > 1e-9 || abs([W dly XP$a]-[W dly XP$b]) > 1e-9 ? 0.53 : $cmid}]
+    set co [expr {$Ls($b) < 0.25 - 1e-9 ? 0.46 : $cout}]
+    set s [strip $x [list [list c oa $cout] [list g ga $Ls($a)] [list c sup $cm] [list g gb $Ls($b)] [list c ob $co]]]
     lassign [dict get $s ga] ga1 ga2; lassign [dict get $s gb] gb1 gb2
     set xe [dict get $s end]
     # diffusion: each device covers its source/drain regions

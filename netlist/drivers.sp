@@ -30,9 +30,11 @@ XP2 WBL WDN VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=2.52 l=0.15
 XN2 WBL WDN VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 .ends wdrv
 
-* delay element: 6 inverters (L = 0.25, standard pfet: it tracks the LBL path over the
-* corners, the hvt pfet does not), in phase with the clock; CKD -> keeper NANDs.
-* Stage count and length from the T_keeper/T_MAX bench (reports/spec_check.md).
+* delay element: 6 inverters, in phase with the clock; CKD -> the 16 keeper NANDs of the port.
+* Five L = 0.25 stages (standard pfet: they track the LBL path over the corners, the hvt pfet does not)
+* and the CKD driver (L = 0.18: 7 nA/um off at FF, 110 C), sized for the CKD load: a minimum L = 0.25
+* last stage took ~0.6 ns into it at SS and put T_keeper at 2 T_MAX instead of the design point.
+* Stage count and sizes from the T_keeper/T_MAX bench (bench/read.tcl tk_ratio, reports/spec_check.md).
 .subckt dly A Y VPWR VGND
 XP1 D1 A VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
 XN1 D1 A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
@@ -44,6 +46,6 @@ XP4 D4 D3 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
 XN4 D4 D3 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
 XP5 D5 D4 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
 XN5 D5 D4 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
-XP6 Y D5 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
-XN6 Y D5 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+XP6 Y D5 VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.68 l=0.18
+XN6 Y D5 VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
 .ends dly

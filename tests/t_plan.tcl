@@ -27,8 +27,10 @@ set map {
   ckb2_p     {drivers.sp ckbuf {XP2}}
   wdrv_n     {drivers.sp wdrv {XN2}}
   wdrv_p     {drivers.sp wdrv {XP2}}
-  dly_n      {drivers.sp dly {XN1}}
-  dly_p      {drivers.sp dly {XP1}}
+  dly_n      {drivers.sp dly {XN1 XN2 XN3 XN4 XN5}}
+  dly_p      {drivers.sp dly {XP1 XP2 XP3 XP4 XP5}}
+  dly_drv_n  {drivers.sp dly {XN6}}
+  dly_drv_p  {drivers.sp dly {XP6}}
   row_nand_n {drivers.sp rowdrv {XN1 XN2}}
   row_nand_p {drivers.sp rowdrv {XP1 XP2 XP3}}
   out_n      {read_path.sp outdrv {XN}}

@@ -17,6 +17,8 @@ Symbols: W, L in um; currents from the runs are quoted at their corner.
 | ckb1_p | pfet_01v8_hvt | 4.2/0.15 | 0.807 V | 407 uA | 141 pA |
 | ckb2_n | nfet_01v8 | 8.4/0.15 | 0.673 V | 2.83 mA | 84 pA |
 | ckb2_p | pfet_01v8_hvt | 16.8/0.15 | 0.797 V | 1.67 mA | 567 pA |
+| dly_drv_n | nfet_01v8 | 0.84/0.18 | 0.685 V | 212 uA | 8.34 pA |
+| dly_drv_p | pfet_01v8 | 1.68/0.18 | 0.646 V | 171 uA | 5.19 nA |
 | dly_n | nfet_01v8 | 0.42/0.25 | 0.593 V | 90.5 uA | 52.7 pA |
 | dly_p | pfet_01v8 | 0.42/0.25 | 0.655 V | 30.4 uA | 170 pA |
 | gbl_keep | pfet_01v8_hvt | 0.42/0.5 | 0.146 V | 53.2 uA | 55.7 fA |
@@ -132,10 +134,10 @@ Case 1 (only PK1 on during T_keeper): LBL droop integrated from VDD with Vn_ref 
 C_LBL dV/dt = W1 I_K(V_NAND(V), VDD - V) - 16 I_stack(Vn_ref), until T_keeper at FF; PK1 is the
 smallest width (>= 0.42) with V_NAND(T_keeper) <= Vn_ref.
 
-- T_keeper at FF = 177 ps; droop with W1 = 0.42: V_LBL = 1.964 V, V_NAND = 0.000 V (limit 0.400 V).
+- T_keeper at FF = 166 ps; droop with W1 = 0.42: V_LBL = 1.965 V, V_NAND = 0.000 V (limit 0.400 V).
 - with a minimum PK1 (0.42): V_NAND = 0.000 V; the criterion alone would accept PK1 down to W = 0.0 um.
 - **W(PK1) = 0.42, W(PK2) = 0.42, lambda = W1/W2 = 1.000** (paper: 0.25/0.75 = 0.333).
-- Case 1 does not bind at the reference level: 16 I_stack(Vn_ref) T_keeper / C_LBL = 0.020 V of droop
+- Case 1 does not bind at the reference level: 16 I_stack(Vn_ref) T_keeper / C_LBL = 0.019 V of droop
   without any keeper. PK1 is kept at the minimum width against coupling and charge-sharing noise at the start
   of evaluation (the paper: the standard keeper is required for the 2-3 inversion delays before PK2), and
   PK2 is the smallest device the UGNM allows: the target needs W(PK0) >= 0.42, so PK2 = max(0.42, 0.42 - W(PK1)).
@@ -143,7 +145,7 @@ smallest width (>= 0.42) with V_NAND(T_keeper) <= Vn_ref.
   199 fJ per 8-bit access at FF against 66.2 fJ, for UGNM the target does not need.
   Re-derived **lambda = 1.000** (the minimum devices bind, not case 1).
 - Case-1 UGN level of this design (noise at which the NAND output reaches the noise by T_keeper, PK1 alone):
-  **0.653 V**; with PK1 at a quarter of its strength 0.643 V; with T_keeper doubled 0.609 V.
+  **0.659 V**; with PK1 at a quarter of its strength 0.648 V; with T_keeper doubled 0.613 V.
   The CKP design's robustness is min(case 1, case 2) = 0.589 V at FF.
 
 ## 5. T_MAX, the delay element and T_keeper/T_MAX
@@ -160,43 +162,44 @@ The clock buffer from the macro pin (shown for the budget) adds equally to T_MAX
 | LBL to VDD/2 | C_LBL 18 fF | stack 96.3 uA - PK1 8.13 uA | 165 ps |
 | **T_MAX** | | | **244 ps** |
 
-Delay element: a chain of 10 inverters (n 0.42/0.25, p hvt 0.42/0.25), stage delay 32 ps at SS;
-T_keeper = T_delay + T_NAND = 320 ps + 17.4 ps = 337 ps;
+Delay element: a chain of 6 inverters, 5 of them n 0.42/0.25, p 0.42/0.25 (standard pfet; stage delay 32 ps at SS),
+the last the CKD driver n 0.84/0.18, p 1.68/0.18 into C_CKD = 18.4 fF (16 keeper-NAND inputs and the line across the strip);
+T_keeper = T_delay + T_NAND = 290 ps + 17.4 ps = 307 ps;
 the stage count is the smallest even number with T_keeper >= 1.25 T_MAX at SS.
 
 Tracking over the 27 PVT points (T_MAX and T_keeper at each):
 
 | corner | T_MAX | T_keeper | T_keeper/T_MAX |
 |---|---|---|---|
-| tt/-40/1.62 | 168 ps | 343 ps | 2.04 |
-| tt/-40/1.80 | 139 ps | 263 ps | 1.89 |
-| tt/-40/1.98 | 123 ps | 219 ps | 1.78 |
-| tt/27/1.62 | 180 ps | 306 ps | 1.70 |
-| tt/27/1.80 | 152 ps | 248 ps | 1.63 |
-| tt/27/1.98 | 135 ps | 213 ps | 1.58 |
-| tt/110/1.62 | 196 ps | 277 ps | 1.41 |
-| tt/110/1.80 | 169 ps | 235 ps | 1.39 |
-| tt/110/1.98 | 151 ps | 208 ps | 1.38 |
-| ss/-40/1.62 | 210 ps | 402 ps | 1.92 |
-| ss/-40/1.80 | 170 ps | 303 ps | 1.79 |
-| ss/-40/1.98 | 146 ps | 249 ps | 1.70 |
-| ss/27/1.62 | 224 ps | 366 ps | 1.63 |
-| ss/27/1.80 | 186 ps | 292 ps | 1.57 |
-| ss/27/1.98 | 162 ps | 249 ps | 1.53 |
-| ss/110/1.62 | 244 ps | 337 ps | 1.38 |
-| ss/110/1.80 | 207 ps | 283 ps | 1.37 |
-| ss/110/1.98 | 183 ps | 249 ps | 1.36 |
-| ff/-40/1.62 | 142 ps | 296 ps | 2.09 |
-| ff/-40/1.80 | 119 ps | 230 ps | 1.93 |
-| ff/-40/1.98 | 106 ps | 194 ps | 1.83 |
-| ff/27/1.62 | 148 ps | 259 ps | 1.75 |
-| ff/27/1.80 | 128 ps | 213 ps | 1.66 |
-| ff/27/1.98 | 115 ps | 185 ps | 1.61 |
-| ff/110/1.62 | 164 ps | 232 ps | 1.42 |
-| ff/110/1.80 | 143 ps | 199 ps | 1.39 |
-| ff/110/1.98 | 130 ps | 177 ps | 1.36 |
+| tt/-40/1.62 | 168 ps | 318 ps | 1.89 |
+| tt/-40/1.80 | 139 ps | 244 ps | 1.75 |
+| tt/-40/1.98 | 123 ps | 203 ps | 1.66 |
+| tt/27/1.62 | 180 ps | 284 ps | 1.58 |
+| tt/27/1.80 | 152 ps | 230 ps | 1.51 |
+| tt/27/1.98 | 135 ps | 198 ps | 1.47 |
+| tt/110/1.62 | 196 ps | 256 ps | 1.30 |
+| tt/110/1.80 | 169 ps | 218 ps | 1.29 |
+| tt/110/1.98 | 151 ps | 193 ps | 1.27 |
+| ss/-40/1.62 | 210 ps | 376 ps | 1.79 |
+| ss/-40/1.80 | 170 ps | 283 ps | 1.67 |
+| ss/-40/1.98 | 146 ps | 232 ps | 1.59 |
+| ss/27/1.62 | 224 ps | 338 ps | 1.51 |
+| ss/27/1.80 | 186 ps | 270 ps | 1.46 |
+| ss/27/1.98 | 162 ps | 230 ps | 1.42 |
+| ss/110/1.62 | 244 ps | 307 ps | 1.26 |
+| ss/110/1.80 | 207 ps | 258 ps | 1.25 |
+| ss/110/1.98 | 183 ps | 227 ps | 1.24 |
+| ff/-40/1.62 | 142 ps | 268 ps | 1.90 |
+| ff/-40/1.80 | 119 ps | 210 ps | 1.76 |
+| ff/-40/1.98 | 106 ps | 177 ps | 1.67 |
+| ff/27/1.62 | 148 ps | 239 ps | 1.61 |
+| ff/27/1.80 | 128 ps | 196 ps | 1.54 |
+| ff/27/1.98 | 115 ps | 171 ps | 1.49 |
+| ff/110/1.62 | 164 ps | 216 ps | 1.32 |
+| ff/110/1.80 | 143 ps | 185 ps | 1.29 |
+| ff/110/1.98 | 130 ps | 166 ps | 1.27 |
 
-Re-derived: **T_keeper/T_MAX = 1.38 at SS** (design point), 1.36..2.09 over the corners (lowest at ss/110/1.98).
+Re-derived: **T_keeper/T_MAX = 1.26 at SS** (design point), 1.24..1.90 over the corners (lowest at ss/110/1.98).
 The inverter chain (nfet + hvt pfet) and the LBL path (row driver + nfet/LVT stack) track within this band; the
 paper's 1.25 is kept as the SS design point because the ratio stays >= 1 at every corner, so PK2 never turns on
 before a worst-case LBL has crossed the NAND threshold. The T_keeper/T_MAX bench sweeps the chain and confirms.
@@ -225,9 +228,9 @@ LBL evaluation (internal clock at the LBL to LBL at 50 %) = T_MAX = 244 ps again
 | 8 selected LBLs, 1/2 discharge | 220 fJ | 252 fJ |
 | NAND outputs and GBLs, 1/2 switch | 77.6 fJ | 92.6 fJ |
 | PK2 gates of LBLs that stay high | 30.2 fJ | 34.2 fJ |
-| delay element and keeper-NAND inputs | 93.8 fJ | 112 fJ |
+| delay element and keeper-NAND inputs | 99.1 fJ | 119 fJ |
 | latch and output pins, 1/2 toggle | 95.9 fJ | 116 fJ |
-| **total** | **1.03 pJ** | **1.23 pJ** |
+| **total** | **1.04 pJ** | **1.23 pJ** |
 
 Spec: 1.5 pJ. Contention (keeper against the falling LBL) is left to the bench; at these keeper widths it is a few percent of the LBL term.
 
@@ -242,9 +245,9 @@ Spec: 1.5 pJ. Contention (keeper against the falling LBL) is left to the bench; 
 | latch | 16 latches + output drivers (4 inverters, one device off each) | 12.7 nA |
 | rows | 96 row drivers (inverter hvt pfet off) | 15.3 nA |
 | clk | 3 clock buffers | 2.67 nA |
-| dly | 2 delay elements (10 stages) | 2.23 nA |
+| dly | 2 delay elements (6 stages) | 6.31 nA |
 | wdrv | 8 write drivers | 1.57 nA |
-| **total** | | **108 nA** |
+| **total** | | **112 nA** |
 
 Per cell 249 pA (latch nfet 40.3 pA, hvt pfet 78 pA, read stack data-on 62.3 pA).
 With pfet_01v8 instead of hvt in the latch alone the cells would leak 2.37 uA more. Spec: 2 uA.
@@ -262,10 +265,10 @@ word lines RS0, RS1 and WWL are horizontal poly, the bitlines LBL0, LBL1 and WBL
 - width ~ 2 x (nfet W 0.42 + diff spacing 0.27) + 2 x ndiff-to-nwell 0.34 + 2 x nwell enclosure 0.18 + pdiff 0.42 + 0.20 (poly contact) = 3.04 um
 - **bitcell ~ 3.04 x 3.77 = 11.46 um^2** (brief: 30 um^2; design target 12 um^2).
 
-Macro: array 256 x 11.46 = 2.93e+03 um^2; periphery 1416 devices (per column 74: per port 2 LBLs x
+Macro: array 256 x 11.46 = 2.93e+03 um^2; periphery 1400 devices (per column 74: per port 2 LBLs x
 (precharge, PK1+PK2, keeper NAND), NAND merge, GBL, latch/output; write driver; rows 768: 96 NAND3+inverter row drivers;
-clock buffers and delay elements 56) x 1.2 um^2 = 1.7e+03 um^2; +25 % for power straps and pins:
-**macro ~ 0.00579 mm^2** (brief 0.02 mm^2; design target 0.006 mm^2); array efficiency 50.66 %.
+clock buffers and delay elements 40) x 1.2 um^2 = 1.68e+03 um^2; +25 % for power straps and pins:
+**macro ~ 0.00577 mm^2** (brief 0.02 mm^2; design target 0.006 mm^2); array efficiency 50.87 %.
 
 ## 10. First-milestone decision on the limits
 
@@ -278,10 +281,10 @@ clock buffers and delay elements 56) x 1.2 um^2 = 1.7e+03 um^2; +25 % for power 
 | ugnm | 0.35 V | 0.35 V | 0.589 V (CKP, min of case 1 and case 2) | confirmed |
 | snm | 250 mV | 250 mV | left to the butterfly bench (latch of minimum devices, hvt pull-ups) | confirmed |
 | wtrip | 0.2 VDD | 0.2 VDD | left to the write-trip bench | confirmed |
-| ileak | 2 uA | 2 uA | 0.108 uA | confirmed |
+| ileak | 2 uA | 2 uA | 0.112 uA | confirmed |
 | eread | 1.5 pJ | 1.5 pJ | 1.23 pJ (worst, ff/-40 C/1.98 V) | confirmed |
 | abit | 30 um^2 | 30 um^2 | 11.46 um^2 | confirmed |
-| amacro | 0.02 mm^2 | 0.02 mm^2 | 0.00579 mm^2 | confirmed |
+| amacro | 0.02 mm^2 | 0.02 mm^2 | 0.00577 mm^2 | confirmed |
 
 Each limit the hand analysis shows within reach stays as the brief wrote it; the margins are reported
 by the benches and the datasheet. A limit is revised only with a reason recorded in spec/spec.tcl.
@@ -293,7 +296,7 @@ by the benches and the datasheet. A limit is revised only with a reason recorded
 | PK0 (standard keeper) | pfet_01v8_hvt | 0.84 | 0.5 |
 | PK1 (fixed keeper) | pfet_01v8_hvt | 0.42 | 0.5 |
 | PK2 (conditional keeper) | pfet_01v8_hvt | 0.42 | 0.5 |
-| delay element | 10 inverters, n 0.42/0.25, p pfet_01v8 0.42/0.25 | | |
+| delay element | 6 inverters: 5 x n 0.42/0.25, p pfet_01v8 0.42/0.25; CKD driver n 0.84/0.18, p pfet_01v8 1.68/0.18 | | |
 | cell_pd | nfet_01v8 | 0.42 | 0.15 |
 | cell_pu | pfet_01v8_hvt | 0.42 | 0.15 |
 | cell_wpass | nfet_01v8 | 0.63 | 0.15 |
@@ -302,6 +305,8 @@ by the benches and the datasheet. A limit is revised only with a reason recorded
 | ckb1_p | pfet_01v8_hvt | 4.2 | 0.15 |
 | ckb2_n | nfet_01v8 | 8.4 | 0.15 |
 | ckb2_p | pfet_01v8_hvt | 16.8 | 0.15 |
+| dly_drv_n | nfet_01v8 | 0.84 | 0.18 |
+| dly_drv_p | pfet_01v8 | 1.68 | 0.18 |
 | dly_n | nfet_01v8 | 0.42 | 0.25 |
 | dly_p | pfet_01v8 | 0.42 | 0.25 |
 | gbl_keep | pfet_01v8_hvt | 0.42 | 0.5 |
