@@ -1,7 +1,8 @@
 # rf32x8_2r1w -- SKY130 32x8 2R1W dynamic register file with conditional keeper
 #
 #   make        the main job: preflight, hand analysis, spec table check, the macro layout signed off
-#               (DRC, LVS), the short spec check
+#               (DRC, LVS), the hand-over views, then the short spec check (last: it exits non-zero while
+#               any row fails, and names the row)
 #   make test   the CI form; last line "N passed, N failed", non-zero exit on any failure
 #
 # Every tool comes from the machine image; nothing is downloaded.
@@ -25,7 +26,7 @@ export PDK_ROOT SHARED
 .PHONY: all preflight refs hand spec-table rtl-test cosim macro post-macro lef lib views datasheet layout-cell layout drc lvs pex post-short mc mc500 bench-short sweep spec-short spec-report ckp-report faults-brief faults test clean
 .DELETE_ON_ERROR:
 
-all: preflight hand spec-table layout drc lvs spec-short views
+all: preflight hand spec-table layout drc lvs views spec-short
 
 # ---------------------------------------------------------------- preflight
 preflight:

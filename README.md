@@ -14,9 +14,10 @@ the specification table is `spec/spec.tcl`.
 
 `make` runs the preflight, the hand analysis (`reports/hand_analysis.md`), the specification table
 check, generates the layouts (bitcell, LBL slices, periphery strip, driver column, the macro
-`rf32x8_2r1w` and the trimmed `rf16x8_2r1w`) in `build/layout*/`, signs them off (`make drc lvs`) and
-runs the short spec check, then regenerates the hand-over views (`make views`: LEF, symbol, behavioural
-Verilog, Liberty from the committed characterisation results, datasheet). `make test` is the CI
+`rf32x8_2r1w` and the trimmed `rf16x8_2r1w`) in `build/layout*/`, signs them off (`make drc lvs`),
+regenerates the hand-over views (`make views`: LEF, symbol, behavioural Verilog, Liberty from the
+committed characterisation results, datasheet) and ends with the short spec check, which exits
+non-zero while any row fails (today: the read energy at 1.98 V, see Known limits). `make test` is the CI
 form (`.ci/run` calls it); its last line is `N passed, N failed` and it exits non-zero on any
 failure. `make -j$(nproc) test` runs the independent parts in parallel.
 
@@ -121,13 +122,15 @@ points, mismatch Monte Carlo (500 seeds in `reports/mc.md`), layout of the bitce
 whole macro (DRC/LVS clean, `make test` signs it off with planted faults), the co-simulation proof on the
 extracted trimmed macro, the behavioural view.
 
-**Known limits (post-layout, `reports/post_layout_macro.md`).** On the extracted macro the read path is
-about twice as slow and twice as costly as the schematic: the extracted wiring capacitance (clock lines,
-LBL routes through the strip, DOUT bars) roughly equals the gate load. With the clock buffers (x2.5) and
-output drivers (x2) sized for it, the extracted macro reads correctly at 250 MHz at every short corner
-and meets t_lbl (ss: 584 / 553 ps), but clock-to-read-data is 1.96 / 2.14 ns at ss/110 C / ss/-40 C
-(limit 1.6 ns) and the read energy is 2.0-3.6 pJ (limit 1.5 pJ) at every corner. These two rows fail
-post-layout; the limits stay. Porting note 3d gives the stage delays and the energy by net and the
-design changes still needed (row drivers off the read clock, one clock line per port in the strip,
-per-half precharge and keeper clocks, late precharge), tracked in the issues. The Liberty views describe
-the macro as built (its real, slower timing).
+**Known limits (`reports/spec_check.md`, `reports/post_layout_macro.md`, porting note 3d-3e).** The read
+energy row fails: pre-layout at every 1.98 V point (1.54-1.73 pJ, limit 1.5 pJ; every 1.62 V and 1.80 V
+point passes, at most 1.38 pJ), and on the extracted macro at every short corner (2.2-3.5 pJ). On the
+extracted macro the read path is about twice as slow and twice as costly as the schematic: the extracted
+wiring capacitance (clock lines, LBL routes through the strip, DOUT bars) roughly equals the gate load.
+It reads correctly at 250 MHz at every short corner and meets t_lbl (ss: 579 / 550 ps), but
+clock-to-read-data is 1.96 / 2.14 ns at ss/110 C / ss/-40 C (limit 1.6 ns). The limits stay; `make` and
+`make test` end with the spec check failing on the energy row. DOUT is valid from t_clk2q after the read
+clock's rising edge until the next rising edge: when the evaluate phase opens, the output latch passes its
+precharged input, so a port-0 output pulses low on a 1 -> 1 read and a port-1 output pulses high on a 0 -> 0
+read (about a fifth of the post-layout read energy). Porting note 3e gives where the energy goes and the
+changes measured toward it. The Liberty views describe the macro as built (its real, slower timing).

@@ -56,10 +56,12 @@ keeper [3, 4]. That changes how the keepers are sized (section 3).
   paper's PK2 = 3 PK1 would cost three times that energy for UGNM the target does not need.
   Re-derived **lambda = W(PK1)/W(PK2) = 0.42/0.42 = 1** (the paper: 0.25/0.75); W(PK0) = 0.84 um.
 - T_MAX (SS, one cell conducting, 15 leaking) is taken from the internal read clock at the LBL. The
-  delay element is six L = 0.25 inverters with standard pfets (the hvt pfet's ss corner is not slower
-  than its tt one, so an hvt chain would not track the LBL path). Measured T_keeper/T_MAX (bench/read.tcl)
-  is 1.2..1.6 over the corners, **1.36 at ss/110 C/1.62 V** (the paper's 1.25); the hand analysis'
-  stage model is optimistic for the long channel, the bench sets the count.
+  delay element is five L = 0.25 inverters with standard pfets (the hvt pfet's ss corner is not slower
+  than its tt one, so an hvt chain would not track the LBL path) and a CKD driver (1.68/0.84, L = 0.18)
+  sized for the 16 keeper-NAND inputs and the CKD line (section 3e). Measured T_keeper/T_MAX
+  (bench/read.tcl) is **1.29 at ss/110 C/1.62 V** and 1.26..1.52 over the 27 points, lowest at
+  ff/110 C/1.98 V (the paper's 1.25; reports/spec_check.md, rule ckp_race); the hand analysis gives
+  1.26 at SS for the same six stages.
 
 ## 3a. Design revisions made by the benches (first cut -> as built)
 
@@ -69,7 +71,7 @@ keeper [3, 4]. That changes how the keepers are sized (section 3).
 | GBL | unfooted, wire to the array edge | footed (CK), local: latch beside the NAND merge in the central strip | without the foot the precharge fought the pull-down every cycle (38 fJ per bit); a local GBL removes its wire |
 | output latch | local clock inverter per bit | inverted clock from the clock buffer | energy |
 | keepers | PK0 1.68/0.75, PK2 3 x PK1 | PK1 = PK2 = 0.42/0.5 | contention rule and energy (section 3) |
-| delay element | 12 x L = 0.5, hvt pfets | 6 x L = 0.25, standard pfets | tracking over the corners; measured ratio |
+| delay element | 12 x L = 0.5, hvt pfets | 5 x L = 0.25, standard pfets, + CKD driver 1.68/0.84 L = 0.18 | tracking over the corners; measured ratio; the driver for the CKD load (section 3e) |
 | write pass | 0.42 | 0.63 | write-trip margin at ss/110 C/1.62 V (0.246 -> 0.317 VDD) against mismatch |
 | wire plan | every wire at minimum spacing | bitlines spread over the cell width, clocks at double spacing | the floorplan's own plan; extraction will check it |
 
@@ -200,6 +202,77 @@ instead of four, per-half precharge and keeper clocks (only the half that holds 
 the late precharge (PCK = CK or CKD, -9 % measured); by this breakdown those together remove about 35-40 %,
 which still leaves the ff/1.98 V corner above 1.5 pJ. The energy row is therefore not closed in this
 release; the limit stays as the brief set it.
+
+## 3e. Corrected benches, the delay element, and where the energy goes (2026-12-16)
+
+**Bench defect found and fixed.** The column benches (bench/lib.tcl `bench::context`, `bench::decoder`;
+bench/tkeeper.tcl) stood for the bits and rows they do not simulate with load devices written
+`mult=N`. The sky130 device subckts take `mult` only for the mismatch sigma
+(`AGAUSS(...)/sqrt(l*w*mult)`); the device itself is not multiplied (checked: an inverter's delay into
+`mult=14` equals its delay into one device; `m=14`, ngspice's instance multiplier, gives 4.5 times
+it). Every pre-layout column figure therefore saw 1/N of the CK, CKB and CKD loads of the other seven
+bits, of the other 31 row drivers' clock inputs, of the other seven cells on a read select, and half
+the DOUT load. The loads now use `m=N`. Effects (column benches, before the delay-element change below):
+
+| figure, corner | `mult` (as reported before) | `m` (corrected) |
+|---|---|---|
+| e_read, ff/110 C/1.98 V | 1.396 pJ | 1.687 pJ (the macro schematic, every block simulated: 1.73 pJ) |
+| e_read, ff/-40 C/1.98 V | 1.284 pJ | 1.555 pJ |
+| e_read, tt/27 C/1.80 V | 1.054 pJ | 1.268 pJ |
+| t_lbl / t_clk2q, ss/110 C/1.62 V | 361 ps / 0.987 ns | 407 ps / 1.076 ns |
+| T_keeper/T_MAX, ss/110 C/1.62 V | 1.36 | 2.00 |
+
+So the pre-layout read energy exceeds the brief's 1.5 pJ at 1.98 V: the design does not meet the energy
+row even before layout, and the corrected column agrees with the independent macro-schematic bench. Over
+the 27 points (`make sweep`, with the delay element below): every 1.98 V point fails, 1.54..1.73 pJ
+(worst ss/110 C/1.98 V), every 1.62 V and 1.80 V point passes (at most 1.38 pJ). The limit stays
+(section 5, milestone 1); `make spec-report` and `make test` (spec_short, at ff/110 C and ff/-40 C,
+1.98 V) hold the row and fail on it.
+
+**Delay element.** With the loads right, the delay element's last stage -- a minimum L = 0.25 inverter
+driving the CKD inputs of 16 keeper NANDs -- put T_keeper at 2 T_MAX, and on the extracted macro it
+was worse: at ss/-40 C/1.62 V the delayed clock CKD0 reached only 0.42 V inside the 2 ns evaluation
+phase (a CKD0 probe label added to a throwaway copy of bench/macropex.tcl, bench/macro.tcl), so PK2
+never turned on there: the conditional keeper did not work at that corner. The element is now five
+L = 0.25 stages and a CKD driver 1.68/0.84 at L = 0.18 (7 nA/um off at FF, 110 C): T_keeper/T_MAX
+1.26..1.52 over the 27 points on the column bench, 1.37 on the column with the extracted LBL slice
+(ss/110 C/1.62 V); the hand analysis now models the driver and its load and arrives at the built
+six stages and 1.26 at SS (reports/hand_analysis.md section 5). Its cost: on the extracted macro the
+read energy rises by 3 % (tt) to 11 % (ss/-40 C), the CKD and keeper-NAND nets now switching
+fully where before they did not; clock-to-data does not move (2.135 / 1.959 / 1.209 ns at ss/-40,
+ss/110, tt).
+
+**Where the read energy goes after layout** (`make post-macro`, reports/post_layout_macro.md, energy
+by cycle): one 8-bit output transition costs about 1.0-1.15 pJ (latch output, output driver, the
+14 fF DOUT bar and the 5 fF pin load: ~40 fF per bit). The output latch is transparent in the
+evaluate phase and its input GB is precharged low, so every output returns to its precharge value when
+the latch opens: port 0 pulses on a 1 -> 1 read, port 1 on a 0 -> 0 read. For random data that is one
+output transition per bit and access instead of one half: e_pulse = 0.52-0.57 pJ, 22-24 % of e_read
+post-layout. DOUT is valid only from t_clk2q after the clock's rising edge to the next rising edge
+(the datasheet's timing diagram); a user sampling at the end of the evaluate phase never sees the pulse.
+
+**Measured what-ifs (exploratory: netlist and bench copies outside the repository, schematic level; none
+is in the design).**
+
+| change | bench | effect |
+|---|---|---|
+| row drivers clocked through the four PA lines (PAC = PA and CK per PA line; rows NAND2(PAC, PB) + inverter) | column energy, corrected loads | e_read -2.2 % (ff/110/1.98), -3.0 % (tt) |
+| late precharge: LBL precharge on PCK = CK or CKD | column energy / read | e_read +2.4 % (ff/110/1.98): the PCK driver costs more than the crowbar it removes; t_pre 0.71 -> 1.51 ns (ss/110) |
+| glitch-free set/reset output: GB sets the output node, the two keeper-NAND outputs K2 (both low = both LBLs still high after T_keeper, the paper's dual output) reset it through two series pfets | macro schematic, ss/-40/1.62 | e_read -5 %; the set path 0.955 -> 0.781 ns; the reset path waits for T_keeper: 1.82 ns with the old delay element |
+| standard-Vt L = 0.18 pfets in the NAND merge, GB inverter, latch pass gate, output driver, clock-buffer stage 2 | macro schematic, ss/-40/1.62; leakage | t_clk2q -6 % (0.963 -> 0.903 ns); standby 0.12 -> 0.52 uA at ff/110/1.98 |
+
+pfet choice (one operating point each, W = 1 um): off-current at ff/110 C/1.98 V 127 / 7.1 / 0.016 nA
+(pfet_01v8, L = 0.15 / 0.18 / 0.25) and 0.38 nA (pfet_01v8_hvt, L = 0.15); on-current at ss/-40 C/1.62 V
+103 / 76 / 52 and 65.6 uA.
+
+**What the energy row needs.** At 1.98 V, 1.5 pJ is 380 fF of full-swing charge per 8-bit access. A lean
+version of this read path -- one read-select line (~25 fF), four discharging LBLs (4 x 27 fF), their
+NAND, GBL and GB nodes (4 x 20 fF), glitch-free outputs (4 x 30 fF with a 5 fF load), a clock reduced to
+the selected half's precharge, the GBL and the latch (~70 fF), the keeper clock (~30 fF) -- is about
+430 fF, 1.7 pJ at 1.98 V before crowbar, 1.4 pJ at 1.8 V. The brief's figure is reachable at typical
+supply with a periphery redesign (glitch-free output, per-half clocking, shorter clock and output
+wires), not at ff/1.98 V with the brief's read path; the row's condition (every corner) was fixed at
+milestone 1 and is the customer's to revisit, not ours.
 
 ## 4. The paper's relative gains (Table 1): to compare later, never pass marks
 

@@ -10,33 +10,33 @@ Normalised to the standard all-LVT design, as the paper does. The paper's figure
 | comparison (normalised to LVT standard) | LVT standard | LVT CKP | DVT standard | DVT CKP | paper (LVT std, LVT CKP, DVT std, DVT CKP) |
 |---|---|---|---|---|---|
 | Bit-line evaluation delay (only) | 1.00 | 0.92 | 1.01 | 1.00 | 1, 0.81, 1.12, 0.93 |
-| Total local read operation delay | 1.00 | 0.82 | 0.93 | 0.90 | 1, 0.90, 1.05, 0.96 |
-| Robustness (UGNM) | 1.00 | 0.98 | 1.09 | 1.07 | 1, 1, 1.96, 1.96 |
+| Total local read operation delay | 1.00 | 0.83 | 0.94 | 0.90 | 1, 0.90, 1.05, 0.96 |
+| Robustness (UGNM) | 1.00 | 0.97 | 1.09 | 1.06 | 1, 1, 1.96, 1.96 |
 | Contention (keeper charge) | 1.00 | 0.34 | 0.34 | 0.45 | 1, 0.24, 0.95, 0.17 |
-| Leakage power (standby, whole array) | 1.00 | 1.00 | 0.43 | 0.43 | 1, 1, 0.21, 0.21 |
+| Leakage power (standby, whole array) | 1.00 | 1.00 | 0.49 | 0.49 | 1, 1, 0.21, 0.21 |
 
 Raw figures:
 
 | figure | corner | LVT standard | LVT CKP | DVT standard | DVT CKP |
 |---|---|---|---|---|---|
-| t_lbl | ss_110_1.62 | 397.6 | 364.5 | 400.5 | 397.3 |
-| t_local | ss_110_1.62 | 639.8 | 525 | 597.9 | 574 |
-| ugnm | ff_110_1.98 | 0.5626 | 0.55 | 0.613 | 0.6 |
-| q_cont | ss_110_1.62 | 15.94 | 5.443 | 5.419 | 7.192 |
-| i_standby | ff_110_1.98 | 0.2315 | 0.2315 | 0.09903 | 0.09903 |
+| t_lbl | ss_110_1.62 | 406.8 | 375.9 | 410.6 | 407.5 |
+| t_local | ss_110_1.62 | 633.6 | 525.8 | 594.7 | 572.3 |
+| ugnm | ff_110_1.98 | 0.5686 | 0.55 | 0.6216 | 0.6 |
+| q_cont | ss_110_1.62 | 14.99 | 5.16 | 5.113 | 6.777 |
+| i_standby | ff_110_1.98 | 0.2658 | 0.2658 | 0.129 | 0.129 |
 
 UGNM sweep (bench/ugnm.tcl, DC sweep of Vn on all 32 read selects): ![ugnm sweep](ugnm_sweep.png)
 
-T_keeper/T_MAX sweep (bench/tkeeper.tcl; noise = the standard keeper's UGN level at the corner, 0.613 V at FF): ![tkeeper sweep](tkeeper_sweep.png)
+T_keeper/T_MAX sweep (bench/tkeeper.tcl; noise = the standard keeper's UGN level at the corner, 0.622 V at FF): ![tkeeper sweep](tkeeper_sweep.png)
 
 | T_keeper/T_MAX at ss/110/1.62 | LBL delay (ps) | NAND noise at PK2 on (V) |
 |---|---|---|
-| 0.70 | 336.8 | -0.0056 |
-| 0.95 | 335.1 | -0.0046 |
-| 1.20 | 337.3 | -0.0037 |
-| 1.45 | 337.3 | -0.0027 |
-| 1.70 | 337.3 | -0.0018 |
-| 1.95 | 337.3 | -0.0009 |
-| 2.20 | 337.3 | -0.0001 |
+| 0.70 | 337.6 | -0.0061 |
+| 0.95 | 332.6 | -0.0039 |
+| 1.20 | 334.9 | -0.0014 |
+| 1.45 | 334.9 | 0.0013 |
+| 1.70 | 334.9 | 0.0041 |
+| 1.95 | 334.9 | 0.0067 |
+| 2.20 | 334.9 | 0.0091 |
 
-Design point: the delay element gives T_keeper/T_MAX = 1.36 at ss/110 C/1.62 V and 1.36 at ff/110 C/1.98 V (bench/read.tcl).
+Design point: the delay element gives T_keeper/T_MAX = 1.29 at ss/110 C/1.62 V and 1.25 at ff/110 C/1.98 V (bench/read.tcl).

@@ -34,61 +34,61 @@ Post-layout column: rows of benches read -> macro, energy -> macro, ugnm -> ugnm
 | supply | ff/110/1.62 | func_ok | 1 | not run | 1 at 1.62..1.98 V | 1.62 1.98 V | - | PASS |
 | supply | ff/110/1.80 | func_ok | 1 | not run | 1 at 1.62..1.98 V | 1.62 1.98 V | - | PASS |
 | supply | ff/110/1.98 | func_ok | 1 | 1 | 1 at 1.62..1.98 V | 1.62 1.98 V | - | PASS |
-| fread | ss/110/1.62 | fmax_read | 493.1 MHz | - | 250 MHz | 250 MHz | +97.2 % | PASS |
-| tlbl | tt/-40/1.62 | t_lbl | 265.3 ps | not run | 600 ps | 600 ps | +55.8 % | PASS |
-| tlbl | tt/-40/1.80 | t_lbl | 211.4 ps | not run | 600 ps | 600 ps | +64.8 % | PASS |
-| tlbl | tt/-40/1.98 | t_lbl | 180.4 ps | not run | 600 ps | 600 ps | +69.9 % | PASS |
-| tlbl | tt/27/1.62 | t_lbl | 277 ps | not run | 600 ps | 600 ps | +53.8 % | PASS |
-| tlbl | tt/27/1.80 | t_lbl | 227.2 ps | 364.9 ps (+39.2 %) | 600 ps | 600 ps | +62.1 % | PASS |
-| tlbl | tt/27/1.98 | t_lbl | 196.5 ps | not run | 600 ps | 600 ps | +67.2 % | PASS |
-| tlbl | tt/110/1.62 | t_lbl | 295.1 ps | not run | 600 ps | 600 ps | +50.8 % | PASS |
-| tlbl | tt/110/1.80 | t_lbl | 248 ps | not run | 600 ps | 600 ps | +58.7 % | PASS |
-| tlbl | tt/110/1.98 | t_lbl | 217.5 ps | not run | 600 ps | 600 ps | +63.7 % | PASS |
-| tlbl | ss/-40/1.62 | t_lbl | 331.2 ps | 552.6 ps (+7.9 %) | 600 ps | 600 ps | +44.8 % | PASS |
-| tlbl | ss/-40/1.80 | t_lbl | 256.7 ps | not run | 600 ps | 600 ps | +57.2 % | PASS |
-| tlbl | ss/-40/1.98 | t_lbl | 215.1 ps | not run | 600 ps | 600 ps | +64.1 % | PASS |
-| tlbl | ss/27/1.62 | t_lbl | 342.3 ps | not run | 600 ps | 600 ps | +43.0 % | PASS |
-| tlbl | ss/27/1.80 | t_lbl | 275.3 ps | not run | 600 ps | 600 ps | +54.1 % | PASS |
-| tlbl | ss/27/1.98 | t_lbl | 234.9 ps | not run | 600 ps | 600 ps | +60.9 % | PASS |
-| tlbl | ss/110/1.62 | t_lbl | 361.2 ps | 583.7 ps (+2.7 %) | 600 ps | 600 ps | +39.8 % | PASS |
-| tlbl | ss/110/1.80 | t_lbl | 299.4 ps | not run | 600 ps | 600 ps | +50.1 % | PASS |
-| tlbl | ss/110/1.98 | t_lbl | 260 ps | not run | 600 ps | 600 ps | +56.7 % | PASS |
-| tlbl | ff/-40/1.62 | t_lbl | 231 ps | not run | 600 ps | 600 ps | +61.5 % | PASS |
-| tlbl | ff/-40/1.80 | t_lbl | 187.1 ps | not run | 600 ps | 600 ps | +68.8 % | PASS |
-| tlbl | ff/-40/1.98 | t_lbl | 160.8 ps | 251.9 ps (+58.0 %) | 600 ps | 600 ps | +73.2 % | PASS |
-| tlbl | ff/27/1.62 | t_lbl | 236.2 ps | not run | 600 ps | 600 ps | +60.6 % | PASS |
-| tlbl | ff/27/1.80 | t_lbl | 197 ps | not run | 600 ps | 600 ps | +67.2 % | PASS |
-| tlbl | ff/27/1.98 | t_lbl | 172.3 ps | not run | 600 ps | 600 ps | +71.3 % | PASS |
-| tlbl | ff/110/1.62 | t_lbl | 255.2 ps | not run | 600 ps | 600 ps | +57.5 % | PASS |
-| tlbl | ff/110/1.80 | t_lbl | 217.2 ps | not run | 600 ps | 600 ps | +63.8 % | PASS |
-| tlbl | ff/110/1.98 | t_lbl | 192.6 ps | 300.8 ps (+49.9 %) | 600 ps | 600 ps | +67.9 % | PASS |
-| tcq | tt/-40/1.62 | t_clk2q | 0.7694 ns | not run | 1.6 ns | 1.6 ns | +51.9 % | PASS |
-| tcq | tt/-40/1.80 | t_clk2q | 0.5976 ns | not run | 1.6 ns | 1.6 ns | +62.7 % | PASS |
-| tcq | tt/-40/1.98 | t_clk2q | 0.4982 ns | not run | 1.6 ns | 1.6 ns | +68.9 % | PASS |
-| tcq | tt/27/1.62 | t_clk2q | 0.7621 ns | not run | 1.6 ns | 1.6 ns | +52.4 % | PASS |
-| tcq | tt/27/1.80 | t_clk2q | 0.6098 ns | 1.213 ns (+24.2 %) | 1.6 ns | 1.6 ns | +61.9 % | PASS |
-| tcq | tt/27/1.98 | t_clk2q | 0.5202 ns | not run | 1.6 ns | 1.6 ns | +67.5 % | PASS |
-| tcq | tt/110/1.62 | t_clk2q | 0.7628 ns | not run | 1.6 ns | 1.6 ns | +52.3 % | PASS |
-| tcq | tt/110/1.80 | t_clk2q | 0.6297 ns | not run | 1.6 ns | 1.6 ns | +60.6 % | PASS |
-| tcq | tt/110/1.98 | t_clk2q | 0.5474 ns | not run | 1.6 ns | 1.6 ns | +65.8 % | PASS |
-| tcq | ss/-40/1.62 | t_clk2q | 1.038 ns | 2.137 ns (-33.6 %) | 1.6 ns | 1.6 ns | +35.1 % | FAIL |
-| tcq | ss/-40/1.80 | t_clk2q | 0.7737 ns | not run | 1.6 ns | 1.6 ns | +51.6 % | PASS |
-| tcq | ss/-40/1.98 | t_clk2q | 0.625 ns | not run | 1.6 ns | 1.6 ns | +60.9 % | PASS |
-| tcq | ss/27/1.62 | t_clk2q | 1.01 ns | not run | 1.6 ns | 1.6 ns | +36.9 % | PASS |
-| tcq | ss/27/1.80 | t_clk2q | 0.7831 ns | not run | 1.6 ns | 1.6 ns | +51.1 % | PASS |
-| tcq | ss/27/1.98 | t_clk2q | 0.6493 ns | not run | 1.6 ns | 1.6 ns | +59.4 % | PASS |
-| tcq | ss/110/1.62 | t_clk2q | 0.9866 ns | 1.961 ns (-22.6 %) | 1.6 ns | 1.6 ns | +38.3 % | FAIL |
-| tcq | ss/110/1.80 | t_clk2q | 0.7943 ns | not run | 1.6 ns | 1.6 ns | +50.4 % | PASS |
-| tcq | ss/110/1.98 | t_clk2q | 0.6776 ns | not run | 1.6 ns | 1.6 ns | +57.6 % | PASS |
-| tcq | ff/-40/1.62 | t_clk2q | 0.6428 ns | not run | 1.6 ns | 1.6 ns | +59.8 % | PASS |
-| tcq | ff/-40/1.80 | t_clk2q | 0.5119 ns | not run | 1.6 ns | 1.6 ns | +68.0 % | PASS |
-| tcq | ff/-40/1.98 | t_clk2q | 0.4358 ns | 0.8901 ns (+44.4 %) | 1.6 ns | 1.6 ns | +72.8 % | PASS |
-| tcq | ff/27/1.62 | t_clk2q | 0.6344 ns | not run | 1.6 ns | 1.6 ns | +60.4 % | PASS |
-| tcq | ff/27/1.80 | t_clk2q | 0.5202 ns | not run | 1.6 ns | 1.6 ns | +67.5 % | PASS |
-| tcq | ff/27/1.98 | t_clk2q | 0.4517 ns | not run | 1.6 ns | 1.6 ns | +71.8 % | PASS |
-| tcq | ff/110/1.62 | t_clk2q | 0.6521 ns | not run | 1.6 ns | 1.6 ns | +59.2 % | PASS |
-| tcq | ff/110/1.80 | t_clk2q | 0.55 ns | not run | 1.6 ns | 1.6 ns | +65.6 % | PASS |
-| tcq | ff/110/1.98 | t_clk2q | 0.4849 ns | 0.9628 ns (+39.8 %) | 1.6 ns | 1.6 ns | +69.7 % | PASS |
+| fread | ss/110/1.62 | fmax_read | 452.2 MHz | - | 250 MHz | 250 MHz | +80.9 % | PASS |
+| tlbl | tt/-40/1.62 | t_lbl | 315.1 ps | not run | 600 ps | 600 ps | +47.5 % | PASS |
+| tlbl | tt/-40/1.80 | t_lbl | 247.5 ps | not run | 600 ps | 600 ps | +58.8 % | PASS |
+| tlbl | tt/-40/1.98 | t_lbl | 209.4 ps | not run | 600 ps | 600 ps | +65.1 % | PASS |
+| tlbl | tt/27/1.62 | t_lbl | 321 ps | not run | 600 ps | 600 ps | +46.5 % | PASS |
+| tlbl | tt/27/1.80 | t_lbl | 261 ps | 364.6 ps (+39.2 %) | 600 ps | 600 ps | +56.5 % | PASS |
+| tlbl | tt/27/1.98 | t_lbl | 224.4 ps | not run | 600 ps | 600 ps | +62.6 % | PASS |
+| tlbl | tt/110/1.62 | t_lbl | 334.9 ps | not run | 600 ps | 600 ps | +44.2 % | PASS |
+| tlbl | tt/110/1.80 | t_lbl | 279.8 ps | not run | 600 ps | 600 ps | +53.4 % | PASS |
+| tlbl | tt/110/1.98 | t_lbl | 244.4 ps | not run | 600 ps | 600 ps | +59.3 % | PASS |
+| tlbl | ss/-40/1.62 | t_lbl | 392.8 ps | 550.3 ps (+8.3 %) | 600 ps | 600 ps | +34.5 % | PASS |
+| tlbl | ss/-40/1.80 | t_lbl | 299.8 ps | not run | 600 ps | 600 ps | +50.0 % | PASS |
+| tlbl | ss/-40/1.98 | t_lbl | 248.8 ps | not run | 600 ps | 600 ps | +58.5 % | PASS |
+| tlbl | ss/27/1.62 | t_lbl | 395.4 ps | not run | 600 ps | 600 ps | +34.1 % | PASS |
+| tlbl | ss/27/1.80 | t_lbl | 314.9 ps | not run | 600 ps | 600 ps | +47.5 % | PASS |
+| tlbl | ss/27/1.98 | t_lbl | 267 ps | not run | 600 ps | 600 ps | +55.5 % | PASS |
+| tlbl | ss/110/1.62 | t_lbl | 407.5 ps | 579.2 ps (+3.5 %) | 600 ps | 600 ps | +32.1 % | PASS |
+| tlbl | ss/110/1.80 | t_lbl | 335.8 ps | not run | 600 ps | 600 ps | +44.0 % | PASS |
+| tlbl | ss/110/1.98 | t_lbl | 290.4 ps | not run | 600 ps | 600 ps | +51.6 % | PASS |
+| tlbl | ff/-40/1.62 | t_lbl | 276.7 ps | not run | 600 ps | 600 ps | +53.9 % | PASS |
+| tlbl | ff/-40/1.80 | t_lbl | 220.8 ps | not run | 600 ps | 600 ps | +63.2 % | PASS |
+| tlbl | ff/-40/1.98 | t_lbl | 187.8 ps | 253.5 ps (+57.8 %) | 600 ps | 600 ps | +68.7 % | PASS |
+| tlbl | ff/27/1.62 | t_lbl | 275.8 ps | not run | 600 ps | 600 ps | +54.0 % | PASS |
+| tlbl | ff/27/1.80 | t_lbl | 228 ps | not run | 600 ps | 600 ps | +62.0 % | PASS |
+| tlbl | ff/27/1.98 | t_lbl | 198.2 ps | not run | 600 ps | 600 ps | +67.0 % | PASS |
+| tlbl | ff/110/1.62 | t_lbl | 292.9 ps | not run | 600 ps | 600 ps | +51.2 % | PASS |
+| tlbl | ff/110/1.80 | t_lbl | 248.1 ps | not run | 600 ps | 600 ps | +58.6 % | PASS |
+| tlbl | ff/110/1.98 | t_lbl | 219.2 ps | 301.1 ps (+49.8 %) | 600 ps | 600 ps | +63.5 % | PASS |
+| tcq | tt/-40/1.62 | t_clk2q | 0.8592 ns | not run | 1.6 ns | 1.6 ns | +46.3 % | PASS |
+| tcq | tt/-40/1.80 | t_clk2q | 0.6664 ns | not run | 1.6 ns | 1.6 ns | +58.4 % | PASS |
+| tcq | tt/-40/1.98 | t_clk2q | 0.5535 ns | not run | 1.6 ns | 1.6 ns | +65.4 % | PASS |
+| tcq | tt/27/1.62 | t_clk2q | 0.8452 ns | not run | 1.6 ns | 1.6 ns | +47.2 % | PASS |
+| tcq | tt/27/1.80 | t_clk2q | 0.6766 ns | 1.209 ns (+24.4 %) | 1.6 ns | 1.6 ns | +57.7 % | PASS |
+| tcq | tt/27/1.98 | t_clk2q | 0.5735 ns | not run | 1.6 ns | 1.6 ns | +64.2 % | PASS |
+| tcq | tt/110/1.62 | t_clk2q | 0.8409 ns | not run | 1.6 ns | 1.6 ns | +47.4 % | PASS |
+| tcq | tt/110/1.80 | t_clk2q | 0.6944 ns | not run | 1.6 ns | 1.6 ns | +56.6 % | PASS |
+| tcq | tt/110/1.98 | t_clk2q | 0.6006 ns | not run | 1.6 ns | 1.6 ns | +62.5 % | PASS |
+| tcq | ss/-40/1.62 | t_clk2q | 1.146 ns | 2.135 ns (-33.4 %) | 1.6 ns | 1.6 ns | +28.4 % | FAIL |
+| tcq | ss/-40/1.80 | t_clk2q | 0.853 ns | not run | 1.6 ns | 1.6 ns | +46.7 % | PASS |
+| tcq | ss/-40/1.98 | t_clk2q | 0.6903 ns | not run | 1.6 ns | 1.6 ns | +56.9 % | PASS |
+| tcq | ss/27/1.62 | t_clk2q | 1.108 ns | not run | 1.6 ns | 1.6 ns | +30.8 % | PASS |
+| tcq | ss/27/1.80 | t_clk2q | 0.8596 ns | not run | 1.6 ns | 1.6 ns | +46.3 % | PASS |
+| tcq | ss/27/1.98 | t_clk2q | 0.7111 ns | not run | 1.6 ns | 1.6 ns | +55.6 % | PASS |
+| tcq | ss/110/1.62 | t_clk2q | 1.076 ns | 1.959 ns (-22.4 %) | 1.6 ns | 1.6 ns | +32.8 % | FAIL |
+| tcq | ss/110/1.80 | t_clk2q | 0.8677 ns | not run | 1.6 ns | 1.6 ns | +45.8 % | PASS |
+| tcq | ss/110/1.98 | t_clk2q | 0.7365 ns | not run | 1.6 ns | 1.6 ns | +54.0 % | PASS |
+| tcq | ff/-40/1.62 | t_clk2q | 0.7269 ns | not run | 1.6 ns | 1.6 ns | +54.6 % | PASS |
+| tcq | ff/-40/1.80 | t_clk2q | 0.5775 ns | not run | 1.6 ns | 1.6 ns | +63.9 % | PASS |
+| tcq | ff/-40/1.98 | t_clk2q | 0.4877 ns | 0.8827 ns (+44.8 %) | 1.6 ns | 1.6 ns | +69.5 % | PASS |
+| tcq | ff/27/1.62 | t_clk2q | 0.7103 ns | not run | 1.6 ns | 1.6 ns | +55.6 % | PASS |
+| tcq | ff/27/1.80 | t_clk2q | 0.5822 ns | not run | 1.6 ns | 1.6 ns | +63.6 % | PASS |
+| tcq | ff/27/1.98 | t_clk2q | 0.5024 ns | not run | 1.6 ns | 1.6 ns | +68.6 % | PASS |
+| tcq | ff/110/1.62 | t_clk2q | 0.7257 ns | not run | 1.6 ns | 1.6 ns | +54.6 % | PASS |
+| tcq | ff/110/1.80 | t_clk2q | 0.6123 ns | not run | 1.6 ns | 1.6 ns | +61.7 % | PASS |
+| tcq | ff/110/1.98 | t_clk2q | 0.5388 ns | 0.9616 ns (+39.9 %) | 1.6 ns | 1.6 ns | +66.3 % | PASS |
 | ugnm | ff/110/1.62 | ugnm | 0.6000 V | not run | 0.35 V | 0.35 V | +71.4 % | PASS |
 | ugnm | ff/110/1.80 | ugnm | 0.6000 V | not run | 0.35 V | 0.35 V | +71.4 % | PASS |
 | ugnm | ff/110/1.98 | ugnm | 0.6000 V | 0.6000 V (+71.4 %) | 0.35 V | 0.35 V | +71.4 % | PASS |
@@ -128,37 +128,64 @@ Post-layout column: rows of benches read -> macro, energy -> macro, ugnm -> ugnm
 | wtrip | ff/110/1.62 | wtrip_frac | 0.327 VDD | - | 0.2 VDD | 0.2 VDD | +63.5 % | PASS |
 | wtrip | ff/110/1.80 | wtrip_frac | 0.341 VDD | - | 0.2 VDD | 0.2 VDD | +70.5 % | PASS |
 | wtrip | ff/110/1.98 | wtrip_frac | 0.345 VDD | - | 0.2 VDD | 0.2 VDD | +72.5 % | PASS |
-| ileak | ff/110/1.62 | i_standby | 0.08864 uA | - | 2 uA | 2 uA | +95.6 % | PASS |
-| ileak | ff/110/1.80 | i_standby | 0.1038 uA | - | 2 uA | 2 uA | +94.8 % | PASS |
-| ileak | ff/110/1.98 | i_standby | 0.1189 uA | - | 2 uA | 2 uA | +94.1 % | PASS |
-| eread | tt/-40/1.62 | e_read | 0.8205 pJ | not run | 1.5 pJ | 1.5 pJ | +45.3 % | PASS |
-| eread | tt/-40/1.80 | e_read | 1.031 pJ | not run | 1.5 pJ | 1.5 pJ | +31.3 % | PASS |
-| eread | tt/-40/1.98 | e_read | 1.268 pJ | not run | 1.5 pJ | 1.5 pJ | +15.5 % | PASS |
-| eread | tt/27/1.62 | e_read | 0.8388 pJ | not run | 1.5 pJ | 1.5 pJ | +44.1 % | PASS |
-| eread | tt/27/1.80 | e_read | 1.054 pJ | 2.587 pJ (-72.5 %) | 1.5 pJ | 1.5 pJ | +29.7 % | FAIL |
-| eread | tt/27/1.98 | e_read | 1.3 pJ | not run | 1.5 pJ | 1.5 pJ | +13.3 % | PASS |
-| eread | tt/110/1.62 | e_read | 0.8666 pJ | not run | 1.5 pJ | 1.5 pJ | +42.2 % | PASS |
-| eread | tt/110/1.80 | e_read | 1.092 pJ | not run | 1.5 pJ | 1.5 pJ | +27.2 % | PASS |
-| eread | tt/110/1.98 | e_read | 1.352 pJ | not run | 1.5 pJ | 1.5 pJ | +9.9 % | PASS |
-| eread | ss/-40/1.62 | e_read | 0.8855 pJ | 1.975 pJ (-31.7 %) | 1.5 pJ | 1.5 pJ | +41.0 % | FAIL |
-| eread | ss/-40/1.80 | e_read | 1.096 pJ | not run | 1.5 pJ | 1.5 pJ | +26.9 % | PASS |
-| eread | ss/-40/1.98 | e_read | 1.356 pJ | not run | 1.5 pJ | 1.5 pJ | +9.6 % | PASS |
-| eread | ss/27/1.62 | e_read | 0.8878 pJ | not run | 1.5 pJ | 1.5 pJ | +40.8 % | PASS |
-| eread | ss/27/1.80 | e_read | 1.12 pJ | not run | 1.5 pJ | 1.5 pJ | +25.3 % | PASS |
-| eread | ss/27/1.98 | e_read | 1.395 pJ | not run | 1.5 pJ | 1.5 pJ | +7.0 % | PASS |
-| eread | ss/110/1.62 | e_read | 0.9136 pJ | 2.09 pJ (-39.3 %) | 1.5 pJ | 1.5 pJ | +39.1 % | FAIL |
-| eread | ss/110/1.80 | e_read | 1.163 pJ | not run | 1.5 pJ | 1.5 pJ | +22.5 % | PASS |
-| eread | ss/110/1.98 | e_read | 1.458 pJ | not run | 1.5 pJ | 1.5 pJ | +2.8 % | PASS |
-| eread | ff/-40/1.62 | e_read | 0.8251 pJ | not run | 1.5 pJ | 1.5 pJ | +45.0 % | PASS |
-| eread | ff/-40/1.80 | e_read | 1.038 pJ | not run | 1.5 pJ | 1.5 pJ | +30.8 % | PASS |
-| eread | ff/-40/1.98 | e_read | 1.284 pJ | 3.233 pJ (-115.5 %) | 1.5 pJ | 1.5 pJ | +14.4 % | FAIL |
-| eread | ff/27/1.62 | e_read | 0.8465 pJ | not run | 1.5 pJ | 1.5 pJ | +43.6 % | PASS |
-| eread | ff/27/1.80 | e_read | 1.068 pJ | not run | 1.5 pJ | 1.5 pJ | +28.8 % | PASS |
-| eread | ff/27/1.98 | e_read | 1.326 pJ | not run | 1.5 pJ | 1.5 pJ | +11.6 % | PASS |
-| eread | ff/110/1.62 | e_read | 0.8829 pJ | not run | 1.5 pJ | 1.5 pJ | +41.1 % | PASS |
-| eread | ff/110/1.80 | e_read | 1.119 pJ | not run | 1.5 pJ | 1.5 pJ | +25.4 % | PASS |
-| eread | ff/110/1.98 | e_read | 1.396 pJ | 3.592 pJ (-139.5 %) | 1.5 pJ | 1.5 pJ | +6.9 % | FAIL |
+| ileak | ff/110/1.62 | i_standby | 0.09492 uA | - | 2 uA | 2 uA | +95.3 % | PASS |
+| ileak | ff/110/1.80 | i_standby | 0.1118 uA | - | 2 uA | 2 uA | +94.4 % | PASS |
+| ileak | ff/110/1.98 | i_standby | 0.129 uA | - | 2 uA | 2 uA | +93.5 % | PASS |
+| eread | tt/-40/1.62 | e_read | 0.9992 pJ | not run | 1.5 pJ | 1.5 pJ | +33.4 % | PASS |
+| eread | tt/-40/1.80 | e_read | 1.256 pJ | not run | 1.5 pJ | 1.5 pJ | +16.3 % | PASS |
+| eread | tt/-40/1.98 | e_read | 1.543 pJ | not run | 1.5 pJ | 1.5 pJ | -2.9 % | FAIL |
+| eread | tt/27/1.62 | e_read | 1.019 pJ | not run | 1.5 pJ | 1.5 pJ | +32.1 % | PASS |
+| eread | tt/27/1.80 | e_read | 1.279 pJ | 2.67 pJ (-78.0 %) | 1.5 pJ | 1.5 pJ | +14.7 % | FAIL |
+| eread | tt/27/1.98 | e_read | 1.576 pJ | not run | 1.5 pJ | 1.5 pJ | -5.1 % | FAIL |
+| eread | tt/110/1.62 | e_read | 1.047 pJ | not run | 1.5 pJ | 1.5 pJ | +30.2 % | PASS |
+| eread | tt/110/1.80 | e_read | 1.318 pJ | not run | 1.5 pJ | 1.5 pJ | +12.1 % | PASS |
+| eread | tt/110/1.98 | e_read | 1.627 pJ | not run | 1.5 pJ | 1.5 pJ | -8.5 % | FAIL |
+| eread | ss/-40/1.62 | e_read | 1.066 pJ | 2.202 pJ (-46.8 %) | 1.5 pJ | 1.5 pJ | +28.9 % | FAIL |
+| eread | ss/-40/1.80 | e_read | 1.322 pJ | not run | 1.5 pJ | 1.5 pJ | +11.9 % | PASS |
+| eread | ss/-40/1.98 | e_read | 1.63 pJ | not run | 1.5 pJ | 1.5 pJ | -8.7 % | FAIL |
+| eread | ss/27/1.62 | e_read | 1.065 pJ | not run | 1.5 pJ | 1.5 pJ | +29.0 % | PASS |
+| eread | ss/27/1.80 | e_read | 1.342 pJ | not run | 1.5 pJ | 1.5 pJ | +10.5 % | PASS |
+| eread | ss/27/1.98 | e_read | 1.665 pJ | not run | 1.5 pJ | 1.5 pJ | -11.0 % | FAIL |
+| eread | ss/110/1.62 | e_read | 1.09 pJ | 2.261 pJ (-50.7 %) | 1.5 pJ | 1.5 pJ | +27.3 % | FAIL |
+| eread | ss/110/1.80 | e_read | 1.382 pJ | not run | 1.5 pJ | 1.5 pJ | +7.9 % | PASS |
+| eread | ss/110/1.98 | e_read | 1.726 pJ | not run | 1.5 pJ | 1.5 pJ | -15.1 % | FAIL |
+| eread | ff/-40/1.62 | e_read | 1.007 pJ | not run | 1.5 pJ | 1.5 pJ | +32.9 % | PASS |
+| eread | ff/-40/1.80 | e_read | 1.267 pJ | not run | 1.5 pJ | 1.5 pJ | +15.5 % | PASS |
+| eread | ff/-40/1.98 | e_read | 1.562 pJ | 3.257 pJ (-117.1 %) | 1.5 pJ | 1.5 pJ | -4.1 % | FAIL |
+| eread | ff/27/1.62 | e_read | 1.029 pJ | not run | 1.5 pJ | 1.5 pJ | +31.4 % | PASS |
+| eread | ff/27/1.80 | e_read | 1.297 pJ | not run | 1.5 pJ | 1.5 pJ | +13.5 % | PASS |
+| eread | ff/27/1.98 | e_read | 1.605 pJ | not run | 1.5 pJ | 1.5 pJ | -7.0 % | FAIL |
+| eread | ff/110/1.62 | e_read | 1.067 pJ | not run | 1.5 pJ | 1.5 pJ | +28.9 % | PASS |
+| eread | ff/110/1.80 | e_read | 1.348 pJ | not run | 1.5 pJ | 1.5 pJ | +10.1 % | PASS |
+| eread | ff/110/1.98 | e_read | 1.674 pJ | 3.47 pJ (-131.3 %) | 1.5 pJ | 1.5 pJ | -11.6 % | FAIL |
 | abit | -/-/- | a_bitcell | 9.830 um^2 | - | 30 um^2 | 30 um^2 | +67.2 % | PASS |
 | amacro | -/-/- | a_macro | 0.005588 mm^2 | - | 0.02 mm^2 | 0.02 mm^2 | +72.1 % | PASS |
+| ckp_race | tt/-40/1.62 | tk_ratio | 1.517 ratio | not run | 1.0 ratio | - (design rule) | +51.7 % | PASS |
+| ckp_race | tt/-40/1.80 | tk_ratio | 1.482 ratio | not run | 1.0 ratio | - (design rule) | +48.2 % | PASS |
+| ckp_race | tt/-40/1.98 | tk_ratio | 1.448 ratio | not run | 1.0 ratio | - (design rule) | +44.8 % | PASS |
+| ckp_race | tt/27/1.62 | tk_ratio | 1.415 ratio | not run | 1.0 ratio | - (design rule) | +41.5 % | PASS |
+| ckp_race | tt/27/1.80 | tk_ratio | 1.400 ratio | - | 1.0 ratio | - (design rule) | +40.0 % | PASS |
+| ckp_race | tt/27/1.98 | tk_ratio | 1.383 ratio | not run | 1.0 ratio | - (design rule) | +38.3 % | PASS |
+| ckp_race | tt/110/1.62 | tk_ratio | 1.309 ratio | not run | 1.0 ratio | - (design rule) | +30.9 % | PASS |
+| ckp_race | tt/110/1.80 | tk_ratio | 1.310 ratio | not run | 1.0 ratio | - (design rule) | +31.0 % | PASS |
+| ckp_race | tt/110/1.98 | tk_ratio | 1.307 ratio | not run | 1.0 ratio | - (design rule) | +30.7 % | PASS |
+| ckp_race | ss/-40/1.62 | tk_ratio | 1.447 ratio | - | 1.0 ratio | - (design rule) | +44.7 % | PASS |
+| ckp_race | ss/-40/1.80 | tk_ratio | 1.429 ratio | not run | 1.0 ratio | - (design rule) | +42.9 % | PASS |
+| ckp_race | ss/-40/1.98 | tk_ratio | 1.406 ratio | not run | 1.0 ratio | - (design rule) | +40.6 % | PASS |
+| ckp_race | ss/27/1.62 | tk_ratio | 1.376 ratio | not run | 1.0 ratio | - (design rule) | +37.6 % | PASS |
+| ckp_race | ss/27/1.80 | tk_ratio | 1.370 ratio | not run | 1.0 ratio | - (design rule) | +37.0 % | PASS |
+| ckp_race | ss/27/1.98 | tk_ratio | 1.359 ratio | not run | 1.0 ratio | - (design rule) | +35.9 % | PASS |
+| ckp_race | ss/110/1.62 | tk_ratio | 1.294 ratio | - | 1.0 ratio | - (design rule) | +29.4 % | PASS |
+| ckp_race | ss/110/1.80 | tk_ratio | 1.300 ratio | not run | 1.0 ratio | - (design rule) | +30.0 % | PASS |
+| ckp_race | ss/110/1.98 | tk_ratio | 1.301 ratio | not run | 1.0 ratio | - (design rule) | +30.1 % | PASS |
+| ckp_race | ff/-40/1.62 | tk_ratio | 1.474 ratio | not run | 1.0 ratio | - (design rule) | +47.4 % | PASS |
+| ckp_race | ff/-40/1.80 | tk_ratio | 1.440 ratio | not run | 1.0 ratio | - (design rule) | +44.0 % | PASS |
+| ckp_race | ff/-40/1.98 | tk_ratio | 1.413 ratio | - | 1.0 ratio | - (design rule) | +41.3 % | PASS |
+| ckp_race | ff/27/1.62 | tk_ratio | 1.396 ratio | not run | 1.0 ratio | - (design rule) | +39.6 % | PASS |
+| ckp_race | ff/27/1.80 | tk_ratio | 1.374 ratio | not run | 1.0 ratio | - (design rule) | +37.4 % | PASS |
+| ckp_race | ff/27/1.98 | tk_ratio | 1.356 ratio | not run | 1.0 ratio | - (design rule) | +35.6 % | PASS |
+| ckp_race | ff/110/1.62 | tk_ratio | 1.268 ratio | not run | 1.0 ratio | - (design rule) | +26.8 % | PASS |
+| ckp_race | ff/110/1.80 | tk_ratio | 1.263 ratio | not run | 1.0 ratio | - (design rule) | +26.3 % | PASS |
+| ckp_race | ff/110/1.98 | tk_ratio | 1.255 ratio | - | 1.0 ratio | - (design rule) | +25.5 % | PASS |
 
-Rows held: 11, passed 9, failed 2.
+Rows held: 12, passed 10, failed 2 (11 specification rows of the brief, 1 design rules: ckp_race; brief "-" marks a design rule).
