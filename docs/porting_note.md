@@ -91,9 +91,9 @@ applies each to a copy of the netlists and runs the checker at the row's worst c
   bind: the LBL droops tens of mV during T_keeper). **Not caught: the fault does not break the row in
   this design.** The test reports it as such (`-benign pk1_quarter`): its bench must run and its
   figures pass; it is never counted as caught.
-- Delay element halved: T_keeper/T_MAX falls to 0.79 and PK2 turns on during the evaluation, but a
-  minimum PK2 against a 0.64 um read stack moves the LBL delay by a few ps (357 ps against the 600 ps
-  limit). **Caught by the design rule `ckp_race`** (spec/spec.tcl, DESIGN_RULES: T_keeper/T_MAX >= 1 at
+- Delay element halved (the five L = 0.25 stages cut to one, the CKD driver kept): T_keeper/T_MAX falls to
+  0.56 and PK2 turns on during the evaluation, but a minimum PK2 against a 0.64 um read stack moves the LBL
+  delay by 27 ps (434 ps against 407 ps, limit 600 ps). **Caught by the design rule `ckp_race`** (spec/spec.tcl, DESIGN_RULES: T_keeper/T_MAX >= 1 at
   every corner, the paper's condition that PK2 turns on only after the worst-case evaluation), held by
   the same checker beside the brief's rows; not by the LBL-delay row.
 - Write pass at minimum width: write trip 0.246 VDD at ss/110 C/1.62 V against 0.317 nominal and the
@@ -115,8 +115,9 @@ and `make mc500` (500 seeds, 18 min on 6 jobs) run UGNM, hold SNM, write trip an
 | write-driver pull-up XP2 (pfet_01v8_hvt) | 1.68/0.15 | 2.52/0.15 | 500 seeds at ss/-40 C/1.62 V: 5 cells could not be written to 1 through the 1.68 um pull-up (WBL sagged under the cell's pull-down fight); write trip mean - 3 sigma 0.199 VDD < 0.2 | one device per bit column (8 in the macro): +0.84 um of gate width, about 0.3 um^2 per column in the periphery strip; none in the bitcell |
 
 After the change the 500-seed run passes every figure: write trip min 0.261 VDD (mean - 3 sigma
-0.255), SNM min 563 mV, UGNM min 0.40 V (mean 0.567), LBL delay max 425 ps. No keeper, latch or delay
-element needed resizing.
+0.255), SNM min 564 mV, UGNM min 0.45 V (mean 0.567), LBL delay max 454 ps (mean + 3 sigma 447 ps; re-run
+2026-12-16 with the corrected bench loads and the sized delay element, section 3e). No keeper or latch
+needed resizing for mismatch.
 
 ## 3d. The macro after layout: what extraction showed (issue 6)
 
