@@ -111,9 +111,12 @@ proc deck {variant} {
   # keeper timing and contention, port 0, cycle A
   lappend C "meas tran t_ckd trig v(ck0) val=$h rise=1 targ v(ckd0) val=$h rise=1"
   # T_keeper: CK -> PK2 gate of an LBL that stays high. On the schematic: LBL0B in cycle A; with the
-  # extracted slice (LBL0A): its own PK2 gate in cycle B, when port 0 reads word 16 and LBL0A stays high
+  # extracted slice (LBL0A): its own PK2 gate in cycle B, when port 0 reads word 16 and LBL0A stays high.
+  # The target is searched from the cycle-B pin edge (6 ns) on: in the precharge before it, the gate
+  # pulses low once LBL0A is back high while CKD (delayed like its rise) is still high -- PK2 then
+  # only helps the precharge, and that pulse is not T_keeper (at ss/-40 C it crosses 50 % near 5 ns)
   if {[info exists ex(ckp,k2)] && $variant eq "ckp"} {
-    lappend C "meas tran t_k2 trig v(ck0) val=$h rise=2 targ v(xcol.xs0a.$ex(ckp,k2)) val=$h fall=1 td=5n"
+    lappend C "meas tran t_k2 trig v(ck0) val=$h rise=2 targ v(xcol.xs0a.$ex(ckp,k2)) val=$h fall=1 td=6n"
     # PK2 of the LBL that falls in cycle A must stay off (its gate high) through the evaluation
     lappend C "meas tran k2min min v(xcol.xs0a.$ex(ckp,k2)) from=2n to=4n"
   } else {
