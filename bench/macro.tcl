@@ -22,6 +22,11 @@
 #   func_mac   every DOUT bit of cycles A-F right 0.4 ns after the following rising edge  [bool]
 #   t_clk2q    RCLK pin rise (50 %) -> DOUT at 50 %, every output transition of B-F, both ports, worst [ns]
 #   t_lbl      internal read clock CK0 (50 %) -> LBL0A of bit 0 at 50 % (falling), cycle A          [ps]
+#   t_ckd      CK0 (50 %) -> keeper clock CKD0 (50 %, rising), cycle A                              [ps]
+#   t_keeper   CK0 (50 %) -> PK2 gate of LBL0B of bit 0 (stays high in A) at 50 % falling           [ps]
+#   tk_ratio   t_keeper / t_lbl (the design rule ckp_race, held post-layout on this bench)          [ratio]
+#   pk2_gate_min  lowest PK2 gate voltage of LBL0A of bit 0 in the evaluation phases of A, C, D, where
+#              it discharges, / VDD (near 1: PK2 stayed off; C follows B, where its PK2 was on)      [VDD]
 #   e_read     supply charge x VDD per 8-bit port access: mean over C-F of the cycle's energy / 2
 #              (both ports read in each), clock buffers, delay elements, row drivers included         [pJ]
 #   e_cyc4..7, e_lbl8, e_out8, e_pulse   the energy of each cycle C-F and its split (below, at e_read) [pJ]
@@ -31,8 +36,9 @@
 #              fallback drops the nodesets and finds the metastable point). Leakage is a device property;
 #              the column benches' leakage bench holds the row.                             [uA]
 # Output load: -cload (default 5 fF) on every DOUT. -eport 0: port 1 idle in C-F, e_read of port 0 alone.
-# The internal probes (CK0, LBL0A of bit 0) are named by DIR/PROBES (Tcl: set probe(ck) NODE,
-# set probe(lbl) NODE); without that file the schematic's hierarchical names are used.
+# The internal probes (CK0, LBL0A of bit 0, CKD0, the PK2 gates of bit 0's port-0 LBLs) are named by
+# DIR/PROBES (Tcl: set probe(ck|lbl|ckd|k2a|k2b) NODE); without that file the schematic's hierarchical
+# names are used.
 source [file join [file dirname [info script]] lib.tcl]
 set opts [bench::init macro $argv]
 set dut rf32x8_2r1w; set tstep 50p; set cload 5f; set eport both; set standby 0
@@ -90,6 +96,7 @@ proc storage_nodes {body} {
   return [list [lsort -unique $qs] [lsort -unique $qbs]]
 }
 set probe(ck) xdut.ck0; set probe(lbl) xdut.xcol0.lbl0a
+set probe(ckd) xdut.ckd0; set probe(k2a) xdut.xcol0.xl0a.k2; set probe(k2b) xdut.xcol0.xl0b.k2
 if {[file readable $bench::netdir/PROBES]} { source $bench::netdir/PROBES }
 
 set P 4.0
@@ -221,6 +228,15 @@ for {set k 3} {$k <= 7} {incr k} {
 set tA [expr {2*$P + $P/2}]
 lappend C "meas tran ck_a when v($probe(ck))=$h rise=1 td=${tA}n" "echo \"ck_a \$&ck_a\" >> @RES@"
 lappend C "meas tran lbl_a when v($probe(lbl))=$h fall=1 td=${tA}n" "echo \"lbl_a \$&lbl_a\" >> @RES@"
+# conditional keeper, port 0, bit 0: T_keeper in cycle A = CK0 -> the PK2 gate of LBL0B (stays high:
+# the word read is in half A) at 50 % falling; the PK2 gate of LBL0A, which discharges in A, C and D,
+# must stay high through those evaluation phases (in C it follows B, where LBL0A stayed high and its
+# PK2 turned on: the keeper clock must be down again before the next evaluation)
+lappend C "meas tran k2b_a when v($probe(k2b))=$h fall=1 td=${tA}n" "echo \"k2b_a \$&k2b_a\" >> @RES@"
+lappend C "meas tran ckd_a when v($probe(ckd))=$h rise=1 td=${tA}n" "echo \"ckd_a \$&ckd_a\" >> @RES@"
+foreach k {2 4 5} {
+  lappend C "meas tran k2a_$k min v($probe(k2a)) from=[expr {$k*$P + $P/2}]n to=[expr {($k+1)*$P}]n" "echo \"k2a_$k \$&k2a_$k\" >> @RES@"
+}
 # energy per cycle C-F and standby current
 for {set k 4} {$k <= 7} {incr k} {
   lappend C "meas tran q_$k integ i(VDD) from=[expr {$k*$P + 0.45}]n to=[expr {($k+1)*$P + 0.45}]n" "echo \"q_$k \$&q_$k\" >> @RES@"
@@ -248,6 +264,14 @@ foreach t $tcq {
 bench::fig t_clk2q [expr {[llength $tcq] ? $worst : ""}] ns
 set a [num ck_a]; set b [num lbl_a]
 bench::fig t_lbl [expr {$a ne "" && $b ne "" && $b > $a ? ($b - $a)*1e12 : ""}] ps %.1f
+set kb [num k2b_a]; set cd [num ckd_a]
+set tk [expr {$a ne "" && $kb ne "" && $kb > $a ? $kb - $a : ""}]
+bench::fig t_ckd [expr {$a ne "" && $cd ne "" && $cd > $a ? ($cd - $a)*1e12 : ""}] ps %.1f
+bench::fig t_keeper [expr {$tk eq "" ? "" : $tk*1e12}] ps %.1f
+bench::fig tk_ratio [expr {$tk ne "" && $a ne "" && $b ne "" && $b > $a ? $tk/($b - $a) : ""}] ratio %.3f
+set k2m {}
+foreach k {2 4 5} { set x [num k2a_$k]; if {$x eq ""} { set k2m ""; break }; lappend k2m $x }
+bench::fig pk2_gate_min [expr {$k2m eq "" ? "" : [tcl::mathfunc::min {*}$k2m]/$V}] VDD %.3f
 set es {}
 set np [expr {$eport eq "both" ? 2.0 : 1.0}]
 for {set k 4} {$k <= 7} {incr k} { set qk [num q_$k]; if {$qk ne ""} { lappend es [expr {-$qk*$V/$np}] } }

@@ -23,6 +23,7 @@
 # its schematic colstrip_test.sp); tests/t_layout_strip.tcl checks them all.
 # Writes NAME.mag/.gds for each cell and periph.geom.tcl, array pgeom:
 #   pgeom(CELL,H)                      cell height;  pgeom(CELL,PIN) = {x y} of a pin pad, or y of a line
+#   pgeom(lbl_ckp_a|b,K2)               {x y} of a point on the K2 (PK2 gate) met1 bar: a probe label position
 #   pgeom(colstrip,H)                  strip height Hs (array edge to array edge)
 #   pgeom(colstrip,CK0|CKB0|CKD0|CK1|CKB1|CKD1)   y of the clock line the driver column connects to;
 #   pgeom(colstrip,NET,all)            every full-width line of that clock (all tied inside each column)
@@ -207,6 +208,8 @@ proc lbl_cell {name kind} {
   set GEO($name,KG)  [list $tK [g [cg::gy 3]]]
   set GEO($name,CK)  [g [cg::gy 1]]
   set GEO($name,CKD) [g $yckd]
+  # K2 (the PK2 gate): a point on its met1 bar, for the probe label of the post-layout macro bench
+  set GEO($name,K2)  [list [g $xk2] [g $yk2m]]
   finish $name
 }
 
