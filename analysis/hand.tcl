@@ -191,8 +191,9 @@ proc t_lblfall {c wk cl} {
   if {$inet <= 0} { return 1e-6 }
   return [expr {$cl*$v/2.0/$inet}]
 }
-# the delayed clock CKD of one port: the CKD inputs of its 16 keeper NANDs and the line across the strip
-proc c_ckd {c} { return [expr {2*$::plan::bits*[cgate {knand_n knand_p} $c] + $::plan::bits*$::plan::cell_w*$::c_clk}] }
+# the delayed clock CKD of one port: the CKD inputs of its 16 keeper NANDs and its two lines across the strip
+# (one per LBL half, as laid out: layout/periph.tcl, pgeom(colstrip,CKD0,all))
+proc c_ckd {c} { return [expr {2*$::plan::bits*[cgate {knand_n knand_p} $c] + 2*$::plan::bits*$::plan::cell_w*$::c_clk}] }
 # one chain stage loaded by the next (L = 0.25)
 proc t_stage {c} {
   set cs [expr {[cgate {dly_n dly_p} $c] + [cjunc {dly_n dly_p} $c]}]
@@ -420,7 +421,7 @@ out "| **T_MAX** | | | **[fs $tmax_ss]s** |"
 out ""
 set tk_ss [expr {[t_delay $SS $nstage] + [t_knand $SS $w2]}]
 out "Delay element: a chain of $nstage inverters, [expr {$nstage-1}] of them n [W $plan::dly_n]/[Lr $plan::dly_n], p [W $plan::dly_p]/[Lr $plan::dly_p] (standard pfet; stage delay [fs [t_stage $SS]]s at SS),"
-out "the last the CKD driver n [W $plan::dly_drv_n]/[Lr $plan::dly_drv_n], p [W $plan::dly_drv_p]/[Lr $plan::dly_drv_p] into C_CKD = [fs [c_ckd $SS]]F (16 keeper-NAND inputs and the line across the strip);"
+out "the last the CKD driver n [W $plan::dly_drv_n]/[Lr $plan::dly_drv_n], p [W $plan::dly_drv_p]/[Lr $plan::dly_drv_p] into C_CKD = [fs [c_ckd $SS]]F (16 keeper-NAND inputs and its two lines across the strip);"
 out "T_keeper = T_delay + T_NAND = [fs [t_delay $SS $nstage]]s + [fs [t_knand $SS $w2]]s = [fs $tk_ss]s;"
 out "the stage count is the smallest even number with T_keeper >= 1.25 T_MAX at SS."
 out ""

@@ -173,13 +173,15 @@ proc bench::context {variant {wires 1}} {
     # words 0-15 above and 16-31 below a central periphery strip that holds, per bit, the LBL
     # precharge and keepers of both halves, the NAND merge, the GBL, the latch and the output driver;
     # row drivers in a column at the side. LBL: 16 cells; GBL: local (one cell pitch); CK: along the
-    # 32 row drivers and across the 8 bits of the strip; CKB: across the strip.
+    # 32 row drivers and across the 8 bits of the strip; CKB: across the strip; CKD: across the strip twice.
     set clbl [expr {16*$ch*$cb}]
     set cgbl [expr {$cw*$cm}]
     set cck  [expr {(32*$ch + 8*$cw)*$cc}]
     foreach p {0 1} {
       foreach hh {A B} { if {![covered LBL$p$hh]} { lappend L "CWL$p$hh XCOL.LBL$p$hh 0 [format %.4g $clbl]" } }
       lappend L "CWG$p XCOL.GBL$p 0 [format %.4g $cgbl]" "CWCK$p CK$p 0 [format %.4g $cck]" "CWCKB$p CKB$p 0 [format %.4g [expr {8*$cw*$cc}]]"
+      # CKD: one line across the strip per LBL half (the keeper NANDs of the upper and of the lower LBL)
+      lappend L "CWCKD$p CKD$p 0 [format %.4g [expr {2*8*$cw*$cc}]]"
     }
     lappend L "CWBL XCOL.WBL 0 [format %.4g [expr {32*$ch*$cb}]]"
   }

@@ -134,10 +134,10 @@ Case 1 (only PK1 on during T_keeper): LBL droop integrated from VDD with Vn_ref 
 C_LBL dV/dt = W1 I_K(V_NAND(V), VDD - V) - 16 I_stack(Vn_ref), until T_keeper at FF; PK1 is the
 smallest width (>= 0.42) with V_NAND(T_keeper) <= Vn_ref.
 
-- T_keeper at FF = 166 ps; droop with W1 = 0.42: V_LBL = 1.965 V, V_NAND = 0.000 V (limit 0.400 V).
+- T_keeper at FF = 183 ps; droop with W1 = 0.42: V_LBL = 1.964 V, V_NAND = 0.000 V (limit 0.400 V).
 - with a minimum PK1 (0.42): V_NAND = 0.000 V; the criterion alone would accept PK1 down to W = 0.0 um.
 - **W(PK1) = 0.42, W(PK2) = 0.42, lambda = W1/W2 = 1.000** (paper: 0.25/0.75 = 0.333).
-- Case 1 does not bind at the reference level: 16 I_stack(Vn_ref) T_keeper / C_LBL = 0.019 V of droop
+- Case 1 does not bind at the reference level: 16 I_stack(Vn_ref) T_keeper / C_LBL = 0.021 V of droop
   without any keeper. PK1 is kept at the minimum width against coupling and charge-sharing noise at the start
   of evaluation (the paper: the standard keeper is required for the 2-3 inversion delays before PK2), and
   PK2 is the smallest device the UGNM allows: the target needs W(PK0) >= 0.42, so PK2 = max(0.42, 0.42 - W(PK1)).
@@ -145,7 +145,7 @@ smallest width (>= 0.42) with V_NAND(T_keeper) <= Vn_ref.
   199 fJ per 8-bit access at FF against 66.2 fJ, for UGNM the target does not need.
   Re-derived **lambda = 1.000** (the minimum devices bind, not case 1).
 - Case-1 UGN level of this design (noise at which the NAND output reaches the noise by T_keeper, PK1 alone):
-  **0.659 V**; with PK1 at a quarter of its strength 0.648 V; with T_keeper doubled 0.613 V.
+  **0.651 V**; with PK1 at a quarter of its strength 0.640 V; with T_keeper doubled 0.607 V.
   The CKP design's robustness is min(case 1, case 2) = 0.589 V at FF.
 
 ## 5. T_MAX, the delay element and T_keeper/T_MAX
@@ -163,43 +163,43 @@ The clock buffer from the macro pin (shown for the budget) adds equally to T_MAX
 | **T_MAX** | | | **244 ps** |
 
 Delay element: a chain of 6 inverters, 5 of them n 0.42/0.25, p 0.42/0.25 (standard pfet; stage delay 32 ps at SS),
-the last the CKD driver n 0.84/0.18, p 1.68/0.18 into C_CKD = 18.4 fF (16 keeper-NAND inputs and the line across the strip);
-T_keeper = T_delay + T_NAND = 290 ps + 17.4 ps = 307 ps;
+the last the CKD driver n 0.84/0.18, p 1.68/0.18 into C_CKD = 24.5 fF (16 keeper-NAND inputs and its two lines across the strip);
+T_keeper = T_delay + T_NAND = 321 ps + 17.4 ps = 338 ps;
 the stage count is the smallest even number with T_keeper >= 1.25 T_MAX at SS.
 
 Tracking over the 27 PVT points (T_MAX and T_keeper at each):
 
 | corner | T_MAX | T_keeper | T_keeper/T_MAX |
 |---|---|---|---|
-| tt/-40/1.62 | 168 ps | 318 ps | 1.89 |
-| tt/-40/1.80 | 139 ps | 244 ps | 1.75 |
-| tt/-40/1.98 | 123 ps | 203 ps | 1.66 |
-| tt/27/1.62 | 180 ps | 284 ps | 1.58 |
-| tt/27/1.80 | 152 ps | 230 ps | 1.51 |
-| tt/27/1.98 | 135 ps | 198 ps | 1.47 |
-| tt/110/1.62 | 196 ps | 256 ps | 1.30 |
-| tt/110/1.80 | 169 ps | 218 ps | 1.29 |
-| tt/110/1.98 | 151 ps | 193 ps | 1.27 |
-| ss/-40/1.62 | 210 ps | 376 ps | 1.79 |
-| ss/-40/1.80 | 170 ps | 283 ps | 1.67 |
-| ss/-40/1.98 | 146 ps | 232 ps | 1.59 |
-| ss/27/1.62 | 224 ps | 338 ps | 1.51 |
-| ss/27/1.80 | 186 ps | 270 ps | 1.46 |
-| ss/27/1.98 | 162 ps | 230 ps | 1.42 |
-| ss/110/1.62 | 244 ps | 307 ps | 1.26 |
-| ss/110/1.80 | 207 ps | 258 ps | 1.25 |
-| ss/110/1.98 | 183 ps | 227 ps | 1.24 |
-| ff/-40/1.62 | 142 ps | 268 ps | 1.90 |
-| ff/-40/1.80 | 119 ps | 210 ps | 1.76 |
-| ff/-40/1.98 | 106 ps | 177 ps | 1.67 |
-| ff/27/1.62 | 148 ps | 239 ps | 1.61 |
-| ff/27/1.80 | 128 ps | 196 ps | 1.54 |
-| ff/27/1.98 | 115 ps | 171 ps | 1.49 |
-| ff/110/1.62 | 164 ps | 216 ps | 1.32 |
-| ff/110/1.80 | 143 ps | 185 ps | 1.29 |
-| ff/110/1.98 | 130 ps | 166 ps | 1.27 |
+| tt/-40/1.62 | 168 ps | 352 ps | 2.10 |
+| tt/-40/1.80 | 139 ps | 270 ps | 1.94 |
+| tt/-40/1.98 | 123 ps | 224 ps | 1.83 |
+| tt/27/1.62 | 180 ps | 314 ps | 1.75 |
+| tt/27/1.80 | 152 ps | 255 ps | 1.67 |
+| tt/27/1.98 | 135 ps | 219 ps | 1.62 |
+| tt/110/1.62 | 196 ps | 283 ps | 1.44 |
+| tt/110/1.80 | 169 ps | 241 ps | 1.42 |
+| tt/110/1.98 | 151 ps | 213 ps | 1.41 |
+| ss/-40/1.62 | 210 ps | 417 ps | 1.99 |
+| ss/-40/1.80 | 170 ps | 314 ps | 1.85 |
+| ss/-40/1.98 | 146 ps | 257 ps | 1.76 |
+| ss/27/1.62 | 224 ps | 374 ps | 1.67 |
+| ss/27/1.80 | 186 ps | 299 ps | 1.61 |
+| ss/27/1.98 | 162 ps | 254 ps | 1.56 |
+| ss/110/1.62 | 244 ps | 338 ps | 1.39 |
+| ss/110/1.80 | 207 ps | 284 ps | 1.37 |
+| ss/110/1.98 | 183 ps | 250 ps | 1.36 |
+| ff/-40/1.62 | 142 ps | 296 ps | 2.09 |
+| ff/-40/1.80 | 119 ps | 232 ps | 1.94 |
+| ff/-40/1.98 | 106 ps | 195 ps | 1.85 |
+| ff/27/1.62 | 148 ps | 264 ps | 1.78 |
+| ff/27/1.80 | 128 ps | 217 ps | 1.70 |
+| ff/27/1.98 | 115 ps | 189 ps | 1.64 |
+| ff/110/1.62 | 164 ps | 239 ps | 1.46 |
+| ff/110/1.80 | 143 ps | 205 ps | 1.43 |
+| ff/110/1.98 | 130 ps | 183 ps | 1.41 |
 
-Re-derived: **T_keeper/T_MAX = 1.26 at SS** (design point), 1.24..1.90 over the corners (lowest at ss/110/1.98).
+Re-derived: **T_keeper/T_MAX = 1.39 at SS** (design point), 1.36..2.10 over the corners (lowest at ss/110/1.98).
 The inverter chain (nfet + hvt pfet) and the LBL path (row driver + nfet/LVT stack) track within this band; the
 paper's 1.25 is kept as the SS design point because the ratio stays >= 1 at every corner, so PK2 never turns on
 before a worst-case LBL has crossed the NAND threshold. The T_keeper/T_MAX bench sweeps the chain and confirms.
@@ -228,9 +228,9 @@ LBL evaluation (internal clock at the LBL to LBL at 50 %) = T_MAX = 244 ps again
 | 8 selected LBLs, 1/2 discharge | 220 fJ | 252 fJ |
 | NAND outputs and GBLs, 1/2 switch | 77.6 fJ | 92.6 fJ |
 | PK2 gates of LBLs that stay high | 30.2 fJ | 34.2 fJ |
-| delay element and keeper-NAND inputs | 99.1 fJ | 119 fJ |
+| delay element and keeper-NAND inputs | 119 fJ | 143 fJ |
 | latch and output pins, 1/2 toggle | 95.9 fJ | 116 fJ |
-| **total** | **1.04 pJ** | **1.23 pJ** |
+| **total** | **1.06 pJ** | **1.26 pJ** |
 
 Spec: 1.5 pJ. Contention (keeper against the falling LBL) is left to the bench; at these keeper widths it is a few percent of the LBL term.
 
@@ -282,7 +282,7 @@ clock buffers and delay elements 40) x 1.2 um^2 = 1.68e+03 um^2; +25 % for power
 | snm | 250 mV | 250 mV | left to the butterfly bench (latch of minimum devices, hvt pull-ups) | confirmed |
 | wtrip | 0.2 VDD | 0.2 VDD | left to the write-trip bench | confirmed |
 | ileak | 2 uA | 2 uA | 0.112 uA | confirmed |
-| eread | 1.5 pJ | 1.5 pJ | 1.23 pJ (worst, ff/-40 C/1.98 V) | confirmed |
+| eread | 1.5 pJ | 1.5 pJ | 1.26 pJ (worst, ff/-40 C/1.98 V) | confirmed |
 | abit | 30 um^2 | 30 um^2 | 11.46 um^2 | confirmed |
 | amacro | 0.02 mm^2 | 0.02 mm^2 | 0.00577 mm^2 | confirmed |
 
