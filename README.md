@@ -122,9 +122,9 @@ points, mismatch Monte Carlo (500 seeds in `reports/mc.md`), layout of the bitce
 whole macro (DRC/LVS clean, `make test` signs it off with planted faults), the co-simulation proof on the
 extracted trimmed macro, the behavioural view.
 
-**Known limits (`reports/spec_check.md`, `reports/post_layout_macro.md`, porting note 3d-3e).** The read
-energy row fails: pre-layout at every 1.98 V point (1.54-1.73 pJ, limit 1.5 pJ; every 1.62 V and 1.80 V
-point passes, at most 1.38 pJ), and on the extracted macro at every short corner (2.2-3.5 pJ). On the
+**Known limits (`reports/spec_check.md`, `reports/post_layout_macro.md`, porting note 3d-3f).** The read
+energy row fails: pre-layout at every 1.98 V point (1.60-1.79 pJ, limit 1.5 pJ; every 1.62 V and 1.80 V
+point passes, at most 1.43 pJ), and on the extracted macro at every short corner (2.2-3.5 pJ). On the
 extracted macro the read path is about twice as slow and twice as costly as the schematic: the extracted
 wiring capacitance (clock lines, LBL routes through the strip, DOUT bars) roughly equals the gate load.
 It reads correctly at 250 MHz at every short corner and meets t_lbl (ss: 579 / 550 ps), but
@@ -134,3 +134,6 @@ clock's rising edge until the next rising edge: when the evaluate phase opens, t
 precharged input, so a port-0 output pulses low on a 1 -> 1 read and a port-1 output pulses high on a 0 -> 0
 read (about a fifth of the post-layout read energy). Porting note 3e gives where the energy goes and the
 changes measured toward it. The Liberty views describe the macro as built (its real, slower timing).
+The conditional keeper turns on later than the paper's design point: T_keeper/T_MAX is 1.47-1.86 on the
+column benches and 1.78-2.35 on the extracted macro (design point 1.25, rule >= 1 met everywhere); it
+costs no delay, and the transient noise margin stays at 0.55 V or more (limit 0.35 V; porting note 3f).

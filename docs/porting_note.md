@@ -58,10 +58,12 @@ keeper [3, 4]. That changes how the keepers are sized (section 3).
 - T_MAX (SS, one cell conducting, 15 leaking) is taken from the internal read clock at the LBL. The
   delay element is five L = 0.25 inverters with standard pfets (the hvt pfet's ss corner is not slower
   than its tt one, so an hvt chain would not track the LBL path) and a CKD driver (1.68/0.84, L = 0.18)
-  sized for the 16 keeper-NAND inputs and the CKD line (section 3e). Measured T_keeper/T_MAX
-  (bench/read.tcl) is **1.29 at ss/110 C/1.62 V** and 1.26..1.52 over the 27 points, lowest at
-  ff/110 C/1.98 V (the paper's 1.25; reports/spec_check.md, rule ckp_race); the hand analysis gives
-  1.26 at SS for the same six stages.
+  sized for the 16 keeper-NAND inputs and the CKD lines (section 3e). Measured T_keeper/T_MAX
+  (bench/read.tcl, with the CKD wire of section 3f) is **1.55 at ss/110 C/1.62 V** and 1.47..1.86 over
+  the 27 points, lowest at ff/110 C/1.98 V (reports/spec_check.md, rule ckp_race), and 1.78..2.35 on the
+  extracted macro at the short corners (reports/post_layout_macro.md); the hand analysis gives 1.39 at SS
+  for the same six stages. All are above the paper's 1.25: PK2 turns on later than the design point
+  (section 3f).
 
 ## 3a. Design revisions made by the benches (first cut -> as built)
 
@@ -92,8 +94,9 @@ applies each to a copy of the netlists and runs the checker at the row's worst c
   this design.** The test reports it as such (`-benign pk1_quarter`): its bench must run and its
   figures pass; it is never counted as caught.
 - Delay element halved (the five L = 0.25 stages cut to one, the CKD driver kept): T_keeper/T_MAX falls to
-  0.56 and PK2 turns on during the evaluation, but a minimum PK2 against a 0.64 um read stack moves the LBL
-  delay by 27 ps (434 ps against 407 ps, limit 600 ps). **Caught by the design rule `ckp_race`** (spec/spec.tcl, DESIGN_RULES: T_keeper/T_MAX >= 1 at
+  0.86 at ss/110 C/1.62 V (0.56 before the CKD wire of section 3f was in the bench) and PK2 turns on during
+  the evaluation, but a minimum PK2 against a 0.64 um read stack does not move the LBL delay measurably
+  (403 ps against 407 ps nominal, limit 600 ps). **Caught by the design rule `ckp_race`** (spec/spec.tcl, DESIGN_RULES: T_keeper/T_MAX >= 1 at
   every corner, the paper's condition that PK2 turns on only after the worst-case evaluation), held by
   the same checker beside the brief's rows; not by the LBL-delay row.
 - Write pass at minimum width: write trip 0.246 VDD at ss/110 C/1.62 V against 0.317 nominal and the
@@ -274,6 +277,57 @@ the selected half's precharge, the GBL and the latch (~70 fF), the keeper clock 
 supply with a periphery redesign (glitch-free output, per-half clocking, shorter clock and output
 wires), not at ff/1.98 V with the brief's read path; the row's condition (every corner) was fixed at
 milestone 1 and is the customer's to revisit, not ours.
+
+## 3f. Keeper timing after layout (2026-12-17)
+
+**A measurement window, found by CI.** On the column with the extracted LBL slice (the CI's post-layout
+read rows) T_keeper is taken in cycle B, on LBL0A's own PK2 gate. The window opened at 5 ns, inside the
+precharge after cycle A: at ss/-40 C/1.62 V LBL0A is back high at 5.06 ns while CKD, delayed like its
+rise, is still falling, so the keeper NAND pulses its output low for 0.2 ns. PK2 then only helps the
+precharge, and the gate is back at VDD 0.9 ns before the next clock edge -- but the window took that
+pulse for T_keeper (-1136 ps) and the rule ckp_race failed in CI. The window now opens at the cycle-B
+pin edge (6 ns): 798 ps, ratio 1.58.
+
+**T_keeper on the whole extracted macro.** bench/macropex.tcl now puts probe labels on CKD0 and on the
+PK2 gates of bit 0's two port-0 LBLs; bench/macro.tcl measures T_keeper on the LBL that stays high in
+cycle A and the lowest PK2 gate voltage of the LBL that discharges in cycles A, C and D (C follows a
+cycle in which that LBL stayed high and its PK2 was on, so a keeper clock still high at the next
+evaluation would show there). reports/post_layout_macro.md, extracted macro:
+
+| corner | t_lbl | CK0 -> CKD0 | T_keeper | T_keeper / t_lbl | PK2 gate min (discharging LBL) |
+|---|---|---|---|---|---|
+| tt/27 C/1.80 V | 365 ps | 662 ps | 753 ps | 2.06 | 0.978 VDD |
+| ss/110 C/1.62 V | 579 ps | 905 ps | 1100 ps | 1.90 | 0.983 VDD |
+| ff/110 C/1.98 V | 301 ps | 491 ps | 536 ps | 1.78 | 0.981 VDD |
+| ss/-40 C/1.62 V | 550 ps | 1064 ps | 1291 ps | 2.35 | 0.964 VDD |
+| ff/-40 C/1.98 V | 254 ps | 491 ps | 531 ps | 2.10 | 0.975 VDD |
+
+PK2 never turns on during a discharge, and it turns on inside the evaluation phase at every short
+corner (the rule ckp_race now holds the extracted macro too, in reports/spec_check.md). The Liberty
+views were re-characterised on the labelled netlist: every figure identical (labels change no device).
+
+**The CKD wire was missing from the column benches.** bench::context loaded CKD with the 16 keeper-NAND
+inputs but no wire, and the hand analysis counted one line across the strip where the layout has two
+(one per LBL half, pgeom(colstrip,CKD0,all)). Both now carry two lines. Column bench: T_keeper/T_MAX
+1.255 -> 1.466 at ff/110 C/1.98 V, 1.37 -> 1.55 at ss/110 C/1.62 V (1.47..1.86 over the 27 points);
+e_read +4 % (ff/110 C/1.98 V 1.674 -> 1.743 pJ; over the 27 points every 1.98 V point fails, 1.60..1.79
+pJ, every 1.80 V and 1.62 V point passes, at most 1.43 pJ). The hand analysis still chooses six
+stages, now at 1.39 (SS).
+
+**What it means.** With the wire right, the delay element puts PK2 on at 1.5-1.9 T_MAX on the column
+and 1.8-2.4 on the extracted macro, later than the paper's 1.25 design point. Delay does not suffer (PK2
+never fights the evaluation); what is given away is the window in which PK1 alone holds a high LBL
+against noise. The hand analysis bounds it: the case-1 UGN level with T_keeper doubled is 0.607 V
+(reports/hand_analysis.md, section 4), far above the 0.35 V limit, because the droop during T_keeper is
+tens of mV in this design. The UGNM bench's transient case (noise on the selects before the clock edge,
+PK1 alone until the real delay element turns PK2 on) shows the same trade at a measurable scale: 0.55 V
+at ff/110 C/1.62 V (0.60 V before the wire was in the bench), now the design's lowest UGNM figure
+(limit 0.35 V). The hand analysis picks six stages at 1.39 because its average-current
+delay model is optimistic for both sides of the ratio, and not equally: at SS it gives T_MAX 244 ps
+(the column bench at ss/110 C/1.62 V: 407 ps) and T_keeper 338 ps (bench: 630 ps). Retuning to four
+stages (the next iteration) needs that model calibrated first, so that the stage count still comes
+from the hand analysis and not from a fit to the bench; it changes the layout of the delay element and
+so the Liberty characterisation.
 
 ## 4. The paper's relative gains (Table 1): to compare later, never pass marks
 

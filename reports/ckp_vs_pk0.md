@@ -11,7 +11,7 @@ Normalised to the standard all-LVT design, as the paper does. The paper's figure
 |---|---|---|---|---|---|
 | Bit-line evaluation delay (only) | 1.00 | 0.92 | 1.01 | 1.00 | 1, 0.81, 1.12, 0.93 |
 | Total local read operation delay | 1.00 | 0.83 | 0.94 | 0.90 | 1, 0.90, 1.05, 0.96 |
-| Robustness (UGNM) | 1.00 | 0.97 | 1.09 | 1.06 | 1, 1, 1.96, 1.96 |
+| Robustness (UGNM) | 1.00 | 0.88 | 1.09 | 1.06 | 1, 1, 1.96, 1.96 |
 | Contention (keeper charge) | 1.00 | 0.34 | 0.34 | 0.45 | 1, 0.24, 0.95, 0.17 |
 | Leakage power (standby, whole array) | 1.00 | 1.00 | 0.49 | 0.49 | 1, 1, 0.21, 0.21 |
 
@@ -19,10 +19,10 @@ Raw figures:
 
 | figure | corner | LVT standard | LVT CKP | DVT standard | DVT CKP |
 |---|---|---|---|---|---|
-| t_lbl | ss_110_1.62 | 406.8 | 375.9 | 410.6 | 407.5 |
+| t_lbl | ss_110_1.62 | 406.8 | 375.9 | 410.6 | 407.3 |
 | t_local | ss_110_1.62 | 633.6 | 525.8 | 594.7 | 572.3 |
-| ugnm | ff_110_1.98 | 0.5686 | 0.55 | 0.6216 | 0.6 |
-| q_cont | ss_110_1.62 | 14.99 | 5.16 | 5.113 | 6.777 |
+| ugnm | ff_110_1.98 | 0.5686 | 0.5 | 0.6216 | 0.6 |
+| q_cont | ss_110_1.62 | 14.99 | 5.157 | 5.113 | 6.759 |
 | i_standby | ff_110_1.98 | 0.2658 | 0.2658 | 0.129 | 0.129 |
 
 UGNM sweep (bench/ugnm.tcl, DC sweep of Vn on all 32 read selects): ![ugnm sweep](ugnm_sweep.png)
@@ -39,4 +39,4 @@ T_keeper/T_MAX sweep (bench/tkeeper.tcl; noise = the standard keeper's UGN level
 | 1.95 | 334.9 | 0.0067 |
 | 2.20 | 334.9 | 0.0091 |
 
-Design point: the delay element gives T_keeper/T_MAX = 1.29 at ss/110 C/1.62 V and 1.25 at ff/110 C/1.98 V (bench/read.tcl).
+Design point: the delay element gives T_keeper/T_MAX = 1.55 at ss/110 C/1.62 V and 1.47 at ff/110 C/1.98 V (bench/read.tcl).

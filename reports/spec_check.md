@@ -34,14 +34,14 @@ Post-layout column: rows of benches read -> macro, energy -> macro, ugnm -> ugnm
 | supply | ff/110/1.62 | func_ok | 1 | not run | 1 at 1.62..1.98 V | 1.62 1.98 V | - | PASS |
 | supply | ff/110/1.80 | func_ok | 1 | not run | 1 at 1.62..1.98 V | 1.62 1.98 V | - | PASS |
 | supply | ff/110/1.98 | func_ok | 1 | 1 | 1 at 1.62..1.98 V | 1.62 1.98 V | - | PASS |
-| fread | ss/110/1.62 | fmax_read | 452.2 MHz | - | 250 MHz | 250 MHz | +80.9 % | PASS |
+| fread | ss/110/1.62 | fmax_read | 452.3 MHz | - | 250 MHz | 250 MHz | +80.9 % | PASS |
 | tlbl | tt/-40/1.62 | t_lbl | 315.1 ps | not run | 600 ps | 600 ps | +47.5 % | PASS |
 | tlbl | tt/-40/1.80 | t_lbl | 247.5 ps | not run | 600 ps | 600 ps | +58.8 % | PASS |
 | tlbl | tt/-40/1.98 | t_lbl | 209.4 ps | not run | 600 ps | 600 ps | +65.1 % | PASS |
-| tlbl | tt/27/1.62 | t_lbl | 321 ps | not run | 600 ps | 600 ps | +46.5 % | PASS |
+| tlbl | tt/27/1.62 | t_lbl | 321.1 ps | not run | 600 ps | 600 ps | +46.5 % | PASS |
 | tlbl | tt/27/1.80 | t_lbl | 261 ps | 364.6 ps (+39.2 %) | 600 ps | 600 ps | +56.5 % | PASS |
 | tlbl | tt/27/1.98 | t_lbl | 224.4 ps | not run | 600 ps | 600 ps | +62.6 % | PASS |
-| tlbl | tt/110/1.62 | t_lbl | 334.9 ps | not run | 600 ps | 600 ps | +44.2 % | PASS |
+| tlbl | tt/110/1.62 | t_lbl | 334.8 ps | not run | 600 ps | 600 ps | +44.2 % | PASS |
 | tlbl | tt/110/1.80 | t_lbl | 279.8 ps | not run | 600 ps | 600 ps | +53.4 % | PASS |
 | tlbl | tt/110/1.98 | t_lbl | 244.4 ps | not run | 600 ps | 600 ps | +59.3 % | PASS |
 | tlbl | ss/-40/1.62 | t_lbl | 392.8 ps | 550.3 ps (+8.3 %) | 600 ps | 600 ps | +34.5 % | PASS |
@@ -49,47 +49,47 @@ Post-layout column: rows of benches read -> macro, energy -> macro, ugnm -> ugnm
 | tlbl | ss/-40/1.98 | t_lbl | 248.8 ps | not run | 600 ps | 600 ps | +58.5 % | PASS |
 | tlbl | ss/27/1.62 | t_lbl | 395.4 ps | not run | 600 ps | 600 ps | +34.1 % | PASS |
 | tlbl | ss/27/1.80 | t_lbl | 314.9 ps | not run | 600 ps | 600 ps | +47.5 % | PASS |
-| tlbl | ss/27/1.98 | t_lbl | 267 ps | not run | 600 ps | 600 ps | +55.5 % | PASS |
-| tlbl | ss/110/1.62 | t_lbl | 407.5 ps | 579.2 ps (+3.5 %) | 600 ps | 600 ps | +32.1 % | PASS |
-| tlbl | ss/110/1.80 | t_lbl | 335.8 ps | not run | 600 ps | 600 ps | +44.0 % | PASS |
-| tlbl | ss/110/1.98 | t_lbl | 290.4 ps | not run | 600 ps | 600 ps | +51.6 % | PASS |
+| tlbl | ss/27/1.98 | t_lbl | 266.9 ps | not run | 600 ps | 600 ps | +55.5 % | PASS |
+| tlbl | ss/110/1.62 | t_lbl | 407.3 ps | 579.2 ps (+3.5 %) | 600 ps | 600 ps | +32.1 % | PASS |
+| tlbl | ss/110/1.80 | t_lbl | 335.7 ps | not run | 600 ps | 600 ps | +44.0 % | PASS |
+| tlbl | ss/110/1.98 | t_lbl | 290.3 ps | not run | 600 ps | 600 ps | +51.6 % | PASS |
 | tlbl | ff/-40/1.62 | t_lbl | 276.7 ps | not run | 600 ps | 600 ps | +53.9 % | PASS |
 | tlbl | ff/-40/1.80 | t_lbl | 220.8 ps | not run | 600 ps | 600 ps | +63.2 % | PASS |
 | tlbl | ff/-40/1.98 | t_lbl | 187.8 ps | 253.5 ps (+57.8 %) | 600 ps | 600 ps | +68.7 % | PASS |
 | tlbl | ff/27/1.62 | t_lbl | 275.8 ps | not run | 600 ps | 600 ps | +54.0 % | PASS |
 | tlbl | ff/27/1.80 | t_lbl | 228 ps | not run | 600 ps | 600 ps | +62.0 % | PASS |
 | tlbl | ff/27/1.98 | t_lbl | 198.2 ps | not run | 600 ps | 600 ps | +67.0 % | PASS |
-| tlbl | ff/110/1.62 | t_lbl | 292.9 ps | not run | 600 ps | 600 ps | +51.2 % | PASS |
-| tlbl | ff/110/1.80 | t_lbl | 248.1 ps | not run | 600 ps | 600 ps | +58.6 % | PASS |
+| tlbl | ff/110/1.62 | t_lbl | 292.8 ps | not run | 600 ps | 600 ps | +51.2 % | PASS |
+| tlbl | ff/110/1.80 | t_lbl | 248 ps | not run | 600 ps | 600 ps | +58.7 % | PASS |
 | tlbl | ff/110/1.98 | t_lbl | 219.2 ps | 301.1 ps (+49.8 %) | 600 ps | 600 ps | +63.5 % | PASS |
 | tcq | tt/-40/1.62 | t_clk2q | 0.8592 ns | not run | 1.6 ns | 1.6 ns | +46.3 % | PASS |
 | tcq | tt/-40/1.80 | t_clk2q | 0.6664 ns | not run | 1.6 ns | 1.6 ns | +58.4 % | PASS |
-| tcq | tt/-40/1.98 | t_clk2q | 0.5535 ns | not run | 1.6 ns | 1.6 ns | +65.4 % | PASS |
-| tcq | tt/27/1.62 | t_clk2q | 0.8452 ns | not run | 1.6 ns | 1.6 ns | +47.2 % | PASS |
+| tcq | tt/-40/1.98 | t_clk2q | 0.5533 ns | not run | 1.6 ns | 1.6 ns | +65.4 % | PASS |
+| tcq | tt/27/1.62 | t_clk2q | 0.8453 ns | not run | 1.6 ns | 1.6 ns | +47.2 % | PASS |
 | tcq | tt/27/1.80 | t_clk2q | 0.6766 ns | 1.209 ns (+24.4 %) | 1.6 ns | 1.6 ns | +57.7 % | PASS |
 | tcq | tt/27/1.98 | t_clk2q | 0.5735 ns | not run | 1.6 ns | 1.6 ns | +64.2 % | PASS |
-| tcq | tt/110/1.62 | t_clk2q | 0.8409 ns | not run | 1.6 ns | 1.6 ns | +47.4 % | PASS |
-| tcq | tt/110/1.80 | t_clk2q | 0.6944 ns | not run | 1.6 ns | 1.6 ns | +56.6 % | PASS |
-| tcq | tt/110/1.98 | t_clk2q | 0.6006 ns | not run | 1.6 ns | 1.6 ns | +62.5 % | PASS |
+| tcq | tt/110/1.62 | t_clk2q | 0.841 ns | not run | 1.6 ns | 1.6 ns | +47.4 % | PASS |
+| tcq | tt/110/1.80 | t_clk2q | 0.6942 ns | not run | 1.6 ns | 1.6 ns | +56.6 % | PASS |
+| tcq | tt/110/1.98 | t_clk2q | 0.6007 ns | not run | 1.6 ns | 1.6 ns | +62.5 % | PASS |
 | tcq | ss/-40/1.62 | t_clk2q | 1.146 ns | 2.135 ns (-33.4 %) | 1.6 ns | 1.6 ns | +28.4 % | FAIL |
-| tcq | ss/-40/1.80 | t_clk2q | 0.853 ns | not run | 1.6 ns | 1.6 ns | +46.7 % | PASS |
-| tcq | ss/-40/1.98 | t_clk2q | 0.6903 ns | not run | 1.6 ns | 1.6 ns | +56.9 % | PASS |
+| tcq | ss/-40/1.80 | t_clk2q | 0.8532 ns | not run | 1.6 ns | 1.6 ns | +46.7 % | PASS |
+| tcq | ss/-40/1.98 | t_clk2q | 0.6901 ns | not run | 1.6 ns | 1.6 ns | +56.9 % | PASS |
 | tcq | ss/27/1.62 | t_clk2q | 1.108 ns | not run | 1.6 ns | 1.6 ns | +30.8 % | PASS |
-| tcq | ss/27/1.80 | t_clk2q | 0.8596 ns | not run | 1.6 ns | 1.6 ns | +46.3 % | PASS |
-| tcq | ss/27/1.98 | t_clk2q | 0.7111 ns | not run | 1.6 ns | 1.6 ns | +55.6 % | PASS |
+| tcq | ss/27/1.80 | t_clk2q | 0.8594 ns | not run | 1.6 ns | 1.6 ns | +46.3 % | PASS |
+| tcq | ss/27/1.98 | t_clk2q | 0.7107 ns | not run | 1.6 ns | 1.6 ns | +55.6 % | PASS |
 | tcq | ss/110/1.62 | t_clk2q | 1.076 ns | 1.959 ns (-22.4 %) | 1.6 ns | 1.6 ns | +32.8 % | FAIL |
-| tcq | ss/110/1.80 | t_clk2q | 0.8677 ns | not run | 1.6 ns | 1.6 ns | +45.8 % | PASS |
-| tcq | ss/110/1.98 | t_clk2q | 0.7365 ns | not run | 1.6 ns | 1.6 ns | +54.0 % | PASS |
+| tcq | ss/110/1.80 | t_clk2q | 0.8673 ns | not run | 1.6 ns | 1.6 ns | +45.8 % | PASS |
+| tcq | ss/110/1.98 | t_clk2q | 0.7362 ns | not run | 1.6 ns | 1.6 ns | +54.0 % | PASS |
 | tcq | ff/-40/1.62 | t_clk2q | 0.7269 ns | not run | 1.6 ns | 1.6 ns | +54.6 % | PASS |
 | tcq | ff/-40/1.80 | t_clk2q | 0.5775 ns | not run | 1.6 ns | 1.6 ns | +63.9 % | PASS |
-| tcq | ff/-40/1.98 | t_clk2q | 0.4877 ns | 0.8827 ns (+44.8 %) | 1.6 ns | 1.6 ns | +69.5 % | PASS |
-| tcq | ff/27/1.62 | t_clk2q | 0.7103 ns | not run | 1.6 ns | 1.6 ns | +55.6 % | PASS |
-| tcq | ff/27/1.80 | t_clk2q | 0.5822 ns | not run | 1.6 ns | 1.6 ns | +63.6 % | PASS |
+| tcq | ff/-40/1.98 | t_clk2q | 0.4876 ns | 0.8827 ns (+44.8 %) | 1.6 ns | 1.6 ns | +69.5 % | PASS |
+| tcq | ff/27/1.62 | t_clk2q | 0.7102 ns | not run | 1.6 ns | 1.6 ns | +55.6 % | PASS |
+| tcq | ff/27/1.80 | t_clk2q | 0.582 ns | not run | 1.6 ns | 1.6 ns | +63.6 % | PASS |
 | tcq | ff/27/1.98 | t_clk2q | 0.5024 ns | not run | 1.6 ns | 1.6 ns | +68.6 % | PASS |
-| tcq | ff/110/1.62 | t_clk2q | 0.7257 ns | not run | 1.6 ns | 1.6 ns | +54.6 % | PASS |
-| tcq | ff/110/1.80 | t_clk2q | 0.6123 ns | not run | 1.6 ns | 1.6 ns | +61.7 % | PASS |
-| tcq | ff/110/1.98 | t_clk2q | 0.5388 ns | 0.9616 ns (+39.9 %) | 1.6 ns | 1.6 ns | +66.3 % | PASS |
-| ugnm | ff/110/1.62 | ugnm | 0.6000 V | not run | 0.35 V | 0.35 V | +71.4 % | PASS |
+| tcq | ff/110/1.62 | t_clk2q | 0.7255 ns | not run | 1.6 ns | 1.6 ns | +54.7 % | PASS |
+| tcq | ff/110/1.80 | t_clk2q | 0.6118 ns | not run | 1.6 ns | 1.6 ns | +61.8 % | PASS |
+| tcq | ff/110/1.98 | t_clk2q | 0.5382 ns | 0.9641 ns (+39.7 %) | 1.6 ns | 1.6 ns | +66.4 % | PASS |
+| ugnm | ff/110/1.62 | ugnm | 0.5500 V | not run | 0.35 V | 0.35 V | +57.1 % | PASS |
 | ugnm | ff/110/1.80 | ugnm | 0.6000 V | not run | 0.35 V | 0.35 V | +71.4 % | PASS |
 | ugnm | ff/110/1.98 | ugnm | 0.6000 V | 0.6000 V (+71.4 %) | 0.35 V | 0.35 V | +71.4 % | PASS |
 | snm | ss/-40/1.62 | snm_hold | 666.8 mV | - | 250 mV | 250 mV | +166.7 % | PASS |
@@ -131,61 +131,61 @@ Post-layout column: rows of benches read -> macro, energy -> macro, ugnm -> ugnm
 | ileak | ff/110/1.62 | i_standby | 0.09492 uA | - | 2 uA | 2 uA | +95.3 % | PASS |
 | ileak | ff/110/1.80 | i_standby | 0.1118 uA | - | 2 uA | 2 uA | +94.4 % | PASS |
 | ileak | ff/110/1.98 | i_standby | 0.129 uA | - | 2 uA | 2 uA | +93.5 % | PASS |
-| eread | tt/-40/1.62 | e_read | 0.9992 pJ | not run | 1.5 pJ | 1.5 pJ | +33.4 % | PASS |
-| eread | tt/-40/1.80 | e_read | 1.256 pJ | not run | 1.5 pJ | 1.5 pJ | +16.3 % | PASS |
-| eread | tt/-40/1.98 | e_read | 1.543 pJ | not run | 1.5 pJ | 1.5 pJ | -2.9 % | FAIL |
-| eread | tt/27/1.62 | e_read | 1.019 pJ | not run | 1.5 pJ | 1.5 pJ | +32.1 % | PASS |
-| eread | tt/27/1.80 | e_read | 1.279 pJ | 2.67 pJ (-78.0 %) | 1.5 pJ | 1.5 pJ | +14.7 % | FAIL |
-| eread | tt/27/1.98 | e_read | 1.576 pJ | not run | 1.5 pJ | 1.5 pJ | -5.1 % | FAIL |
-| eread | tt/110/1.62 | e_read | 1.047 pJ | not run | 1.5 pJ | 1.5 pJ | +30.2 % | PASS |
-| eread | tt/110/1.80 | e_read | 1.318 pJ | not run | 1.5 pJ | 1.5 pJ | +12.1 % | PASS |
-| eread | tt/110/1.98 | e_read | 1.627 pJ | not run | 1.5 pJ | 1.5 pJ | -8.5 % | FAIL |
-| eread | ss/-40/1.62 | e_read | 1.066 pJ | 2.202 pJ (-46.8 %) | 1.5 pJ | 1.5 pJ | +28.9 % | FAIL |
-| eread | ss/-40/1.80 | e_read | 1.322 pJ | not run | 1.5 pJ | 1.5 pJ | +11.9 % | PASS |
-| eread | ss/-40/1.98 | e_read | 1.63 pJ | not run | 1.5 pJ | 1.5 pJ | -8.7 % | FAIL |
-| eread | ss/27/1.62 | e_read | 1.065 pJ | not run | 1.5 pJ | 1.5 pJ | +29.0 % | PASS |
-| eread | ss/27/1.80 | e_read | 1.342 pJ | not run | 1.5 pJ | 1.5 pJ | +10.5 % | PASS |
-| eread | ss/27/1.98 | e_read | 1.665 pJ | not run | 1.5 pJ | 1.5 pJ | -11.0 % | FAIL |
-| eread | ss/110/1.62 | e_read | 1.09 pJ | 2.261 pJ (-50.7 %) | 1.5 pJ | 1.5 pJ | +27.3 % | FAIL |
-| eread | ss/110/1.80 | e_read | 1.382 pJ | not run | 1.5 pJ | 1.5 pJ | +7.9 % | PASS |
-| eread | ss/110/1.98 | e_read | 1.726 pJ | not run | 1.5 pJ | 1.5 pJ | -15.1 % | FAIL |
-| eread | ff/-40/1.62 | e_read | 1.007 pJ | not run | 1.5 pJ | 1.5 pJ | +32.9 % | PASS |
-| eread | ff/-40/1.80 | e_read | 1.267 pJ | not run | 1.5 pJ | 1.5 pJ | +15.5 % | PASS |
-| eread | ff/-40/1.98 | e_read | 1.562 pJ | 3.257 pJ (-117.1 %) | 1.5 pJ | 1.5 pJ | -4.1 % | FAIL |
-| eread | ff/27/1.62 | e_read | 1.029 pJ | not run | 1.5 pJ | 1.5 pJ | +31.4 % | PASS |
-| eread | ff/27/1.80 | e_read | 1.297 pJ | not run | 1.5 pJ | 1.5 pJ | +13.5 % | PASS |
-| eread | ff/27/1.98 | e_read | 1.605 pJ | not run | 1.5 pJ | 1.5 pJ | -7.0 % | FAIL |
-| eread | ff/110/1.62 | e_read | 1.067 pJ | not run | 1.5 pJ | 1.5 pJ | +28.9 % | PASS |
-| eread | ff/110/1.80 | e_read | 1.348 pJ | not run | 1.5 pJ | 1.5 pJ | +10.1 % | PASS |
-| eread | ff/110/1.98 | e_read | 1.674 pJ | 3.47 pJ (-131.3 %) | 1.5 pJ | 1.5 pJ | -11.6 % | FAIL |
+| eread | tt/-40/1.62 | e_read | 1.039 pJ | not run | 1.5 pJ | 1.5 pJ | +30.7 % | PASS |
+| eread | tt/-40/1.80 | e_read | 1.305 pJ | not run | 1.5 pJ | 1.5 pJ | +13.0 % | PASS |
+| eread | tt/-40/1.98 | e_read | 1.603 pJ | not run | 1.5 pJ | 1.5 pJ | -6.9 % | FAIL |
+| eread | tt/27/1.62 | e_read | 1.058 pJ | not run | 1.5 pJ | 1.5 pJ | +29.5 % | PASS |
+| eread | tt/27/1.80 | e_read | 1.329 pJ | 2.67 pJ (-78.0 %) | 1.5 pJ | 1.5 pJ | +11.4 % | FAIL |
+| eread | tt/27/1.98 | e_read | 1.637 pJ | not run | 1.5 pJ | 1.5 pJ | -9.1 % | FAIL |
+| eread | tt/110/1.62 | e_read | 1.088 pJ | not run | 1.5 pJ | 1.5 pJ | +27.5 % | PASS |
+| eread | tt/110/1.80 | e_read | 1.369 pJ | not run | 1.5 pJ | 1.5 pJ | +8.7 % | PASS |
+| eread | tt/110/1.98 | e_read | 1.691 pJ | not run | 1.5 pJ | 1.5 pJ | -12.7 % | FAIL |
+| eread | ss/-40/1.62 | e_read | 1.106 pJ | 2.202 pJ (-46.8 %) | 1.5 pJ | 1.5 pJ | +26.3 % | FAIL |
+| eread | ss/-40/1.80 | e_read | 1.371 pJ | not run | 1.5 pJ | 1.5 pJ | +8.6 % | PASS |
+| eread | ss/-40/1.98 | e_read | 1.689 pJ | not run | 1.5 pJ | 1.5 pJ | -12.6 % | FAIL |
+| eread | ss/27/1.62 | e_read | 1.105 pJ | not run | 1.5 pJ | 1.5 pJ | +26.3 % | PASS |
+| eread | ss/27/1.80 | e_read | 1.391 pJ | not run | 1.5 pJ | 1.5 pJ | +7.3 % | PASS |
+| eread | ss/27/1.98 | e_read | 1.724 pJ | not run | 1.5 pJ | 1.5 pJ | -14.9 % | FAIL |
+| eread | ss/110/1.62 | e_read | 1.129 pJ | 2.261 pJ (-50.7 %) | 1.5 pJ | 1.5 pJ | +24.7 % | FAIL |
+| eread | ss/110/1.80 | e_read | 1.431 pJ | not run | 1.5 pJ | 1.5 pJ | +4.6 % | PASS |
+| eread | ss/110/1.98 | e_read | 1.786 pJ | not run | 1.5 pJ | 1.5 pJ | -19.1 % | FAIL |
+| eread | ff/-40/1.62 | e_read | 1.047 pJ | not run | 1.5 pJ | 1.5 pJ | +30.2 % | PASS |
+| eread | ff/-40/1.80 | e_read | 1.316 pJ | not run | 1.5 pJ | 1.5 pJ | +12.3 % | PASS |
+| eread | ff/-40/1.98 | e_read | 1.623 pJ | 3.254 pJ (-116.9 %) | 1.5 pJ | 1.5 pJ | -8.2 % | FAIL |
+| eread | ff/27/1.62 | e_read | 1.069 pJ | not run | 1.5 pJ | 1.5 pJ | +28.7 % | PASS |
+| eread | ff/27/1.80 | e_read | 1.347 pJ | not run | 1.5 pJ | 1.5 pJ | +10.2 % | PASS |
+| eread | ff/27/1.98 | e_read | 1.668 pJ | not run | 1.5 pJ | 1.5 pJ | -11.2 % | FAIL |
+| eread | ff/110/1.62 | e_read | 1.108 pJ | not run | 1.5 pJ | 1.5 pJ | +26.1 % | PASS |
+| eread | ff/110/1.80 | e_read | 1.402 pJ | not run | 1.5 pJ | 1.5 pJ | +6.5 % | PASS |
+| eread | ff/110/1.98 | e_read | 1.743 pJ | 3.47 pJ (-131.3 %) | 1.5 pJ | 1.5 pJ | -16.2 % | FAIL |
 | abit | -/-/- | a_bitcell | 9.830 um^2 | - | 30 um^2 | 30 um^2 | +67.2 % | PASS |
 | amacro | -/-/- | a_macro | 0.005588 mm^2 | - | 0.02 mm^2 | 0.02 mm^2 | +72.1 % | PASS |
-| ckp_race | tt/-40/1.62 | tk_ratio | 1.517 ratio | not run | 1.0 ratio | - (design rule) | +51.7 % | PASS |
-| ckp_race | tt/-40/1.80 | tk_ratio | 1.482 ratio | not run | 1.0 ratio | - (design rule) | +48.2 % | PASS |
-| ckp_race | tt/-40/1.98 | tk_ratio | 1.448 ratio | not run | 1.0 ratio | - (design rule) | +44.8 % | PASS |
-| ckp_race | tt/27/1.62 | tk_ratio | 1.415 ratio | not run | 1.0 ratio | - (design rule) | +41.5 % | PASS |
-| ckp_race | tt/27/1.80 | tk_ratio | 1.400 ratio | - | 1.0 ratio | - (design rule) | +40.0 % | PASS |
-| ckp_race | tt/27/1.98 | tk_ratio | 1.383 ratio | not run | 1.0 ratio | - (design rule) | +38.3 % | PASS |
-| ckp_race | tt/110/1.62 | tk_ratio | 1.309 ratio | not run | 1.0 ratio | - (design rule) | +30.9 % | PASS |
-| ckp_race | tt/110/1.80 | tk_ratio | 1.310 ratio | not run | 1.0 ratio | - (design rule) | +31.0 % | PASS |
-| ckp_race | tt/110/1.98 | tk_ratio | 1.307 ratio | not run | 1.0 ratio | - (design rule) | +30.7 % | PASS |
-| ckp_race | ss/-40/1.62 | tk_ratio | 1.447 ratio | - | 1.0 ratio | - (design rule) | +44.7 % | PASS |
-| ckp_race | ss/-40/1.80 | tk_ratio | 1.429 ratio | not run | 1.0 ratio | - (design rule) | +42.9 % | PASS |
-| ckp_race | ss/-40/1.98 | tk_ratio | 1.406 ratio | not run | 1.0 ratio | - (design rule) | +40.6 % | PASS |
-| ckp_race | ss/27/1.62 | tk_ratio | 1.376 ratio | not run | 1.0 ratio | - (design rule) | +37.6 % | PASS |
-| ckp_race | ss/27/1.80 | tk_ratio | 1.370 ratio | not run | 1.0 ratio | - (design rule) | +37.0 % | PASS |
-| ckp_race | ss/27/1.98 | tk_ratio | 1.359 ratio | not run | 1.0 ratio | - (design rule) | +35.9 % | PASS |
-| ckp_race | ss/110/1.62 | tk_ratio | 1.294 ratio | - | 1.0 ratio | - (design rule) | +29.4 % | PASS |
-| ckp_race | ss/110/1.80 | tk_ratio | 1.300 ratio | not run | 1.0 ratio | - (design rule) | +30.0 % | PASS |
-| ckp_race | ss/110/1.98 | tk_ratio | 1.301 ratio | not run | 1.0 ratio | - (design rule) | +30.1 % | PASS |
-| ckp_race | ff/-40/1.62 | tk_ratio | 1.474 ratio | not run | 1.0 ratio | - (design rule) | +47.4 % | PASS |
-| ckp_race | ff/-40/1.80 | tk_ratio | 1.440 ratio | not run | 1.0 ratio | - (design rule) | +44.0 % | PASS |
-| ckp_race | ff/-40/1.98 | tk_ratio | 1.413 ratio | - | 1.0 ratio | - (design rule) | +41.3 % | PASS |
-| ckp_race | ff/27/1.62 | tk_ratio | 1.396 ratio | not run | 1.0 ratio | - (design rule) | +39.6 % | PASS |
-| ckp_race | ff/27/1.80 | tk_ratio | 1.374 ratio | not run | 1.0 ratio | - (design rule) | +37.4 % | PASS |
-| ckp_race | ff/27/1.98 | tk_ratio | 1.356 ratio | not run | 1.0 ratio | - (design rule) | +35.6 % | PASS |
-| ckp_race | ff/110/1.62 | tk_ratio | 1.268 ratio | not run | 1.0 ratio | - (design rule) | +26.8 % | PASS |
-| ckp_race | ff/110/1.80 | tk_ratio | 1.263 ratio | not run | 1.0 ratio | - (design rule) | +26.3 % | PASS |
-| ckp_race | ff/110/1.98 | tk_ratio | 1.255 ratio | - | 1.0 ratio | - (design rule) | +25.5 % | PASS |
+| ckp_race | tt/-40/1.62 | tk_ratio | 1.861 ratio | not run | 1.0 ratio | - (design rule) | +86.1 % | PASS |
+| ckp_race | tt/-40/1.80 | tk_ratio | 1.793 ratio | not run | 1.0 ratio | - (design rule) | +79.3 % | PASS |
+| ckp_race | tt/-40/1.98 | tk_ratio | 1.731 ratio | not run | 1.0 ratio | - (design rule) | +73.1 % | PASS |
+| ckp_race | tt/27/1.62 | tk_ratio | 1.708 ratio | not run | 1.0 ratio | - (design rule) | +70.8 % | PASS |
+| ckp_race | tt/27/1.80 | tk_ratio | 1.671 ratio | 2.064 ratio (+106.4 %) | 1.0 ratio | - (design rule) | +67.1 % | PASS |
+| ckp_race | tt/27/1.98 | tk_ratio | 1.638 ratio | not run | 1.0 ratio | - (design rule) | +63.8 % | PASS |
+| ckp_race | tt/110/1.62 | tk_ratio | 1.554 ratio | not run | 1.0 ratio | - (design rule) | +55.4 % | PASS |
+| ckp_race | tt/110/1.80 | tk_ratio | 1.544 ratio | not run | 1.0 ratio | - (design rule) | +54.4 % | PASS |
+| ckp_race | tt/110/1.98 | tk_ratio | 1.533 ratio | not run | 1.0 ratio | - (design rule) | +53.3 % | PASS |
+| ckp_race | ss/-40/1.62 | tk_ratio | 1.803 ratio | 2.345 ratio (+134.5 %) | 1.0 ratio | - (design rule) | +80.3 % | PASS |
+| ckp_race | ss/-40/1.80 | tk_ratio | 1.753 ratio | not run | 1.0 ratio | - (design rule) | +75.3 % | PASS |
+| ckp_race | ss/-40/1.98 | tk_ratio | 1.701 ratio | not run | 1.0 ratio | - (design rule) | +70.1 % | PASS |
+| ckp_race | ss/27/1.62 | tk_ratio | 1.680 ratio | not run | 1.0 ratio | - (design rule) | +68.0 % | PASS |
+| ckp_race | ss/27/1.80 | tk_ratio | 1.653 ratio | not run | 1.0 ratio | - (design rule) | +65.3 % | PASS |
+| ckp_race | ss/27/1.98 | tk_ratio | 1.624 ratio | not run | 1.0 ratio | - (design rule) | +62.4 % | PASS |
+| ckp_race | ss/110/1.62 | tk_ratio | 1.548 ratio | 1.899 ratio (+89.9 %) | 1.0 ratio | - (design rule) | +54.8 % | PASS |
+| ckp_race | ss/110/1.80 | tk_ratio | 1.542 ratio | not run | 1.0 ratio | - (design rule) | +54.2 % | PASS |
+| ckp_race | ss/110/1.98 | tk_ratio | 1.532 ratio | not run | 1.0 ratio | - (design rule) | +53.2 % | PASS |
+| ckp_race | ff/-40/1.62 | tk_ratio | 1.773 ratio | not run | 1.0 ratio | - (design rule) | +77.3 % | PASS |
+| ckp_race | ff/-40/1.80 | tk_ratio | 1.711 ratio | not run | 1.0 ratio | - (design rule) | +71.1 % | PASS |
+| ckp_race | ff/-40/1.98 | tk_ratio | 1.665 ratio | 2.095 ratio (+109.5 %) | 1.0 ratio | - (design rule) | +66.5 % | PASS |
+| ckp_race | ff/27/1.62 | tk_ratio | 1.661 ratio | not run | 1.0 ratio | - (design rule) | +66.1 % | PASS |
+| ckp_race | ff/27/1.80 | tk_ratio | 1.622 ratio | not run | 1.0 ratio | - (design rule) | +62.2 % | PASS |
+| ckp_race | ff/27/1.98 | tk_ratio | 1.590 ratio | not run | 1.0 ratio | - (design rule) | +59.0 % | PASS |
+| ckp_race | ff/110/1.62 | tk_ratio | 1.494 ratio | not run | 1.0 ratio | - (design rule) | +49.4 % | PASS |
+| ckp_race | ff/110/1.80 | tk_ratio | 1.480 ratio | not run | 1.0 ratio | - (design rule) | +48.0 % | PASS |
+| ckp_race | ff/110/1.98 | tk_ratio | 1.466 ratio | 1.778 ratio (+77.8 %) | 1.0 ratio | - (design rule) | +46.6 % | PASS |
 
 Rows held: 12, passed 10, failed 2 (11 specification rows of the brief, 1 design rules: ckp_race; brief "-" marks a design rule).
