@@ -277,7 +277,7 @@ views: lef
 	tclsh views/gen_datasheet.tcl
 datasheet:
 	tclsh views/gen_datasheet.tcl
-# Liberty per corner: ngspice characterisation of the extracted macro (views/char.tcl, about 70 CPU-minutes
+# Liberty per corner: ngspice characterisation of the extracted macro (views/char.tcl, about 50 CPU-minutes
 # per corner), results committed beside the .lib (views/lib/*.char); gen_lib writes the .lib from them
 LIB_CORNERS := tt_27_1.80 ss_110_1.62 ff_-40_1.98 ff_110_1.98
 lib: $(MACPEX)/rf32x8_2r1w.sp

@@ -53,7 +53,7 @@ through ngspice's d_cosim.
 | `make post-macro` | `bench/macro.tcl` on the macro schematic and on the extracted macro at the short corners -> `reports/post_layout_macro.md` |
 | `make views` | every hand-over view below from its sources |
 | `make lef` / `make datasheet` | `views/rf32x8_2r1w.lef` from the macro GDS / `views/datasheet.md` from the reports |
-| `make lib` | Liberty per corner: `views/char.tcl` characterises the extracted macro through its pins (tt/27/1.80, ss/110/1.62, ff/-40/1.98, ff/110/1.98; about 70 CPU-minutes per corner), `views/gen_lib.tcl` writes `views/lib/rf32x8_2r1w__<corner>.lib`; the results files (`.char`) are committed beside them and carry the design fingerprint their test checks |
+| `make lib` | Liberty per corner: `views/char.tcl` characterises the extracted macro through its pins (tt/27/1.80, ss/110/1.62, ff/-40/1.98, ff/110/1.98; about 50 CPU-minutes per corner), `views/gen_lib.tcl` writes `views/lib/rf32x8_2r1w__<corner>.lib`; the results files (`.char`) are committed beside them and carry the design fingerprint their test checks |
 | `make mc` / `make mc500` | mismatch Monte Carlo, 30 seeds (CI) / 500 seeds -> `reports/mc.md` |
 | `make test` | everything above that CI needs, as tests, then `N passed, N failed` |
 
