@@ -119,7 +119,7 @@ and `make mc500` (500 seeds, 18 min on 6 jobs) run UGNM, hold SNM, write trip an
 
 After the change the 500-seed run passes every figure: write trip min 0.261 VDD (mean - 3 sigma
 0.255), SNM min 564 mV, UGNM min 0.45 V (mean 0.567), LBL delay max 454 ps (mean + 3 sigma 447 ps; re-run
-2026-12-16 with the corrected bench loads and the sized delay element, section 3e). No keeper or latch
+2026-12-17 with the corrected bench loads, the sized delay element and the CKD wire, sections 3e-3f). No keeper or latch
 needed resizing for mismatch.
 
 ## 3d. The macro after layout: what extraction showed (issue 6)

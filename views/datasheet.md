@@ -4,10 +4,10 @@
 
 A 32-word x 8-bit register-file macro with two read ports and one write port for SKY130 at 1.8 V, ported from the 0.13 um dynamic register file with a conditional keeper (CKP) of Alvandpour et al. (`docs/references/`). Read path: single-ended read selects, 16-cell dynamic local bitlines (LBL) with a fixed keeper PK1 and a conditional keeper PK2, a two-way static NAND merge, a dynamic global bitline (GBL) and an output latch. The customer's brief is `../shared/brief/customer_brief.md`; the specification table is `spec/spec.tcl`.
 
-> **Status.** Post-layout the macro does **not** meet the specification: rows **tcq, eread** fail on the extracted layout (reports/post_layout_macro.md: Layout: 13 row-corners pass, 7 fail.)
+> **Status.** Post-layout the macro does **not** meet the specification: rows **tcq, eread** fail on the extracted layout (reports/post_layout_macro.md: Layout: 18 row-corners pass, 7 fail.)
 >
 > - **tcq** (clock to read data at most 1.6 ns) -- extracted macro fails: t_clk2q ss/110/1.62 = 1.959, ss/-40/1.62 = 2.135 (limit <= 1.6 ns)
-> - **eread** (read energy at most 1.5 pJ per 8-bit port access) -- extracted macro fails: e_read tt/27/1.80 = 2.67, ss/110/1.62 = 2.261, ff/110/1.98 = 3.47, ss/-40/1.62 = 2.202, ff/-40/1.98 = 3.257 (limit <= 1.5 pJ)
+> - **eread** (read energy at most 1.5 pJ per 8-bit port access) -- extracted macro fails: e_read tt/27/1.80 = 2.67, ss/110/1.62 = 2.261, ff/110/1.98 = 3.47, ss/-40/1.62 = 2.202, ff/-40/1.98 = 3.254 (limit <= 1.5 pJ)
 >
 > Pre-layout (schematic, reports/spec_check.md (make spec-report; its post-layout column for the LBL slice)): rows eread fail at some corner. Not measured post-layout: fread, snm, wtrip, ileak.
 
@@ -53,14 +53,14 @@ Every row of spec/spec.tcl. Pre-layout: min / typ / max over the held corners am
 | row | figure | held at | brief limit | project limit | pre-layout min | typ (tt/27/1.80) | pre-layout max | corners run | pre-layout result | post-layout: extracted macro | post-layout: LBL slice (worst) | post-layout result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | supply | func_ok | VDD 1.62..1.98 V, */*/* | 1.62..1.98 V | 1.62..1.98 V | 1 (27 corners) | 1 | 1 (27 corners) | 27/27 | PASS | PASS at 5 of 5, worst 1 (tt/27/1.80) | 1 (tt/27/1.80; 5 corners) | PASS |
-| fread | fmax_read | ss/110/1.62 | >= 250 MHz | >= 250 MHz | 452.2 MHz (ss/110/1.62) | - | 452.2 MHz (ss/110/1.62) | 1/1 | PASS | - | - | not measured |
-| tlbl | t_lbl | */*/* | <= 600 ps | <= 600 ps | 187.8 ps (ff/-40/1.98) | 261 ps | 407.5 ps (ss/110/1.62) | 27/27 | PASS | PASS at 5 of 5, worst 579.2 ps (ss/110/1.62) | 579.2 ps (ss/110/1.62; 5 corners) | PASS |
-| tcq | t_clk2q | */*/* | <= 1.6 ns | <= 1.6 ns | 0.4877 ns (ff/-40/1.98) | 0.6766 ns | 1.146 ns (ss/-40/1.62) | 27/27 | PASS | FAIL at 2 of 5, worst 2.135 ns (ss/-40/1.62) | 2.135 ns (ss/-40/1.62; 5 corners) | FAIL |
-| ugnm | ugnm | ff/110/* | >= 0.35 V | >= 0.35 V | 0.6000 V (ff/110/1.62) | - | 0.6000 V (ff/110/1.62) | 3/3 | PASS | - | 0.6000 V (ff/110/1.98; 1 corner) | PASS |
+| fread | fmax_read | ss/110/1.62 | >= 250 MHz | >= 250 MHz | 452.3 MHz (ss/110/1.62) | - | 452.3 MHz (ss/110/1.62) | 1/1 | PASS | - | - | not measured |
+| tlbl | t_lbl | */*/* | <= 600 ps | <= 600 ps | 187.8 ps (ff/-40/1.98) | 261 ps | 407.3 ps (ss/110/1.62) | 27/27 | PASS | PASS at 5 of 5, worst 579.2 ps (ss/110/1.62) | 579.2 ps (ss/110/1.62; 5 corners) | PASS |
+| tcq | t_clk2q | */*/* | <= 1.6 ns | <= 1.6 ns | 0.4876 ns (ff/-40/1.98) | 0.6766 ns | 1.146 ns (ss/-40/1.62) | 27/27 | PASS | FAIL at 2 of 5, worst 2.135 ns (ss/-40/1.62) | 2.135 ns (ss/-40/1.62; 5 corners) | FAIL |
+| ugnm | ugnm | ff/110/* | >= 0.35 V | >= 0.35 V | 0.5500 V (ff/110/1.62) | - | 0.6000 V (ff/110/1.80) | 3/3 | PASS | - | 0.6000 V (ff/110/1.98; 1 corner) | PASS |
 | snm | snm_hold | ss/*/* | >= 250 mV | >= 250 mV | 666.8 mV (ss/-40/1.62) | - | 813.2 mV (ss/-40/1.98) | 9/9 | PASS | - | - | not measured |
 | wtrip | wtrip_frac | */*/* | >= 0.2 VDD | >= 0.2 VDD | 0.310 VDD (ss/-40/1.62) | 0.338 VDD | 0.363 VDD (ff/-40/1.98) | 27/27 | PASS | - | - | not measured |
 | ileak | i_standby | ff/110/* | <= 2 uA | <= 2 uA | 0.09492 uA (ff/110/1.62) | - | 0.129 uA (ff/110/1.98) | 3/3 | PASS | - | - | not measured |
-| eread | e_read | */*/* | <= 1.5 pJ | <= 1.5 pJ | 0.9992 pJ (tt/-40/1.62) | 1.279 pJ | 1.726 pJ (ss/110/1.98) | 27/27 | FAIL (9 of 27) | FAIL at 5 of 5, worst 3.47 pJ (ff/110/1.98) | 3.47 pJ (ff/110/1.98; 5 corners) | FAIL |
+| eread | e_read | */*/* | <= 1.5 pJ | <= 1.5 pJ | 1.039 pJ (tt/-40/1.62) | 1.329 pJ | 1.786 pJ (ss/110/1.98) | 27/27 | FAIL (9 of 27) | FAIL at 5 of 5, worst 3.47 pJ (ff/110/1.98) | 3.47 pJ (ff/110/1.98; 5 corners) | FAIL |
 | abit | a_bitcell | layout | <= 30 um^2 | <= 30 um^2 | - | - | - | layout | - | 9.830 um^2 (layout) | - | PASS |
 | amacro | a_macro | layout | <= 0.02 mm^2 | <= 0.02 mm^2 | - | - | - | layout | - | 0.005588 mm^2 (layout) | - | PASS |
 
@@ -76,20 +76,25 @@ From reports/post_layout_macro.md (column = pre-layout column benches, macro = m
 | supply | ss/-40/1.62 | func_mac | 1 | 1 | 1 | 1 | PASS |
 | supply | ff/-40/1.98 | func_mac | 1 | 1 | 1 | 1 | PASS |
 | tlbl | tt/27/1.80 | t_lbl | 261 | 173.7 | 364.6 | <= 600 ps | PASS |
-| tlbl | ss/110/1.62 | t_lbl | 407.5 | 273.9 | 579.2 | <= 600 ps | PASS |
+| tlbl | ss/110/1.62 | t_lbl | 407.3 | 273.9 | 579.2 | <= 600 ps | PASS |
 | tlbl | ff/110/1.98 | t_lbl | 219.2 | 142.0 | 301.1 | <= 600 ps | PASS |
 | tlbl | ss/-40/1.62 | t_lbl | 392.8 | 253.7 | 550.3 | <= 600 ps | PASS |
 | tlbl | ff/-40/1.98 | t_lbl | 187.8 | 120.1 | 253.5 | <= 600 ps | PASS |
 | tcq | tt/27/1.80 | t_clk2q | 0.6766 | 0.5746 | 1.209 | <= 1.6 ns | PASS |
 | tcq | ss/110/1.62 | t_clk2q | 1.076 | 0.8969 | 1.959 | <= 1.6 ns | FAIL |
-| tcq | ff/110/1.98 | t_clk2q | 0.5388 | 0.4492 | 0.9616 | <= 1.6 ns | PASS |
+| tcq | ff/110/1.98 | t_clk2q | 0.5382 | 0.4492 | 0.9641 | <= 1.6 ns | PASS |
 | tcq | ss/-40/1.62 | t_clk2q | 1.146 | 0.9588 | 2.135 | <= 1.6 ns | FAIL |
-| tcq | ff/-40/1.98 | t_clk2q | 0.4877 | 0.4109 | 0.8827 | <= 1.6 ns | PASS |
-| eread | tt/27/1.80 | e_read | 1.279 | 1.276 | 2.67 | <= 1.5 pJ | FAIL |
-| eread | ss/110/1.62 | e_read | 1.09 | 1.074 | 2.261 | <= 1.5 pJ | FAIL |
-| eread | ff/110/1.98 | e_read | 1.674 | 1.696 | 3.47 | <= 1.5 pJ | FAIL |
-| eread | ss/-40/1.62 | e_read | 1.066 | 0.9867 | 2.202 | <= 1.5 pJ | FAIL |
-| eread | ff/-40/1.98 | e_read | 1.562 | 1.545 | 3.257 | <= 1.5 pJ | FAIL |
+| tcq | ff/-40/1.98 | t_clk2q | 0.4876 | 0.4109 | 0.8827 | <= 1.6 ns | PASS |
+| eread | tt/27/1.80 | e_read | 1.329 | 1.276 | 2.67 | <= 1.5 pJ | FAIL |
+| eread | ss/110/1.62 | e_read | 1.129 | 1.074 | 2.261 | <= 1.5 pJ | FAIL |
+| eread | ff/110/1.98 | e_read | 1.743 | 1.696 | 3.47 | <= 1.5 pJ | FAIL |
+| eread | ss/-40/1.62 | e_read | 1.106 | 0.9867 | 2.202 | <= 1.5 pJ | FAIL |
+| eread | ff/-40/1.98 | e_read | 1.623 | 1.545 | 3.254 | <= 1.5 pJ | FAIL |
+| ckp_race | tt/27/1.80 | tk_ratio | 1.671 | 2.339 | 2.064 | >= 1.0 ratio | PASS |
+| ckp_race | ss/110/1.62 | tk_ratio | 1.548 | 2.108 | 1.899 | >= 1.0 ratio | PASS |
+| ckp_race | ff/110/1.98 | tk_ratio | 1.466 | 2.127 | 1.778 | >= 1.0 ratio | PASS |
+| ckp_race | ss/-40/1.62 | tk_ratio | 1.803 | 2.432 | 2.345 | >= 1.0 ratio | PASS |
+| ckp_race | ff/-40/1.98 | tk_ratio | 1.665 | 2.401 | 2.095 | >= 1.0 ratio | PASS |
 
 ## Monte Carlo (mismatch)
 
@@ -100,7 +105,7 @@ From reports/mc.md (Mismatch Monte Carlo, 500 seeds (make mc500)); a figure fail
 | ugnm (ugnm) | ff 110 C 1.98 V | 500 | 0.567 V | 0.0102 V | 0.4523 V | 0.5829 V | 0.5364 V | >= 0.35 V | 0 | PASS |
 | snm (snm_hold) | ss -40 C 1.62 V | 500 | 646.6 mV | 26.5 mV | 563.5 mV | 722.5 mV | 567.1 mV | >= 250 mV | 0 | PASS |
 | wtrip (wtrip_frac) | ss -40 C 1.62 V | 500 | 0.3089 VDD | 0.0179 VDD | 0.2608 VDD | 0.358 VDD | 0.2552 VDD | >= 0.2 VDD | 0 | PASS |
-| tlbl (t_lbl) | ss 110 C 1.62 V | 500 | 415.2 ps | 10.61 ps | 385.2 ps | 454.1 ps | 447 ps | <= 600 ps | 0 | PASS |
+| tlbl (t_lbl) | ss 110 C 1.62 V | 500 | 415 ps | 10.52 ps | 385.2 ps | 453.6 ps | 446.5 ps | <= 600 ps | 0 | PASS |
 
 ## Area and layout
 
@@ -118,15 +123,15 @@ From reports/layout.md.
 ## Leakage and energy
 
 - **i_standby** (Whole 32x8 array plus periphery, clocks parked in standby, read selects off, from the VPWR supply.) Pre-layout: min 0.09492 uA (ff/110/1.62), typ -, max 0.129 uA (ff/110/1.98) (3/3 corners, held at ff/110/*); limit <= 2 uA. Post-layout extracted macro: not measured.
-- **e_read** (Supply charge x VDD per 8-bit port access at 250 MHz, averaged over data patterns, clock and precharge included.) Pre-layout: min 0.9992 pJ (tt/-40/1.62), typ 1.279 pJ, max 1.726 pJ (ss/110/1.98) (27/27 corners, held at */*/*); limit <= 1.5 pJ. Post-layout extracted macro: FAIL at 5 of 5, worst 3.47 pJ (ff/110/1.98).
+- **e_read** (Supply charge x VDD per 8-bit port access at 250 MHz, averaged over data patterns, clock and precharge included.) Pre-layout: min 1.039 pJ (tt/-40/1.62), typ 1.329 pJ, max 1.786 pJ (ss/110/1.98) (27/27 corners, held at */*/*); limit <= 1.5 pJ. Post-layout extracted macro: FAIL at 5 of 5, worst 3.47 pJ (ff/110/1.98).
 
 | corner | e_read column (pJ) | macro schematic (pJ) | extracted macro (pJ) | result |
 |---|---|---|---|---|
-| tt/27/1.80 | 1.279 | 1.276 | 2.67 | FAIL |
-| ss/110/1.62 | 1.09 | 1.074 | 2.261 | FAIL |
-| ff/110/1.98 | 1.674 | 1.696 | 3.47 | FAIL |
-| ss/-40/1.62 | 1.066 | 0.9867 | 2.202 | FAIL |
-| ff/-40/1.98 | 1.562 | 1.545 | 3.257 | FAIL |
+| tt/27/1.80 | 1.329 | 1.276 | 2.67 | FAIL |
+| ss/110/1.62 | 1.129 | 1.074 | 2.261 | FAIL |
+| ff/110/1.98 | 1.743 | 1.696 | 3.47 | FAIL |
+| ss/-40/1.62 | 1.106 | 0.9867 | 2.202 | FAIL |
+| ff/-40/1.98 | 1.623 | 1.545 | 3.254 | FAIL |
 
 Standby leakage of the dual-Vt design against the all-LVT variant: 0.49 (standard keeper) / 0.49 (CKP), normalised to the all-LVT standard design (reports/ckp_vs_pk0.md).
 
@@ -138,7 +143,7 @@ Re-measured on this design (reports/ckp_vs_pk0.md): delays and contention at ss/
 |---|---|---|---|---|---|
 | Bit-line evaluation delay (only) | 1.00 | 0.92 | 1.01 | 1.00 | 1, 0.81, 1.12, 0.93 |
 | Total local read operation delay | 1.00 | 0.83 | 0.94 | 0.90 | 1, 0.90, 1.05, 0.96 |
-| Robustness (UGNM) | 1.00 | 0.97 | 1.09 | 1.06 | 1, 1, 1.96, 1.96 |
+| Robustness (UGNM) | 1.00 | 0.88 | 1.09 | 1.06 | 1, 1, 1.96, 1.96 |
 | Contention (keeper charge) | 1.00 | 0.34 | 0.34 | 0.45 | 1, 0.24, 0.95, 0.17 |
 | Leakage power (standby, whole array) | 1.00 | 1.00 | 0.49 | 0.49 | 1, 1, 0.21, 0.21 |
 
@@ -146,9 +151,9 @@ Re-measured on this design (reports/ckp_vs_pk0.md): delays and contention at ss/
 
 From README.md:
 
-> **Known limits (`reports/spec_check.md`, `reports/post_layout_macro.md`, porting note 3d-3e).** The read
-> energy row fails: pre-layout at every 1.98 V point (1.54-1.73 pJ, limit 1.5 pJ; every 1.62 V and 1.80 V
-> point passes, at most 1.38 pJ), and on the extracted macro at every short corner (2.2-3.5 pJ). On the
+> **Known limits (`reports/spec_check.md`, `reports/post_layout_macro.md`, porting note 3d-3f).** The read
+> energy row fails: pre-layout at every 1.98 V point (1.60-1.79 pJ, limit 1.5 pJ; every 1.62 V and 1.80 V
+> point passes, at most 1.43 pJ), and on the extracted macro at every short corner (2.2-3.5 pJ). On the
 > extracted macro the read path is about twice as slow and twice as costly as the schematic: the extracted
 > wiring capacitance (clock lines, LBL routes through the strip, DOUT bars) roughly equals the gate load.
 > It reads correctly at 250 MHz at every short corner and meets t_lbl (ss: 579 / 550 ps), but
@@ -158,6 +163,9 @@ From README.md:
 > precharged input, so a port-0 output pulses low on a 1 -> 1 read and a port-1 output pulses high on a 0 -> 0
 > read (about a fifth of the post-layout read energy). Porting note 3e gives where the energy goes and the
 > changes measured toward it. The Liberty views describe the macro as built (its real, slower timing).
+> The conditional keeper turns on later than the paper's design point: T_keeper/T_MAX is 1.47-1.86 on the
+> column benches and 1.78-2.35 on the extracted macro (design point 1.25, rule >= 1 met everywhere); it
+> costs no delay, and the transient noise margin stays at 0.55 V or more (limit 0.35 V; porting note 3f).
 
 From reports/layout.md (LEF pins):
 
