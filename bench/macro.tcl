@@ -28,8 +28,10 @@
 #   pk2_gate_min  lowest PK2 gate voltage of LBL0A of bit 0 in the evaluation phases of A, C, D, where
 #              it discharges, / VDD (near 1: PK2 stayed off; C follows B, where its PK2 was on)      [VDD]
 #   e_read     supply charge x VDD per 8-bit port access: mean over C-F of the cycle's energy / 2
-#              (both ports read in each), clock buffers, delay elements, row drivers included         [pJ]
-#   e_cyc4..7, e_lbl8, e_out8, e_pulse   the energy of each cycle C-F and its split (below, at e_read) [pJ]
+#              (both ports read in each), clock buffers, delay elements, row drivers included; a cycle's
+#              energy: from its clock's rising edge to the next one (its evaluation and the precharge
+#              after it)                                                                         [pJ]
+#   e_cyc4..7, e_lbl8, e_lbl8x, e_fall8   the energy of each cycle C-F and its split (below, at e_read) [pJ]
 #   i_standby  (-standby 1 only) VPWR current at the DC operating point of the standby state (below).
 #              Off by default: the operating point of the flat extracted macro with its 256 latches does
 #              not converge reliably (direct Newton ran 20 min at some corners; the gmin/source-stepping
@@ -186,7 +188,7 @@ if {$flat} {
   for {set b 0} {$b < 8} {incr b} { for {set w 0} {$w < 32} {incr w} { lappend ns "v(xdut.xcol$b.xc$w.q)=$V" "v(xdut.xcol$b.xc$w.qb)=0" } }
 }
 for {set i 0} {$i < [llength $ns]} {incr i 200} { lappend L ".ic [join [lrange $ns $i [expr {$i+199}]]]" }
-set tend [expr {$ncyc*$P + 0.6}]
+set tend [expr {$ncyc*$P + $P/2 + 0.1}]
 set C [list ".control" "tran $tstep ${tend}n"]
 set h [expr {$V/2}]
 # function: every read bit 0.4 ns after the next rising edge
@@ -237,9 +239,12 @@ lappend C "meas tran ckd_a when v($probe(ckd))=$h rise=1 td=${tA}n" "echo \"ckd_
 foreach k {2 4 5} {
   lappend C "meas tran k2a_$k min v($probe(k2a)) from=[expr {$k*$P + $P/2}]n to=[expr {($k+1)*$P}]n" "echo \"k2a_$k \$&k2a_$k\" >> @RES@"
 }
-# energy per cycle C-F and standby current
+# energy per cycle C-F: from the clock's rising edge of the cycle to that of the next, i.e. the cycle's
+# evaluation and the whole precharge that follows it (the recharge of what it discharged). A window that
+# starts early in the precharge instead (it did: 0.45 ns after the cycle start) books the end of a slow
+# recharge (t_pre ~1.1 ns at ss/-40 C) to the next cycle, which made the split below wrong at ss.
 for {set k 4} {$k <= 7} {incr k} {
-  lappend C "meas tran q_$k integ i(VDD) from=[expr {$k*$P + 0.45}]n to=[expr {($k+1)*$P + 0.45}]n" "echo \"q_$k \$&q_$k\" >> @RES@"
+  lappend C "meas tran q_$k integ i(VDD) from=[expr {$k*$P + $P/2}]n to=[expr {($k+1)*$P + $P/2}]n" "echo \"q_$k \$&q_$k\" >> @RES@"
 }
 lappend C "echo \"done 1\" >> @RES@" ".endc" ".end"
 set d [bench::parse [bench::run macro [join [concat $L $C] \n]]]
@@ -276,24 +281,27 @@ set es {}
 set np [expr {$eport eq "both" ? 2.0 : 1.0}]
 for {set k 4} {$k <= 7} {incr k} { set qk [num q_$k]; if {$qk ne ""} { lappend es [expr {-$qk*$V/$np}] } }
 bench::fig e_read [expr {[llength $es] == 4 ? ([tcl::mathop::+ {*}$es]/4.0)*1e12 : ""}] pJ
-# energy by evaluation cycle (both ports together; -eport both only) and what it splits into. In C-F the
-# outputs make, in 8-bit units (transitions of all 8 DOUT of a port): C 1 (port 0 0->1; port 1 1->1),
-# D 3 (port 0 1->1: the latch passes the precharged GB when it opens, so the outputs fall and rise
-# again; port 1 1->0), E 3 (port 0 1->0; port 1 0->0: its outputs rise and fall again), F 1 (port 1
-# 0->1); the LBLs discharge (8-bit units) C 1, D 2, E 1, F 0. Hence
-#   e_lbl8   = C - F               the 8 LBLs that discharge against 8 that stay high (with all that follows)
-#   e_out8   = (D - 2C + F)/2      one 8-bit output transition (latch output, output driver, DOUT wire, load)
-#   e_pulse  = e_out8 / 2          per 8-bit port access, random data: the share spent on the pulses of
-#                                  the unchanged reads (1->1 on port 0, 0->0 on port 1)
+# energy by evaluation cycle (both ports together; -eport both only) and what it splits into. The output
+# latch is transparent in the evaluation phase and its input GB is precharged low, so an output pulses
+# when the latch opens on an unchanged read (port 0 on 1->1, port 1 on 0->0). In 8-bit units, C-F hold:
+#   C  port 0 0->1, port 1 1->1:  LBL discharges 1, DOUT rises 1, DOUT falls 0
+#   D  port 0 1->1 (pulse), port 1 1->0:   2, 1, 2
+#   E  port 0 1->0, port 1 0->0 (pulse):   1, 1, 2
+#   F  port 0 0->0, port 1 0->1:   0, 1, 0
+# With cycle = base + a (LBLs) + r (DOUT rises) + f (DOUT falls):
+#   e_lbl8   = C - F          a: 8 LBLs that discharge (and what follows from them) against 8 that stay high
+#   e_lbl8x  = D - E          a again, from the other pair: the check of the linear model
+#   e_fall8  = (E - C)/2      f: one falling 8-bit output transition (the internal nodes that rise with it)
+# Every cycle has exactly one rising 8-bit output transition, so r (the DOUT wire and load, the larger part
+# of a pulse) is not separable from the base with this schedule; no pulse share is derived from it.
 if {$eport eq "both"} {
   for {set k 4} {$k <= 7} {incr k} { set qk [num q_$k]; bench::fig e_cyc$k [expr {$qk eq "" ? "" : -$qk*$V*1e12}] pJ }
   if {[llength $es] == 4} {
     lassign [lmap e $es {expr {2*$e*1e12}}] eC eD eE eF
     bench::fig e_lbl8 [expr {$eC - $eF}] pJ
-    set eo [expr {($eD - 2*$eC + $eF)/2.0}]
-    bench::fig e_out8 $eo pJ
-    bench::fig e_pulse [expr {$eo/2.0}] pJ
-  } else { foreach n {e_lbl8 e_out8 e_pulse} { bench::fig $n "" pJ } }
+    bench::fig e_lbl8x [expr {$eD - $eE}] pJ
+    bench::fig e_fall8 [expr {($eE - $eC)/2.0}] pJ
+  } else { foreach n {e_lbl8 e_lbl8x e_fall8} { bench::fig $n "" pJ } }
 }
 # ---- standby leakage: DC operating point, every input low (clock pins parked low), every cell holding
 # Q = 1. The transient cannot give it: after the last access the supply current still decays (high-

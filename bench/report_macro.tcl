@@ -65,14 +65,12 @@ foreach c $SPEC_SHORT {
 }
 # where the read energy goes (bench/macro.tcl: the four evaluation cycles C-F, both ports, and their split)
 lappend md "" "## Read energy by cycle (both ports per cycle) and its split" ""
-lappend md "bench/macro.tcl, cycles C-F: C port 0 0->1 / port 1 1->1, D 1->1 / 1->0, E 1->0 / 0->0, F 0->0 / 0->1. e_lbl8 = C - F (8 LBLs discharging against 8 staying high), e_out8 = (D - 2C + F)/2 (one 8-bit output transition), e_pulse = e_out8/2: the share of e_read spent, for random data, on the output pulses of unchanged reads (the output latch passes the precharged GB when it opens)." ""
-lappend md "| corner | netlist | C | D | E | F | e_read | e_lbl8 | e_out8 | e_pulse | e_pulse / e_read |" "|---|---|---|---|---|---|---|---|---|---|---|"
+lappend md "bench/macro.tcl, cycles C-F, each from its clock's rising edge to the next (its evaluation and the precharge after it), both ports reading: C port 0 0->1 / port 1 1->1, D 1->1 / 1->0, E 1->0 / 0->0, F 0->0 / 0->1 (the output latch passes the precharged GB when it opens, so port 0 pulses on 1->1 and port 1 on 0->0). e_lbl8 = C - F and e_lbl8x = D - E: two estimates of 8 LBLs discharging against 8 staying high (equal if the cycle energy is linear in the events); e_fall8 = (E - C)/2: one falling 8-bit output transition. Every cycle has one rising 8-bit output transition, so its energy (the DOUT wire and load) stays in the base." ""
+lappend md "| corner | netlist | C | D | E | F | e_read | e_lbl8 | e_lbl8x | e_fall8 |" "|---|---|---|---|---|---|---|---|---|---|"
 foreach c $SPEC_SHORT {
   foreach {tag name} {sch macro pex layout} {
     set v {}
-    foreach n {e_cyc4 e_cyc5 e_cyc6 e_cyc7 e_read e_lbl8 e_out8 e_pulse} { set x [fig $opt(-results)/$tag macro $c $n]; lappend v [expr {$x eq "" ? "-" : $x}] }
-    set er [lindex $v 4]; set ep [lindex $v 7]
-    lappend v [expr {[string is double -strict $er] && [string is double -strict $ep] && $er > 0 ? [format %.2f [expr {$ep/$er}]] : "-"}]
+    foreach n {e_cyc4 e_cyc5 e_cyc6 e_cyc7 e_read e_lbl8 e_lbl8x e_fall8} { set x [fig $opt(-results)/$tag macro $c $n]; lappend v [expr {$x eq "" ? "-" : $x}] }
     lappend md "| [join $c /] | $name | [join $v { | }] |"
   }
 }

@@ -132,7 +132,7 @@ clock-to-read-data is 1.96 / 2.14 ns at ss/110 C / ss/-40 C (limit 1.6 ns). The 
 `make test` end with the spec check failing on the energy row. DOUT is valid from t_clk2q after the read
 clock's rising edge until the next rising edge: when the evaluate phase opens, the output latch passes its
 precharged input, so a port-0 output pulses low on a 1 -> 1 read and a port-1 output pulses high on a 0 -> 0
-read (about a fifth of the post-layout read energy). Porting note 3e gives where the energy goes and the
+read (about a tenth of the post-layout read energy, by hand). Porting note 3e gives where the energy goes and the
 changes measured toward it. The Liberty views describe the macro as built (its real, slower timing).
 The conditional keeper turns on later than the paper's design point: T_keeper/T_MAX is 1.47-1.86 on the
 column benches and 1.78-2.35 on the extracted macro (design point 1.25, rule >= 1 met everywhere); it

@@ -247,13 +247,26 @@ fully where before they did not; clock-to-data does not move (2.135 / 1.959 / 1.
 ss/110, tt).
 
 **Where the read energy goes after layout** (`make post-macro`, reports/post_layout_macro.md, energy
-by cycle): one 8-bit output transition costs about 1.0-1.15 pJ (latch output, output driver, the
-14 fF DOUT bar and the 5 fF pin load: ~40 fF per bit). The output latch is transparent in the
-evaluate phase and its input GB is precharged low, so every output returns to its precharge value when
-the latch opens: port 0 pulses on a 1 -> 1 read, port 1 on a 0 -> 0 read. For random data that is one
-output transition per bit and access instead of one half: e_pulse = 0.52-0.57 pJ, 22-24 % of e_read
-post-layout. DOUT is valid only from t_clk2q after the clock's rising edge to the next rising edge
-(the datasheet's timing diagram); a user sampling at the end of the evaluate phase never sees the pulse.
+by cycle). Each cycle is now taken from its clock's rising edge to the next one, so that it holds its
+evaluation and the whole precharge after it. The first version of this table started the cycle 0.45 ns
+into the precharge. At ss the LBL recharge takes ~1.1 ns, so part of each cycle's recharge was booked to
+the next cycle. Together with a split that treated rising and falling outputs alike, that put the
+output pulses at 22-24 % of e_read. **That figure was wrong.**
+
+As measured now (extracted macro, tt):
+- 8 LBLs discharging, with what follows from them (NAND merge, GBL, GB), cost 1.52 pJ against 8 that
+  stay high. The two estimates of this (C - F and D - E) agree within 5 %, so the linear model holds.
+- One falling 8-bit output transition costs 0.32 pJ (~12 fF per bit of internal nodes).
+
+The output latch is transparent in the evaluate phase and its input GB is precharged low, so an output
+returns to its precharge value when the latch opens: port 0 pulses on a 1 -> 1 read, port 1 on a
+0 -> 0 read. For random data that is two pulses per 8-bit access. The bench schedule cannot separate the
+rising half of a pulse (every cycle has one rising 8-bit output transition). By hand, a pulse charges
+about 40 fF per bit once (latch output, output driver, the 14 fF DOUT bar, the 5 fF pin load):
+2 x 40 fF x VDD^2 = 0.26 pJ at 1.8 V, about 10 % of e_read after layout.
+
+DOUT is valid only from t_clk2q after the clock's rising edge to the next rising edge (the datasheet's
+timing diagram). A user sampling at the end of the evaluate phase never sees the pulse.
 
 **Measured what-ifs (exploratory: netlist and bench copies outside the repository, schematic level; none
 is in the design).**

@@ -135,29 +135,29 @@ Post-layout column: rows of benches read -> macro, energy -> macro, ugnm -> ugnm
 | eread | tt/-40/1.80 | e_read | 1.305 pJ | not run | 1.5 pJ | 1.5 pJ | +13.0 % | PASS |
 | eread | tt/-40/1.98 | e_read | 1.603 pJ | not run | 1.5 pJ | 1.5 pJ | -6.9 % | FAIL |
 | eread | tt/27/1.62 | e_read | 1.058 pJ | not run | 1.5 pJ | 1.5 pJ | +29.5 % | PASS |
-| eread | tt/27/1.80 | e_read | 1.329 pJ | 2.67 pJ (-78.0 %) | 1.5 pJ | 1.5 pJ | +11.4 % | FAIL |
+| eread | tt/27/1.80 | e_read | 1.329 pJ | 2.679 pJ (-78.6 %) | 1.5 pJ | 1.5 pJ | +11.4 % | FAIL |
 | eread | tt/27/1.98 | e_read | 1.637 pJ | not run | 1.5 pJ | 1.5 pJ | -9.1 % | FAIL |
 | eread | tt/110/1.62 | e_read | 1.088 pJ | not run | 1.5 pJ | 1.5 pJ | +27.5 % | PASS |
 | eread | tt/110/1.80 | e_read | 1.369 pJ | not run | 1.5 pJ | 1.5 pJ | +8.7 % | PASS |
 | eread | tt/110/1.98 | e_read | 1.691 pJ | not run | 1.5 pJ | 1.5 pJ | -12.7 % | FAIL |
-| eread | ss/-40/1.62 | e_read | 1.106 pJ | 2.202 pJ (-46.8 %) | 1.5 pJ | 1.5 pJ | +26.3 % | FAIL |
+| eread | ss/-40/1.62 | e_read | 1.106 pJ | 2.207 pJ (-47.1 %) | 1.5 pJ | 1.5 pJ | +26.3 % | FAIL |
 | eread | ss/-40/1.80 | e_read | 1.371 pJ | not run | 1.5 pJ | 1.5 pJ | +8.6 % | PASS |
 | eread | ss/-40/1.98 | e_read | 1.689 pJ | not run | 1.5 pJ | 1.5 pJ | -12.6 % | FAIL |
 | eread | ss/27/1.62 | e_read | 1.105 pJ | not run | 1.5 pJ | 1.5 pJ | +26.3 % | PASS |
 | eread | ss/27/1.80 | e_read | 1.391 pJ | not run | 1.5 pJ | 1.5 pJ | +7.3 % | PASS |
 | eread | ss/27/1.98 | e_read | 1.724 pJ | not run | 1.5 pJ | 1.5 pJ | -14.9 % | FAIL |
-| eread | ss/110/1.62 | e_read | 1.129 pJ | 2.261 pJ (-50.7 %) | 1.5 pJ | 1.5 pJ | +24.7 % | FAIL |
+| eread | ss/110/1.62 | e_read | 1.129 pJ | 2.267 pJ (-51.1 %) | 1.5 pJ | 1.5 pJ | +24.7 % | FAIL |
 | eread | ss/110/1.80 | e_read | 1.431 pJ | not run | 1.5 pJ | 1.5 pJ | +4.6 % | PASS |
 | eread | ss/110/1.98 | e_read | 1.786 pJ | not run | 1.5 pJ | 1.5 pJ | -19.1 % | FAIL |
 | eread | ff/-40/1.62 | e_read | 1.047 pJ | not run | 1.5 pJ | 1.5 pJ | +30.2 % | PASS |
 | eread | ff/-40/1.80 | e_read | 1.316 pJ | not run | 1.5 pJ | 1.5 pJ | +12.3 % | PASS |
-| eread | ff/-40/1.98 | e_read | 1.623 pJ | 3.254 pJ (-116.9 %) | 1.5 pJ | 1.5 pJ | -8.2 % | FAIL |
+| eread | ff/-40/1.98 | e_read | 1.623 pJ | 3.264 pJ (-117.6 %) | 1.5 pJ | 1.5 pJ | -8.2 % | FAIL |
 | eread | ff/27/1.62 | e_read | 1.069 pJ | not run | 1.5 pJ | 1.5 pJ | +28.7 % | PASS |
 | eread | ff/27/1.80 | e_read | 1.347 pJ | not run | 1.5 pJ | 1.5 pJ | +10.2 % | PASS |
 | eread | ff/27/1.98 | e_read | 1.668 pJ | not run | 1.5 pJ | 1.5 pJ | -11.2 % | FAIL |
 | eread | ff/110/1.62 | e_read | 1.108 pJ | not run | 1.5 pJ | 1.5 pJ | +26.1 % | PASS |
 | eread | ff/110/1.80 | e_read | 1.402 pJ | not run | 1.5 pJ | 1.5 pJ | +6.5 % | PASS |
-| eread | ff/110/1.98 | e_read | 1.743 pJ | 3.47 pJ (-131.3 %) | 1.5 pJ | 1.5 pJ | -16.2 % | FAIL |
+| eread | ff/110/1.98 | e_read | 1.743 pJ | 3.48 pJ (-132.0 %) | 1.5 pJ | 1.5 pJ | -16.2 % | FAIL |
 | abit | -/-/- | a_bitcell | 9.830 um^2 | - | 30 um^2 | 30 um^2 | +67.2 % | PASS |
 | amacro | -/-/- | a_macro | 0.005588 mm^2 | - | 0.02 mm^2 | 0.02 mm^2 | +72.1 % | PASS |
 | ckp_race | tt/-40/1.62 | tk_ratio | 1.861 ratio | not run | 1.0 ratio | - (design rule) | +86.1 % | PASS |

@@ -7,7 +7,7 @@ A 32-word x 8-bit register-file macro with two read ports and one write port for
 > **Status.** Post-layout the macro does **not** meet the specification: rows **tcq, eread** fail on the extracted layout (reports/post_layout_macro.md: Layout: 18 row-corners pass, 7 fail.)
 >
 > - **tcq** (clock to read data at most 1.6 ns) -- extracted macro fails: t_clk2q ss/110/1.62 = 1.959, ss/-40/1.62 = 2.135 (limit <= 1.6 ns)
-> - **eread** (read energy at most 1.5 pJ per 8-bit port access) -- extracted macro fails: e_read tt/27/1.80 = 2.67, ss/110/1.62 = 2.261, ff/110/1.98 = 3.47, ss/-40/1.62 = 2.202, ff/-40/1.98 = 3.254 (limit <= 1.5 pJ)
+> - **eread** (read energy at most 1.5 pJ per 8-bit port access) -- extracted macro fails: e_read tt/27/1.80 = 2.679, ss/110/1.62 = 2.267, ff/110/1.98 = 3.48, ss/-40/1.62 = 2.207, ff/-40/1.98 = 3.264 (limit <= 1.5 pJ)
 >
 > Pre-layout (schematic, reports/spec_check.md (make spec-report; its post-layout column for the LBL slice)): rows eread fail at some corner. Not measured post-layout: fread, snm, wtrip, ileak.
 
@@ -60,7 +60,7 @@ Every row of spec/spec.tcl. Pre-layout: min / typ / max over the held corners am
 | snm | snm_hold | ss/*/* | >= 250 mV | >= 250 mV | 666.8 mV (ss/-40/1.62) | - | 813.2 mV (ss/-40/1.98) | 9/9 | PASS | - | - | not measured |
 | wtrip | wtrip_frac | */*/* | >= 0.2 VDD | >= 0.2 VDD | 0.310 VDD (ss/-40/1.62) | 0.338 VDD | 0.363 VDD (ff/-40/1.98) | 27/27 | PASS | - | - | not measured |
 | ileak | i_standby | ff/110/* | <= 2 uA | <= 2 uA | 0.09492 uA (ff/110/1.62) | - | 0.129 uA (ff/110/1.98) | 3/3 | PASS | - | - | not measured |
-| eread | e_read | */*/* | <= 1.5 pJ | <= 1.5 pJ | 1.039 pJ (tt/-40/1.62) | 1.329 pJ | 1.786 pJ (ss/110/1.98) | 27/27 | FAIL (9 of 27) | FAIL at 5 of 5, worst 3.47 pJ (ff/110/1.98) | 3.47 pJ (ff/110/1.98; 5 corners) | FAIL |
+| eread | e_read | */*/* | <= 1.5 pJ | <= 1.5 pJ | 1.039 pJ (tt/-40/1.62) | 1.329 pJ | 1.786 pJ (ss/110/1.98) | 27/27 | FAIL (9 of 27) | FAIL at 5 of 5, worst 3.48 pJ (ff/110/1.98) | 3.48 pJ (ff/110/1.98; 5 corners) | FAIL |
 | abit | a_bitcell | layout | <= 30 um^2 | <= 30 um^2 | - | - | - | layout | - | 9.830 um^2 (layout) | - | PASS |
 | amacro | a_macro | layout | <= 0.02 mm^2 | <= 0.02 mm^2 | - | - | - | layout | - | 0.005588 mm^2 (layout) | - | PASS |
 
@@ -85,11 +85,11 @@ From reports/post_layout_macro.md (column = pre-layout column benches, macro = m
 | tcq | ff/110/1.98 | t_clk2q | 0.5382 | 0.4492 | 0.9641 | <= 1.6 ns | PASS |
 | tcq | ss/-40/1.62 | t_clk2q | 1.146 | 0.9588 | 2.135 | <= 1.6 ns | FAIL |
 | tcq | ff/-40/1.98 | t_clk2q | 0.4876 | 0.4109 | 0.8827 | <= 1.6 ns | PASS |
-| eread | tt/27/1.80 | e_read | 1.329 | 1.276 | 2.67 | <= 1.5 pJ | FAIL |
-| eread | ss/110/1.62 | e_read | 1.129 | 1.074 | 2.261 | <= 1.5 pJ | FAIL |
-| eread | ff/110/1.98 | e_read | 1.743 | 1.696 | 3.47 | <= 1.5 pJ | FAIL |
-| eread | ss/-40/1.62 | e_read | 1.106 | 0.9867 | 2.202 | <= 1.5 pJ | FAIL |
-| eread | ff/-40/1.98 | e_read | 1.623 | 1.545 | 3.254 | <= 1.5 pJ | FAIL |
+| eread | tt/27/1.80 | e_read | 1.329 | 1.28 | 2.679 | <= 1.5 pJ | FAIL |
+| eread | ss/110/1.62 | e_read | 1.129 | 1.078 | 2.267 | <= 1.5 pJ | FAIL |
+| eread | ff/110/1.98 | e_read | 1.743 | 1.703 | 3.48 | <= 1.5 pJ | FAIL |
+| eread | ss/-40/1.62 | e_read | 1.106 | 0.9907 | 2.207 | <= 1.5 pJ | FAIL |
+| eread | ff/-40/1.98 | e_read | 1.623 | 1.556 | 3.264 | <= 1.5 pJ | FAIL |
 | ckp_race | tt/27/1.80 | tk_ratio | 1.671 | 2.339 | 2.064 | >= 1.0 ratio | PASS |
 | ckp_race | ss/110/1.62 | tk_ratio | 1.548 | 2.108 | 1.899 | >= 1.0 ratio | PASS |
 | ckp_race | ff/110/1.98 | tk_ratio | 1.466 | 2.127 | 1.778 | >= 1.0 ratio | PASS |
@@ -123,15 +123,15 @@ From reports/layout.md.
 ## Leakage and energy
 
 - **i_standby** (Whole 32x8 array plus periphery, clocks parked in standby, read selects off, from the VPWR supply.) Pre-layout: min 0.09492 uA (ff/110/1.62), typ -, max 0.129 uA (ff/110/1.98) (3/3 corners, held at ff/110/*); limit <= 2 uA. Post-layout extracted macro: not measured.
-- **e_read** (Supply charge x VDD per 8-bit port access at 250 MHz, averaged over data patterns, clock and precharge included.) Pre-layout: min 1.039 pJ (tt/-40/1.62), typ 1.329 pJ, max 1.786 pJ (ss/110/1.98) (27/27 corners, held at */*/*); limit <= 1.5 pJ. Post-layout extracted macro: FAIL at 5 of 5, worst 3.47 pJ (ff/110/1.98).
+- **e_read** (Supply charge x VDD per 8-bit port access at 250 MHz, averaged over data patterns, clock and precharge included.) Pre-layout: min 1.039 pJ (tt/-40/1.62), typ 1.329 pJ, max 1.786 pJ (ss/110/1.98) (27/27 corners, held at */*/*); limit <= 1.5 pJ. Post-layout extracted macro: FAIL at 5 of 5, worst 3.48 pJ (ff/110/1.98).
 
 | corner | e_read column (pJ) | macro schematic (pJ) | extracted macro (pJ) | result |
 |---|---|---|---|---|
-| tt/27/1.80 | 1.329 | 1.276 | 2.67 | FAIL |
-| ss/110/1.62 | 1.129 | 1.074 | 2.261 | FAIL |
-| ff/110/1.98 | 1.743 | 1.696 | 3.47 | FAIL |
-| ss/-40/1.62 | 1.106 | 0.9867 | 2.202 | FAIL |
-| ff/-40/1.98 | 1.623 | 1.545 | 3.254 | FAIL |
+| tt/27/1.80 | 1.329 | 1.28 | 2.679 | FAIL |
+| ss/110/1.62 | 1.129 | 1.078 | 2.267 | FAIL |
+| ff/110/1.98 | 1.743 | 1.703 | 3.48 | FAIL |
+| ss/-40/1.62 | 1.106 | 0.9907 | 2.207 | FAIL |
+| ff/-40/1.98 | 1.623 | 1.556 | 3.264 | FAIL |
 
 Standby leakage of the dual-Vt design against the all-LVT variant: 0.49 (standard keeper) / 0.49 (CKP), normalised to the all-LVT standard design (reports/ckp_vs_pk0.md).
 
@@ -161,7 +161,7 @@ From README.md:
 > `make test` end with the spec check failing on the energy row. DOUT is valid from t_clk2q after the read
 > clock's rising edge until the next rising edge: when the evaluate phase opens, the output latch passes its
 > precharged input, so a port-0 output pulses low on a 1 -> 1 read and a port-1 output pulses high on a 0 -> 0
-> read (about a fifth of the post-layout read energy). Porting note 3e gives where the energy goes and the
+> read (about a tenth of the post-layout read energy, by hand). Porting note 3e gives where the energy goes and the
 > changes measured toward it. The Liberty views describe the macro as built (its real, slower timing).
 > The conditional keeper turns on later than the paper's design point: T_keeper/T_MAX is 1.47-1.86 on the
 > column benches and 1.78-2.35 on the extracted macro (design point 1.25, rule >= 1 met everywhere); it
