@@ -325,7 +325,10 @@ inputs but no wire, and the hand analysis counted one line across the strip wher
 1.255 -> 1.466 at ff/110 C/1.98 V, 1.37 -> 1.55 at ss/110 C/1.62 V (1.47..1.86 over the 27 points);
 e_read +4 % (ff/110 C/1.98 V 1.674 -> 1.743 pJ; over the 27 points every 1.98 V point fails, 1.60..1.79
 pJ, every 1.80 V and 1.62 V point passes, at most 1.43 pJ). The hand analysis still chooses six
-stages, now at 1.39 (SS).
+stages, now at 1.39 (SS). The wire plan is still short of the layout: on the extracted macro the CKD0
+net carries 40.6 fF of wire and coupling capacitance (planned now: 15.2 fF) and CK0 110 fF (planned:
+28.4 fF; four met1 lines per column in the strip where the plan has one). That is why the column benches
+stay faster and cheaper than the extracted macro; the spec check holds both.
 
 **What it means.** With the wire right, the delay element puts PK2 on at 1.5-1.9 T_MAX on the column
 and 1.8-2.4 on the extracted macro, later than the paper's 1.25 design point. Delay does not suffer (PK2
