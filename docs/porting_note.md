@@ -340,10 +340,12 @@ PK1 alone until the real delay element turns PK2 on) shows the same trade at a m
 at ff/110 C/1.62 V (0.60 V before the wire was in the bench), now the design's lowest UGNM figure
 (limit 0.35 V). The hand analysis picks six stages at 1.39 because its average-current
 delay model is optimistic for both sides of the ratio, and not equally: at SS it gives T_MAX 244 ps
-(the column bench at ss/110 C/1.62 V: 407 ps) and T_keeper 338 ps (bench: 630 ps). Retuning to four
-stages (the next iteration) needs that model calibrated first, so that the stage count still comes
-from the hand analysis and not from a fit to the bench; it changes the layout of the delay element and
-so the Liberty characterisation.
+(the column bench at ss/110 C/1.62 V: 407 ps) and T_keeper 338 ps (bench: 630 ps). Not retuned in
+this release: two stages fewer would bring the column to about 1.15-1.2 while the extracted macro
+stayed above 1.5, because after layout the gap is in the wiring (CKD0 40.6 fF, and CK0 -> CKD0 905 ps
+at ss/110 C), not in the stage count. The next layout iteration (the plan's one clock line per strip)
+and a hand model calibrated against the benches come first; the stage count must still come from the
+hand analysis, not from a fit to the bench.
 
 ## 4. The paper's relative gains (Table 1): to compare later, never pass marks
 
