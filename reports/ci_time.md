@@ -7,7 +7,9 @@ beside it, restricted to two cores:
 
 `.ci/run` runs `make test -j$(nproc)`; under `taskset -c 0,1` nproc is 2. For part of the run the macro
 benches ran on the machine's other six cores, so this is close to, but not exactly, an idle 2-core machine.
-Budget: 60 minutes. An earlier clone of the same day (2db83d0) took 24 min 23 s. The project's CI run of
+Budget: 60 minutes. Re-run on a clean clone of 8e9daf5 (later commits: reports and documentation only)
+with the rest of the machine idle: real 27 min 41 s (spec_short 1041 s), 27 passed, 1 failed -- the
+spread between runs is a few minutes. An earlier clone of the same day (2db83d0) took 24 min 23 s. The project's CI run of
 the commit before that took 1396 s on its own machine.
 
 The one failure is `spec_short`, on the read-energy row, pre-layout: 1.743 pJ at ff/110 C/1.98 V and
