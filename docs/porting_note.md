@@ -276,6 +276,7 @@ is in the design).**
 | row drivers clocked through the four PA lines (PAC = PA and CK per PA line; rows NAND2(PAC, PB) + inverter) | column energy, corrected loads | e_read -2.2 % (ff/110/1.98), -3.0 % (tt) |
 | late precharge: LBL precharge on PCK = CK or CKD | column energy / read | e_read +2.4 % (ff/110/1.98): the PCK driver costs more than the crowbar it removes; t_pre 0.71 -> 1.51 ns (ss/110) |
 | glitch-free set/reset output: GB sets the output node, the two keeper-NAND outputs K2 (both low = both LBLs still high after T_keeper, the paper's dual output) reset it through two series pfets | macro schematic, ss/-40/1.62 | e_read -5 %; the set path 0.955 -> 0.781 ns; the reset path waits for T_keeper: 1.82 ns with the old delay element |
+| per-half precharge and keeper clocks (2026-12-17, with the CKD wire): CKA/B = CK and (PA0 or PA1) / (PA2 or PA3) through a NAND2 + inverter (2.52/1.26) per half, one delay element per half; only the half that holds the word is clocked, so the 8 LBLs of the other half keep their precharge on and their keeper NANDs quiet | column energy (5-cycle pattern, both halves read) | e_read -1.8 % (ff/110/1.98: 1.743 -> 1.712 pJ), -1.6 % (tt: 1.329 -> 1.307); column -8.6 % per bit (the K2 pulses of the idle half), shared drivers +4.7 % (the gates, the select decode, a second delay element); LBL timing unchanged |
 | standard-Vt L = 0.18 pfets in the NAND merge, GB inverter, latch pass gate, output driver, clock-buffer stage 2 | macro schematic, ss/-40/1.62; leakage | t_clk2q -6 % (0.963 -> 0.903 ns); standby 0.12 -> 0.52 uA at ff/110/1.98 |
 
 pfet choice (one operating point each, W = 1 um): off-current at ff/110 C/1.98 V 127 / 7.1 / 0.016 nA
@@ -287,9 +288,11 @@ version of this read path -- one read-select line (~25 fF), four discharging LBL
 NAND, GBL and GB nodes (4 x 20 fF), glitch-free outputs (4 x 30 fF with a 5 fF load), a clock reduced to
 the selected half's precharge, the GBL and the latch (~70 fF), the keeper clock (~30 fF) -- is about
 430 fF, 1.7 pJ at 1.98 V before crowbar, 1.4 pJ at 1.8 V. The brief's figure is reachable at typical
-supply with a periphery redesign (glitch-free output, per-half clocking, shorter clock and output
-wires), not at ff/1.98 V with the brief's read path; the row's condition (every corner) was fixed at
-milestone 1 and is the customer's to revisit, not ours.
+supply with a periphery redesign (glitch-free output, shorter clock and output wires: after layout the
+clock lines are the largest single item), not at ff/1.98 V with the brief's read path; the row's
+condition (every corner) was fixed at milestone 1 and is the customer's to revisit, not ours. Per-half
+clocking, once counted on for a large share, measured -1.8 % (table above): the K2 pulses it saves are
+half eaten by the gating.
 
 ## 3f. Keeper timing after layout (2026-12-17)
 
