@@ -277,6 +277,7 @@ is in the design).**
 | late precharge: LBL precharge on PCK = CK or CKD | column energy / read | e_read +2.4 % (ff/110/1.98): the PCK driver costs more than the crowbar it removes; t_pre 0.71 -> 1.51 ns (ss/110) |
 | glitch-free set/reset output: GB sets the output node, the two keeper-NAND outputs K2 (both low = both LBLs still high after T_keeper, the paper's dual output) reset it through two series pfets | macro schematic, ss/-40/1.62 | e_read -5 %; the set path 0.955 -> 0.781 ns; the reset path waits for T_keeper: 1.82 ns with the old delay element |
 | per-half precharge and keeper clocks (2026-12-17, with the CKD wire): CKA/B = CK and (PA0 or PA1) / (PA2 or PA3) through a NAND2 + inverter (2.52/1.26) per half, one delay element per half; only the half that holds the word is clocked, so the 8 LBLs of the other half keep their precharge on and their keeper NANDs quiet | column energy (5-cycle pattern, both halves read) | e_read -1.8 % (ff/110/1.98: 1.743 -> 1.712 pJ), -1.6 % (tt: 1.329 -> 1.307); column -8.6 % per bit (the K2 pulses of the idle half), shared drivers +4.7 % (the gates, the select decode, a second delay element); LBL timing unchanged |
+| the read clocks' wire as planned (2026-12-17): every capacitance on CK0 and CK1 in a copy of the extracted macro scaled to 45 % (110 / 106 fF -> 50 / 48 fF, about one strip line per column instead of four; an approximation of the layout change, coupling scaled with it) | extracted macro (bench/macro.tcl) | e_read -9.4 % (tt: 2.68 -> 2.43 pJ), -9.7 % (ss/-40/1.62: 2.21 -> 1.99 pJ); t_clk2q 2.135 -> 2.007 ns (ss/-40/1.62), 1.209 -> 1.141 ns (tt); function passes |
 | standard-Vt L = 0.18 pfets in the NAND merge, GB inverter, latch pass gate, output driver, clock-buffer stage 2 | macro schematic, ss/-40/1.62; leakage | t_clk2q -6 % (0.963 -> 0.903 ns); standby 0.12 -> 0.52 uA at ff/110/1.98 |
 
 pfet choice (one operating point each, W = 1 um): off-current at ff/110 C/1.98 V 127 / 7.1 / 0.016 nA
