@@ -29,6 +29,9 @@ namespace eval plan {
   # cell width; clock nets are routed at double spacing; everything else at minimum spacing.
   variable bitlines_per_cell 3
   variable clock_space 0.28
+  # the delayed clock CKD crosses the periphery strip once per LBL half (the keeper NANDs of the upper and
+  # of the lower LBL; layout/periph.tcl, pgeom(colstrip,CKD0,all))
+  variable ckd_lines 2
   # a drain shared by two neighbouring read stacks (mirrored rows): diffusion length per side, um
   variable drain_len 0.29
 

@@ -191,9 +191,9 @@ proc t_lblfall {c wk cl} {
   if {$inet <= 0} { return 1e-6 }
   return [expr {$cl*$v/2.0/$inet}]
 }
-# the delayed clock CKD of one port: the CKD inputs of its 16 keeper NANDs and its two lines across the strip
-# (one per LBL half, as laid out: layout/periph.tcl, pgeom(colstrip,CKD0,all))
-proc c_ckd {c} { return [expr {2*$::plan::bits*[cgate {knand_n knand_p} $c] + 2*$::plan::bits*$::plan::cell_w*$::c_clk}] }
+# the delayed clock CKD of one port: the CKD inputs of its 16 keeper NANDs and its lines across the strip
+# (plan::ckd_lines: one per LBL half)
+proc c_ckd {c} { return [expr {2*$::plan::bits*[cgate {knand_n knand_p} $c] + $::plan::ckd_lines*$::plan::bits*$::plan::cell_w*$::c_clk}] }
 # one chain stage loaded by the next (L = 0.25)
 proc t_stage {c} {
   set cs [expr {[cgate {dly_n dly_p} $c] + [cjunc {dly_n dly_p} $c]}]
@@ -624,7 +624,7 @@ foreach {tag role} [dev::roles] {
 out ""
 # machine-readable results for other scripts (netlist consistency test)
 set f [open $outdir/hand_results.tcl w]
-puts $f "set hand(cell_w) $plan::cell_w\nset hand(cell_h) $plan::cell_h\nset hand(c_m1) [format %.4g $c_m1]\nset hand(c_bl) [format %.4g $c_bl]\nset hand(c_clk) [format %.4g $c_clk]"
+puts $f "set hand(cell_w) $plan::cell_w\nset hand(cell_h) $plan::cell_h\nset hand(c_m1) [format %.4g $c_m1]\nset hand(c_bl) [format %.4g $c_bl]\nset hand(c_clk) [format %.4g $c_clk]\nset hand(ckd_lines) $plan::ckd_lines"
 puts $f "set hand(ugnm_case1) [f3 $ugn1]\nset hand(ugnm_case2) [f3 $ugn_pk0]\nset hand(l_keeper) $KLEN\nset hand(w_pk0) $w0\nset hand(w_pk1) $w1\nset hand(w_pk2) $w2\nset hand(nstage) $nstage\nset hand(lambda) [f3 $lambda]\nset hand(ratio_ss) [f2 $ratio_ss]"
 close $f
 

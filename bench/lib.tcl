@@ -180,8 +180,8 @@ proc bench::context {variant {wires 1}} {
     foreach p {0 1} {
       foreach hh {A B} { if {![covered LBL$p$hh]} { lappend L "CWL$p$hh XCOL.LBL$p$hh 0 [format %.4g $clbl]" } }
       lappend L "CWG$p XCOL.GBL$p 0 [format %.4g $cgbl]" "CWCK$p CK$p 0 [format %.4g $cck]" "CWCKB$p CKB$p 0 [format %.4g [expr {8*$cw*$cc}]]"
-      # CKD: one line across the strip per LBL half (the keeper NANDs of the upper and of the lower LBL)
-      lappend L "CWCKD$p CKD$p 0 [format %.4g [expr {2*8*$cw*$cc}]]"
+      # CKD: its lines across the strip, one per LBL half (the hand analysis' plan, hand(ckd_lines))
+      lappend L "CWCKD$p CKD$p 0 [format %.4g [expr {$h(ckd_lines)*8*$cw*$cc}]]"
     }
     lappend L "CWBL XCOL.WBL 0 [format %.4g [expr {32*$ch*$cb}]]"
   }

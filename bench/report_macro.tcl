@@ -20,6 +20,17 @@ proc fig {dir bench c name} {
   foreach l [split $txt \n] { if {[lindex $l 0] eq $name} { return [lindex $l 1] } }
   return ""
 }
+# table rows of bench/macro.tcl figures: one per short corner and netlist (schematic macro, extracted)
+proc macrorows {figs} {
+  global SPEC_SHORT opt md
+  foreach c $SPEC_SHORT {
+    foreach {tag name} {sch macro pex layout} {
+      set v {}
+      foreach n $figs { set x [fig $opt(-results)/$tag macro $c $n]; lappend v [expr {$x eq "" ? "-" : $x}] }
+      lappend md "| [join $c /] | $name | [join $v { | }] |"
+    }
+  }
+}
 # row id -> {column bench, column figure, macro figure}
 set map {tlbl {read t_lbl t_lbl} tcq {read t_clk2q t_clk2q} eread {energy e_read e_read} supply {read func_ok func_mac} ckp_race {read tk_ratio tk_ratio}}
 if {![info exists DESIGN_RULES]} { set DESIGN_RULES {} }
@@ -56,24 +67,12 @@ lappend md "" "Layout: $np row-corners pass, $nf fail."
 lappend md "" "## Conditional keeper, port 0, bit 0" ""
 lappend md "bench/macro.tcl: t_ckd = CK0 -> CKD0 (rising), t_keeper = CK0 -> PK2 gate of LBL0B (stays high in cycle A) falling, both at 50 %; tk_ratio = t_keeper / t_lbl (design rule ckp_race: at least 1); pk2_gate_min = lowest PK2 gate voltage of LBL0A in the evaluation phases of cycles A, C, D, where it discharges (C follows B, in which LBL0A stayed high and its PK2 was on)." ""
 lappend md "| corner | netlist | t_lbl (ps) | t_ckd (ps) | t_keeper (ps) | tk_ratio | pk2_gate_min (VDD) |" "|---|---|---|---|---|---|---|"
-foreach c $SPEC_SHORT {
-  foreach {tag name} {sch macro pex layout} {
-    set v {}
-    foreach n {t_lbl t_ckd t_keeper tk_ratio pk2_gate_min} { set x [fig $opt(-results)/$tag macro $c $n]; lappend v [expr {$x eq "" ? "-" : $x}] }
-    lappend md "| [join $c /] | $name | [join $v { | }] |"
-  }
-}
+macrorows {t_lbl t_ckd t_keeper tk_ratio pk2_gate_min}
 # where the read energy goes (bench/macro.tcl: the four evaluation cycles C-F, both ports, and their split)
 lappend md "" "## Read energy by cycle (both ports per cycle) and its split" ""
 lappend md "bench/macro.tcl, cycles C-F, each from its clock's rising edge to the next (its evaluation and the precharge after it), both ports reading: C port 0 0->1 / port 1 1->1, D 1->1 / 1->0, E 1->0 / 0->0, F 0->0 / 0->1 (the output latch passes the precharged GB when it opens, so port 0 pulses on 1->1 and port 1 on 0->0). e_lbl8 = C - F and e_lbl8x = D - E: two estimates of 8 LBLs discharging against 8 staying high (equal if the cycle energy is linear in the events); e_fall8 = (E - C)/2: one falling 8-bit output transition. Every cycle has one rising 8-bit output transition, so its energy (the DOUT wire and load) stays in the base." ""
 lappend md "| corner | netlist | C | D | E | F | e_read | e_lbl8 | e_lbl8x | e_fall8 |" "|---|---|---|---|---|---|---|---|---|---|"
-foreach c $SPEC_SHORT {
-  foreach {tag name} {sch macro pex layout} {
-    set v {}
-    foreach n {e_cyc4 e_cyc5 e_cyc6 e_cyc7 e_read e_lbl8 e_lbl8x e_fall8} { set x [fig $opt(-results)/$tag macro $c $n]; lappend v [expr {$x eq "" ? "-" : $x}] }
-    lappend md "| [join $c /] | $name | [join $v { | }] |"
-  }
-}
+macrorows {e_cyc4 e_cyc5 e_cyc6 e_cyc7 e_read e_lbl8 e_lbl8x e_fall8}
 lappend md "" "(pJ; C-F are whole cycles with both ports reading, e_read is per 8-bit port access.)"
 set f [open $opt(-out).tmp w]; puts $f [join $md \n]; close $f
 file rename -force $opt(-out).tmp $opt(-out)

@@ -268,8 +268,8 @@ about 40 fF per bit once (latch output, output driver, the 14 fF DOUT bar, the 5
 DOUT is valid only from t_clk2q after the clock's rising edge to the next rising edge (the datasheet's
 timing diagram). A user sampling at the end of the evaluate phase never sees the pulse.
 
-**Measured what-ifs (exploratory: netlist and bench copies outside the repository, schematic level; none
-is in the design).**
+**Measured what-ifs (exploratory: netlist and bench copies outside the repository, schematic level unless
+the row says otherwise; none is in the design, none has a make target, none is held by a check).**
 
 | change | bench | effect |
 |---|---|---|
