@@ -158,17 +158,31 @@ proc tgate {cload i c} { return [expr {$cload*[vdd $c]/2.0/$i}] }
 
 # read-select line: 8 cells' select gates + met wire across the row
 proc c_rs {c} { return [expr {$::plan::bits*[D cg_rsel $c] + $::plan::bits*$::plan::cell_w*[cwire 0.14 0.14] + [cjunc {row_inv_n row_inv_p} $c]}] }
-# internal clock net of one read port
+# Clocking (porting note 3g): the port clock CK reaches only the four clock-gated PA lines (pagate) and the
+# GBL pulse gate (gblpre), all in the driver column. One PAC line rises per access: it clocks the 8 row
+# drivers of its PA group and the precharge clock PCK of its LBL half (halfclk), which drives that half's
+# 8 LBL precharge pfets and its delay element. Wire lengths: CK 6 rows in the driver column; PAC along its
+# 8 rows plus 8 more for the groups away from the strip; PCK and PREN across the strip and 4 rows.
 proc c_clk {c} {
-  set w $::plan::words; set b $::plan::bits
-  set cr [expr {$w*[cgate {row_nand_n row_nand_p} $c]}]
-  set cp [expr {2*$b*[D cg_pre_lbl $c] + $b*[D cg_pre_gbl $c]}]
-  # output latch: a transmission gate and a clocked inverter per bit, both phases (4 gates)
-  set cl [expr {$b*2*[cgate {inv_n inv_p} $c]}]
-  set cd [cgate {dly_n dly_p} $c]
-  set len [expr {$w*$::plan::cell_h/2 + $b*$::plan::cell_w}]
-  set cw [expr {$len*$::c_clk}]
-  return [dict create rows $cr pre $cp latch $cl dly $cd wire $cw total [expr {$cr+$cp+$cl+$cd+$cw}]]
+  set b $::plan::bits
+  set cpg [expr {4*[cgate {pag_n pag_p} $c]}]
+  set cgp [cgate {gp_n gp_ckp} $c]
+  set cw [expr {6*$::plan::cell_h*$::c_clk}]
+  return [dict create pagates $cpg gblpre $cgp wire $cw total [expr {$cpg+$cgp+$cw}]]
+}
+proc c_pac {c} {
+  set crow [expr {$::plan::bits*[cgate {row_pac_n row_nand_p} $c]}]
+  set chc [cgate {hc_nor_n hc_nor_p} $c]
+  set cw [expr {16*$::plan::cell_h*[cwire 0.14 0.14]}]
+  return [expr {$crow + $chc + $cw + [cjunc {pag_inv_n pag_inv_p} $c]}]
+}
+proc c_pck {c} {
+  set b $::plan::bits
+  return [expr {$b*[D cg_pre_lbl $c] + [cgate {dly_n dly_p} $c] + (4*$::plan::cell_h + $b*$::plan::cell_w)*$::c_clk + [cjunc {hc_inv_n hc_inv_p} $c]}]
+}
+proc c_pren {c} {
+  set b $::plan::bits
+  return [expr {$b*[cgate {pre_gbl gbl_foot} $c] + (4*$::plan::cell_h + $b*$::plan::cell_w)*$::c_clk + [cjunc {gp_n gp_p gp_p gp_ckp} $c]}]
 }
 proc t_clkbuf {c} {
   set c1 [expr {[cgate {ckb2_n ckb2_p} $c] + [cjunc {ckb1_n ckb1_p} $c]}]
@@ -176,10 +190,21 @@ proc t_clkbuf {c} {
   # first stage falls (n), second rises (p): the rising internal clock starts the evaluation
   return [expr {[tgate $c1 [iavg ckb1_n $c] $c] + [tgate $c2 [iavg ckb2_p $c] $c]}]
 }
+# clock-gated PA line: NAND2 output falls (two series nfets), inverter output rises onto the PAC line
+proc t_pag {c} {
+  set cn [expr {[cgate {pag_inv_n pag_inv_p} $c] + [cjunc {pag_n pag_p pag_p} $c]}]
+  return [expr {[tgate $cn [expr {[iavg pag_n $c]/2.0}] $c] + [tgate [c_pac $c] [iavg pag_inv_p $c] $c]}]
+}
+# row driver from the PAC line: NAND2 output falls (PB 1.26 over PAC 0.63 in series), inverter output rises
 proc t_row {c} {
-  # NAND3 output falls through three series nfets (current / 3), inverter output rises
-  set cn [expr {[cgate {row_inv_n row_inv_p} $c] + [cjunc {row_nand_n row_nand_p row_nand_p row_nand_p} $c]}]
-  return [expr {[tgate $cn [expr {[iavg row_nand_n $c]/3.0}] $c] + [tgate [c_rs $c] [iavg row_inv_p $c] $c]}]
+  set cn [expr {[cgate {row_inv_n row_inv_p} $c] + [cjunc {row_nand_n row_nand_p row_nand_p} $c]}]
+  set i2 [expr {1.0/(1.0/[iavg row_nand_n $c] + 1.0/[iavg row_pac_n $c])}]
+  return [expr {[tgate $cn $i2 $c] + [tgate [c_rs $c] [iavg row_inv_p $c] $c]}]
+}
+# precharge clock of the half from the PAC line: NOR2 output falls (one nfet), inverter output rises
+proc t_hc {c} {
+  set cn [expr {[cgate {hc_inv_n hc_inv_p} $c] + [cgate {gp_n gp_p} $c] + [cjunc {hc_nor_n hc_nor_n hc_nor_p} $c]}]
+  return [expr {[tgate $cn [iavg hc_nor_n $c] $c] + [tgate [c_pck $c] [iavg hc_inv_p $c] $c]}]
 }
 # LBL fall to VDD/2 with one cell conducting, 15 leaking, keeper wk fighting (gate at 0)
 proc t_lblfall {c wk cl} {
@@ -191,9 +216,9 @@ proc t_lblfall {c wk cl} {
   if {$inet <= 0} { return 1e-6 }
   return [expr {$cl*$v/2.0/$inet}]
 }
-# the delayed clock CKD of one port: the CKD inputs of its 16 keeper NANDs and its lines across the strip
-# (plan::ckd_lines: one per LBL half)
-proc c_ckd {c} { return [expr {2*$::plan::bits*[cgate {knand_n knand_p} $c] + $::plan::ckd_lines*$::plan::bits*$::plan::cell_w*$::c_clk}] }
+# the delayed clock CKD of one LBL half of a port: the CKD inputs of its 8 keeper NANDs and its line(s)
+# across the strip (plan::ckd_lines)
+proc c_ckd {c} { return [expr {$::plan::bits*[cgate {knand_n knand_p} $c] + $::plan::ckd_lines*$::plan::bits*$::plan::cell_w*$::c_clk}] }
 # one chain stage loaded by the next (L = 0.25)
 proc t_stage {c} {
   set cs [expr {[cgate {dly_n dly_p} $c] + [cjunc {dly_n dly_p} $c]}]
@@ -232,14 +257,32 @@ proc size_pk0 {} {
 # meets this contention budget. PK0 = PK1 + PK2 starts from the paper's lambda = 1/3 (W0 = 4 W1), or
 # from the UGNM target if that asks for more.
 set i_stack_on [expr {0.5*([D ion_hi $SS] + [D ion_mid $SS])}]
+# The keeper tables are per um of a wide device; the keeper is drawn at W = 0.42, in another model bin.
+# A length is usable only if the model of the drawn device is consistent across the process corners at
+# every temperature and VDD: the slow corner may not drive more than the typical one, nor leak more than
+# ten times it (sky130's pfet_01v8_hvt at W = 0.42, L = 0.5 fails this at ss: about 3.5x the typical
+# on-current and a microampere off-current, a model-bin artifact that made every ss bench's keeper strong
+# and leaky until 2026-12-17).
+proc keeper_model_ok {kl} {
+  set tag [dict get $::plan::keeper_l_tags $kl]
+  set worst ""
+  foreach t $::SPEC_TEMPS { foreach v $::SPEC_VDDS {
+    set ss "ss $t $v"; set tt "tt $t $v"
+    set on_r [expr {[D ion_$tag $ss]/[D ion_$tag $tt]}]
+    set off_r [expr {[D ioff_$tag $ss]/[D ioff_$tag $tt]}]
+    if {$on_r > 1.0 || $off_r > 10.0} { set worst [format "ss/%s/%s: Ion %.2fx, Ioff %.3gx typical" $t $v $on_r $off_r]; break }
+  } ; if {$worst ne ""} break }
+  return $worst
+}
 set klrows {}
 set kl_pick ""
 foreach kl $plan::keeper_l_options {
   set dev::KL $kl
   set w [size_pk0]
   set ik1 [expr {0.42*[dev::ikeep $SS 0.0 [expr {[vdd $SS]/4}]]}]
-  lappend klrows [list $kl $w [ugnm $FF 1.68] [expr {1.68*$kl}] $ik1 [expr {$ik1/$i_stack_on}]]
-  if {$kl_pick eq "" && $ik1 <= 0.10*$i_stack_on} { set kl_pick $kl }
+  set bad [keeper_model_ok $kl]
+  lappend klrows [list $kl $w [ugnm $FF 1.68] [expr {1.68*$kl}] $ik1 [expr {$ik1/$i_stack_on}] $bad]
+  if {$kl_pick eq "" && $ik1 <= 0.10*$i_stack_on && $bad eq ""} { set kl_pick $kl }
 }
 if {$kl_pick eq ""} { set kl_pick [lindex $plan::keeper_l_options end] }
 set dev::KL $kl_pick
@@ -258,12 +301,13 @@ set nstage 2
 for {set it 0} {$it < 6} {incr it} {
   set cl_ss [dict get [c_lbl $SS $w0] total]
   set tmax_ss [expr {[t_row $SS] + [t_lblfall $SS $w1 $cl_ss]}]
-  # delay element: even stage count so that T_keeper >= 1.25 T_MAX at SS
-  set need [expr {$plan::tk_ratio_paper*$tmax_ss - [t_knand $SS [expr {$w0-$w1}]]}]
+  # delay element: even stage count so that T_keeper >= 1.25 T_MAX at SS; both from the PAC line (T_keeper =
+  # the half's precharge clock + the delay element + the keeper NAND)
+  set need [expr {$plan::tk_ratio_paper*$tmax_ss - [t_knand $SS [expr {$w0-$w1}]] - [t_hc $SS]}]
   set nstage 2
   while {[t_delay $SS $nstage] < $need && $nstage < 40} { incr nstage 2 }
   # case 1 at FF: PK1 alone holds the NAND output at or below the reference UGN level for T_keeper
-  set tk_ff [expr {[t_delay $FF $nstage] + [t_knand $FF [expr {$w0-$w1}]]}]
+  set tk_ff [expr {[t_hc $FF] + [t_delay $FF $nstage] + [t_knand $FF [expr {$w0-$w1}]]}]
   set cl_ff [dict get [c_lbl $FF $w0] total]
   set w1n 0.42
   while {$w1n < $w0} {
@@ -277,13 +321,13 @@ for {set it 0} {$it < 6} {incr it} {
 }
 # PK2: the UGNM target needs no more than W0_ugnm - W1; below that, the minimum device. A wider PK2 (the
 # paper's 3 x PK1) buys UGNM that is not needed and costs energy: its gate pulses on every access for
-# each LBL that stays high (1.5 of the 2 LBLs per bit and port on average).
+# each LBL of the clocked half that stays high (1/2 per bit and port on average).
 set w2 [format %.2f [expr {max(0.42, $w0_ugnm - $w1)}]]
 set w0 [format %.2f [expr {$w1 + $w2}]]
 set ugn_pk0 [ugnm $FF $w0]
 proc cg_keeper {c w} { return [expr {$w*[D cg_c_ph1 $c]*$::KLEN/0.15}] }
-set e_pk2_paper [expr {1.5*$plan::bits*[cg_keeper $FF [expr {3*$w1}]]*1.98*1.98}]
-set e_pk2_min [expr {1.5*$plan::bits*[cg_keeper $FF $w2]*1.98*1.98}]
+set e_pk2_paper [expr {0.5*$plan::bits*[cg_keeper $FF [expr {3*$w1}]]*1.98*1.98}]
+set e_pk2_min [expr {0.5*$plan::bits*[cg_keeper $FF $w2]*1.98*1.98}]
 set lambda [expr {$w2 > 0 ? $w1/$w2 : 1e9}]
 # the smallest PK1 the case-1 criterion itself asks for (continuous, below the minimum device too)
 set w1req 0.0
@@ -352,17 +396,21 @@ out ""
 out "Keeper length: PK1 (minimum width 0.42) fights every evaluation; its current at SS (gate 0, Vsd = VDD/4) is held"
 out "to 10 % of the read-stack current ([fs $i_stack_on]A). PK0 = PK1 + PK2 starts at the paper's lambda = 1/3, W(PK0) = 1.68."
 out ""
-out "| L um | smallest W(PK0) for the UGNM target | UGNM FF at W(PK0) = 1.68 | area 1.68 x L um^2 | I(PK1 = 0.42) at SS | / I_stack |"
-out "|---|---|---|---|---|---|"
+out "| L um | smallest W(PK0) for the UGNM target | UGNM FF at W(PK0) = 1.68 | area 1.68 x L um^2 | I(PK1 = 0.42) at SS | / I_stack | model of the drawn 0.42 x L device |"
+out "|---|---|---|---|---|---|---|"
 foreach r $klrows {
-  lassign $r kl w u a ik fr
-  out "| $kl | $w | [f3 $u] V | [f3 $a] | [fs $ik]A | [f2 [expr {100*$fr}]] % |"
+  lassign $r kl w u a ik fr bad
+  out "| $kl | $w | [f3 $u] V | [f3 $a] | [fs $ik]A | [f2 [expr {100*$fr}]] % | [expr {$bad eq "" ? "consistent" : "**broken bin** ($bad)"}] |"
 }
+out ""
+out "Model check: the tables above are per um of a wide device, the keeper is drawn at W = 0.42 (another model"
+out "bin). A length is usable only if, at every temperature and VDD, the drawn device's ss model drives no more"
+out "than its tt model and leaks at most 10x it (section 1 candidates c_k015..c_k150)."
 out ""
 out "The UGNM target asks for almost no keeper: a minimum device at any of these lengths exceeds it, because the"
 out "stack leakage rises by a decade per ~[f3 [expr {0.1/log10([i_stack $FF 0.5]/[i_stack $FF 0.4])}]] V of select noise at FF. The keeper is therefore sized"
 out "by contention (PK1) and by energy (PK2, below), and the UGNM margin is reported."
-out "Chosen: **L = $KLEN um** (shortest length within the contention budget)."
+out "Chosen: **L = $KLEN um** (shortest length within the contention budget whose drawn device has a consistent model)."
 out ""
 out "| W(PK0) um | UGNM ff/110/1.62 | ff/110/1.80 | ff/110/1.98 |"
 out "|---|---|---|---|"
@@ -405,24 +453,27 @@ out ""
 # ------------------------------------------------------------------ report: T_MAX and the delay element
 out "## 5. T_MAX, the delay element and T_keeper/T_MAX"
 out ""
-set tck [t_clkbuf $SS]; set trow [t_row $SS]; set tl [t_lblfall $SS $w1 $cl_ss]
-out "T_MAX is taken from the internal read clock at the LBL (the edge that ends the precharge and, through the row"
-out "driver, raises the read select) to the LBL at VDD/2: T_MAX = t_row + t_LBL (worst case: SS, one cell"
-out "conducting, 15 leaking, PK1 fighting); each t = C VDD/2 / I_avg, I_avg = (I(Vds=VDD) + I(Vds=VDD/2))/2."
-out "The clock buffer from the macro pin (shown for the budget) adds equally to T_MAX and T_keeper:"
+set tck [t_clkbuf $SS]; set tpag [t_pag $SS]; set trow [t_row $SS]; set tl [t_lblfall $SS $w1 $cl_ss]; set thc [t_hc $SS]
+out "Clocking: the port clock CK (clock buffer) reaches only the four clock-gated PA lines (PAC = PA and CK). The"
+out "rising PAC line of the word's group starts both the row driver (RS = PAC and PB) and the precharge clock of its"
+out "LBL half (PCK = PAC_a or PAC_b), which ends the precharge and starts the delay element. T_MAX and T_keeper are"
+out "both taken from the PAC line: T_MAX = t_row + t_LBL (worst case: SS, one cell conducting, 15 leaking, PK1"
+out "fighting); T_keeper = t_PCK + T_delay + T_NAND; each t = C VDD/2 / I_avg, I_avg = (I(Vds=VDD) + I(Vds=VDD/2))/2."
+out "The clock buffer and the PA gate (shown for the budget) are common to both:"
 out ""
 out "| term | load | current | value at SS |"
 out "|---|---|---|---|"
 set cc [c_clk $SS]
-out "| (clock buffer, 2 inverters, not in T_MAX) | internal clock [fs [dict get $cc total]]F (row NAND3s [fs [dict get $cc rows]]F, precharge [fs [dict get $cc pre]]F, latches [fs [dict get $cc latch]]F, wire [fs [dict get $cc wire]]F) | ckb2_p [fs [iavg ckb2_p $SS]]A | [fs $tck]s |"
-out "| row driver NAND3 + inverter | RS line [fs [c_rs $SS]]F (8 select gates + wire) | row_inv_p [fs [iavg row_inv_p $SS]]A | [fs $trow]s |"
+out "| (clock buffer, 2 inverters, not in T_MAX) | CK [fs [dict get $cc total]]F (4 PA-gate inputs [fs [dict get $cc pagates]]F, GBL pulse gate [fs [dict get $cc gblpre]]F, wire [fs [dict get $cc wire]]F) | ckb2_p [fs [iavg ckb2_p $SS]]A | [fs $tck]s |"
+out "| (PA gate NAND2 + inverter, not in T_MAX) | PAC line [fs [c_pac $SS]]F (8 row inputs, the half clock's input, wire) | pag_inv_p [fs [iavg pag_inv_p $SS]]A | [fs $tpag]s |"
+out "| row driver NAND2 + inverter | RS line [fs [c_rs $SS]]F (8 select gates + wire) | row_inv_p [fs [iavg row_inv_p $SS]]A | [fs $trow]s |"
 out "| LBL to VDD/2 | C_LBL [fs $cl_ss]F | stack [fs [expr {0.5*([D ion_hi $SS]+[D ion_mid $SS])}]]A - PK1 [fs [expr {$w1*[dev::ikeep $SS 0.0 [expr {1.62/4}]]}]]A | [fs $tl]s |"
 out "| **T_MAX** | | | **[fs $tmax_ss]s** |"
 out ""
-set tk_ss [expr {[t_delay $SS $nstage] + [t_knand $SS $w2]}]
+set tk_ss [expr {$thc + [t_delay $SS $nstage] + [t_knand $SS $w2]}]
 out "Delay element: a chain of $nstage inverters, [expr {$nstage-1}] of them n [W $plan::dly_n]/[Lr $plan::dly_n], p [W $plan::dly_p]/[Lr $plan::dly_p] (standard pfet; stage delay [fs [t_stage $SS]]s at SS),"
-out "the last the CKD driver n [W $plan::dly_drv_n]/[Lr $plan::dly_drv_n], p [W $plan::dly_drv_p]/[Lr $plan::dly_drv_p] into C_CKD = [fs [c_ckd $SS]]F (16 keeper-NAND inputs and its two lines across the strip);"
-out "T_keeper = T_delay + T_NAND = [fs [t_delay $SS $nstage]]s + [fs [t_knand $SS $w2]]s = [fs $tk_ss]s;"
+out "the last the CKD driver n [W $plan::dly_drv_n]/[Lr $plan::dly_drv_n], p [W $plan::dly_drv_p]/[Lr $plan::dly_drv_p] into C_CKD = [fs [c_ckd $SS]]F (the 8 keeper-NAND inputs of its LBL half and its line across the strip);"
+out "T_keeper = t_PCK + T_delay + T_NAND = [fs $thc]s + [fs [t_delay $SS $nstage]]s + [fs [t_knand $SS $w2]]s = [fs $tk_ss]s (t_PCK: PCK line [fs [c_pck $SS]]F);"
 out "the stage count is the smallest even number with T_keeper >= 1.25 T_MAX at SS."
 out ""
 out "Tracking over the 27 PVT points (T_MAX and T_keeper at each):"
@@ -433,7 +484,7 @@ set rmin 1e9; set rmax 0; set cmin ""
 foreach c [allcorners] {
   set clc [dict get [c_lbl $c $w0] total]
   set tm [expr {[t_row $c] + [t_lblfall $c $w1 $clc]}]
-  set tkc [expr {[t_delay $c $nstage] + [t_knand $c $w2]}]
+  set tkc [expr {[t_hc $c] + [t_delay $c $nstage] + [t_knand $c $w2]}]
   set r [expr {$tkc/$tm}]
   if {$r < $rmin} { set rmin $r; set cmin $c }
   if {$r > $rmax} { set rmax $r }
@@ -442,9 +493,11 @@ foreach c [allcorners] {
 out ""
 set ratio_ss [expr {$tk_ss/$tmax_ss}]
 out "Re-derived: **T_keeper/T_MAX = [f2 $ratio_ss] at SS** (design point), [f2 $rmin]..[f2 $rmax] over the corners (lowest at [join $cmin /])."
-out "The inverter chain (nfet + hvt pfet) and the LBL path (row driver + nfet/LVT stack) track within this band; the"
-out "paper's 1.25 is kept as the SS design point because the ratio stays >= 1 at every corner, so PK2 never turns on"
-out "before a worst-case LBL has crossed the NAND threshold. The T_keeper/T_MAX bench sweeps the chain and confirms."
+out "The precharge clock and the row driver leave the PAC line together, so T_keeper already holds t_PCK ~ t_row"
+out "before the delay element; the inverter chain (nfet + standard pfet) and the LBL path (nfet/LVT stack) track"
+out "within this band. The paper's 1.25 is kept as the SS design point because the ratio stays >= 1 at every"
+out "corner, so PK2 never turns on before a worst-case LBL has crossed the NAND threshold. The T_keeper/T_MAX bench"
+out "sweeps the keeper clock and confirms."
 out ""
 
 # ------------------------------------------------------------------ report: timing budget
@@ -453,26 +506,31 @@ out ""
 # NAND merge output rises (one pfet) onto the GBL pull-down gate + keeper gates of both LBLs
 set c_nout [expr {[D cg_gbl_pd $SS] + 2*$w0*[D cg_c_ph1 $SS] + [cjunc {nand_n nand_p nand_p} $SS] + 10*[cwire 0.14 0.14]}]
 set t_nand [tgate $c_nout [iavg nand_p $SS] $SS]
-# GBL: 1-way dynamic stage in this 32-word macro: pull-down, precharge and keeper drains, latch input, short wire
-set c_gbl [expr {[cjunc {gbl_pd pre_gbl gbl_keep} $SS] + [cgate {inv_n inv_p} $SS] + [cgate {inv_n inv_p} $SS] + 20*[cwire 0.14 0.14]}]
-set t_gbl [tgate $c_gbl [iavg gbl_pd $SS] $SS]
-# output: transmission gate + inverter + output inverter into the pin load
+# GBL: 1-way dynamic stage with its hold latch; pull-down and foot in series; port 0's output driver on it
+proc c_gblnode {c} { return [expr {[cjunc {gbl_pd pre_gbl gbl_keep gbl_keepn} $c] + [cgate {inv_n inv_p} $c] + [cgate {out_n out_p} $c] + 20*[cwire 0.14 0.14]}] }
+set c_gbl [c_gblnode $SS]
+set t_gbl [tgate $c_gbl [expr {[iavg gbl_pd $SS]/2.0}] $SS]
+# output: the output driver (port 0: on the GBL) into the pin load; port 1 adds the GB inverter
 set c_o [expr {$plan::c_out_pin*1e-15 + [cjunc {out_n out_p} $SS]}]
-set t_out [expr {[tgate [cgate {out_n out_p} $SS] [iavg inv_n $SS] $SS] + [tgate $c_o [iavg out_p $SS] $SS]}]
-set t_cq [expr {$tck + $tmax_ss + $t_nand + $t_gbl + $t_out}]
+set t_out [expr {[tgate [expr {[cgate {out_n out_p} $SS] + [cgate {gbl_keep gbl_keepn} $SS] + [cjunc {inv_n inv_p} $SS]}] [iavg inv_p $SS] $SS] + [tgate $c_o [iavg out_p $SS] $SS]}]
+set t_cq [expr {$tck + $tpag + $tmax_ss + $t_nand + $t_gbl + $t_out}]
 out "| stage | load | value |"
 out "|---|---|---|"
 out "| clock buffer | see section 5 | [fs $tck]s |"
+out "| PA gate | see section 5 | [fs $tpag]s |"
 out "| row driver + LBL (T_MAX) | see section 5 | [fs $tmax_ss]s |"
 out "| NAND merge output rise | GBL pull-down gate + keeper gates [fs $c_nout]F | [fs $t_nand]s |"
-out "| GBL fall | [fs $c_gbl]F | [fs $t_gbl]s |"
-out "| latch + output driver | pin load $plan::c_out_pin fF | [fs $t_out]s |"
+out "| GBL fall (pull-down and foot in series) | [fs $c_gbl]F (with port 0's output driver) | [fs $t_gbl]s |"
+out "| GB inverter + output driver (port 1; port 0 drives from the GBL) | pin load $plan::c_out_pin fF | [fs $t_out]s |"
 out "| **clock to read data** | spec [spec tcq limit] ns | **[fs $t_cq]s** |"
 out ""
 set t_pre [tgate [dict get $cl total] [iavg pre_lbl $SS] $SS]
-out "Precharge of the LBL (pfet W=[W $plan::pre_lbl]): [fs $t_pre]s (plus the clock buffer [fs $tck]s)."
-out "Hand fmax at SS = 1 / (2 max(t_eval, t_pre)) = [g3 [expr {1e-6/(2*max($t_cq, $t_pre+$tck))}]] MHz (spec [spec fread limit] MHz)."
-out "LBL evaluation (internal clock at the LBL to LBL at 50 %) = T_MAX = [fs $tmax_ss]s against [spec tlbl limit] ps."
+set t_prehc [expr {[t_pag $SS] + [t_hc $SS]}]
+out "Precharge of the LBL (pfet W=[W $plan::pre_lbl]): [fs $t_pre]s (plus the clock buffer, the PA gate and the half clock [fs [expr {$tck + $t_prehc}]]s)."
+out "The GBL is precharged by a pulse at the start of the evaluation (PREN: from CK rising until the accessed half's PAC"
+out "line has risen; pfet W=[W $plan::pre_gbl] hvt, [fs [tgate $c_gbl [iavg pre_gbl $SS] $SS]]s to VDD/2 at SS); it is inside t_eval."
+out "Hand fmax at SS = 1 / (2 max(t_eval, t_pre)) = [g3 [expr {1e-6/(2*max($t_cq, $t_pre+$tck+$t_prehc))}]] MHz (spec [spec fread limit] MHz)."
+out "LBL evaluation (the PAC line to LBL at 50 %) = T_MAX = [fs $tmax_ss]s against [spec tlbl limit] ps."
 out ""
 
 # ------------------------------------------------------------------ report: energy
@@ -480,40 +538,45 @@ out "## 7. Read energy per 8-bit port access (supply charge x VDD, clock and pre
 out ""
 proc e_read {c w0 w2 nstage} {
   set v [vdd $c]; set b $::plan::bits
+  # CK and the clock buffer's own nodes
   set cc [dict get [c_clk $c] total]
-  set cbuf [expr {[cgate {ckb1_n ckb1_p ckb2_n ckb2_p} $c] + [cjunc {ckb1_n ckb1_p ckb2_n ckb2_p} $c]}]
+  set cbuf [expr {[cgate {ckb2_n ckb2_p} $c] + [cjunc {ckb1_n ckb1_p ckb2_n ckb2_p} $c]}]
   set e_clk [expr {($cc + $cbuf)*$v*$v}]
+  # one PAC line, one LBL half's precharge clock, one GBL pulse (PREN falls and rises once)
+  set e_pac [expr {([c_pac $c] + [cgate {pag_inv_n pag_inv_p} $c])*$v*$v}]
+  set e_pck [expr {([c_pck $c] + [cgate {hc_inv_n hc_inv_p} $c] + [cgate {gp_n gp_p} $c])*$v*$v}]
+  set e_pren [expr {[c_pren $c]*$v*$v}]
   set crow [expr {[c_rs $c] + [cgate {row_inv_n row_inv_p} $c]}]
   set e_row [expr {$crow*$v*$v}]
   set cl [dict get [c_lbl $c $w0] total]
   # per bit: the selected LBL discharges when the cell conducts (probability 1/2) and is precharged again
   set e_lbl [expr {$b*0.5*$cl*$v*$v}]
-  # NAND output and GBL switch with the data (1/2), the PK2 gate of every LBL that stays high pulses (1.5 of 2)
+  # NAND output and GBL/GB switch with the data (1/2); the PK2 gate of the clocked LBL pulses when it stays high (1/2)
   set c_nout [expr {[D cg_gbl_pd $c] + 2*$w0*[D cg_c_ph1 $c]}]
-  set c_gbl [expr {[cjunc {gbl_pd pre_gbl gbl_keep} $c] + 2*[cgate {inv_n inv_p} $c]}]
+  set c_gbl [expr {[c_gblnode $c] + [cjunc {inv_n inv_p} $c] + [cgate {gbl_keep gbl_keepn} $c]}]
   set e_data [expr {$b*0.5*($c_nout + $c_gbl)*$v*$v}]
   set c_pk2 [expr {$w2*[D cg_c_ph1 $c] + [cjunc {knand_n knand_p} $c]}]
-  set e_pk2 [expr {$b*1.5*$c_pk2*$v*$v}]
+  set e_pk2 [expr {$b*0.5*$c_pk2*$v*$v}]
   set cs [expr {[cgate {dly_n dly_p} $c] + [cjunc {dly_n dly_p} $c]}]
   set e_dly [expr {(($nstage-1)*$cs + [cgate {dly_drv_n dly_drv_p} $c] + [cjunc {dly_drv_n dly_drv_p} $c] + [c_ckd $c])*$v*$v}]
-  # output: latch node and pin toggle with probability 1/2
-  set e_out [expr {$b*0.5*($::plan::c_out_pin*1e-15 + 2*[cgate {inv_n inv_p} $c])*$v*$v}]
-  set tot [expr {$e_clk+$e_row+$e_lbl+$e_data+$e_pk2+$e_dly+$e_out}]
-  return [dict create clk $e_clk row $e_row lbl $e_lbl data $e_data pk2 $e_pk2 dly $e_dly out $e_out total $tot]
+  # output pin toggles with probability 1/2
+  set e_out [expr {$b*0.5*($::plan::c_out_pin*1e-15 + [cjunc {out_n out_p} $c])*$v*$v}]
+  set tot [expr {$e_clk+$e_pac+$e_pck+$e_pren+$e_row+$e_lbl+$e_data+$e_pk2+$e_dly+$e_out}]
+  return [dict create clk $e_clk pac $e_pac pck $e_pck pren $e_pren row $e_row lbl $e_lbl data $e_data pk2 $e_pk2 dly $e_dly out $e_out total $tot]
 }
 out "| part | TT | ff/-40 C/1.98 V |"
 out "|---|---|---|"
 set eT [e_read $TT $w0 $w2 $nstage]; set eF [e_read $FFC $w0 $w2 $nstage]
-foreach {k lab} {clk "internal clock net + buffer (C VDD^2 per cycle)" row "one read-select line + its driver" lbl "8 selected LBLs, 1/2 discharge" data "NAND outputs and GBLs, 1/2 switch" pk2 "PK2 gates of LBLs that stay high" dly "delay element and keeper-NAND inputs" out "latch and output pins, 1/2 toggle"} {
+foreach {k lab} {clk "clock buffer and CK (C VDD^2 per cycle)" pac "one clock-gated PA line" pck "the clocked LBL half's precharge clock" pren "the GBL precharge pulse line" row "one read-select line + its driver" lbl "8 selected LBLs, 1/2 discharge" data "NAND outputs, GBLs and their latches, 1/2 switch" pk2 "PK2 gates of clocked LBLs that stay high" dly "the half's delay element and keeper-NAND inputs" out "output pins, 1/2 toggle"} {
   out "| $lab | [fs [dict get $eT $k]]J | [fs [dict get $eF $k]]J |"
 }
 out "| **total** | **[fs [dict get $eT total]]J** | **[fs [dict get $eF total]]J** |"
 out ""
-out "Spec: [spec eread limit] pJ. Contention (keeper against the falling LBL) is left to the bench; at these keeper widths it is a few percent of the LBL term."
+out "Spec: [spec eread limit] pJ. Contention (keeper against the falling LBL) and short-circuit currents are left to the bench."
 out ""
 
 # ------------------------------------------------------------------ report: standby leakage
-out "## 8. Standby leakage at FF (clocks parked low: LBL/GBL precharged, read selects and WWL low, WBL low)"
+out "## 8. Standby leakage at FF (clocks parked low: LBLs precharged, each GBL holding its last data, read selects and WWL low, WBL low)"
 out ""
 set ncell [expr {$plan::words*$plan::bits}]
 # per cell: latch one off nfet + one off hvt pfet; write pass off (Q - WBL = VDD half the time);
@@ -522,26 +585,34 @@ set i_cell [expr {[D ioff_cell_pd $FF] + [D ioff_cell_pu $FF] + 0.5*[D ioff_cell
 set L {}
 lappend L cells "$ncell cells: latch nfet + hvt pfet off, write pass (1/2), 2 read stacks" [expr {$ncell*$i_cell}]
 # per port per bit: 2 LBLs: keeper NAND output high -> its two series nfets off; NAND merge output low -> 2 hvt pfets off;
-# GBL: pull-down off; latch and output inverters: one device off each (hvt p or n, average)
+# GBL (holds the last data): precharge pfet off (hvt) and, half the time, the pull-down path or the keeper;
+# GB inverter and output driver: one device off each (hvt p or n, average)
 set i_lblp [expr {2*0.5*[D ioff_knand_n $FF]}]
 set i_merge [expr {2*[D ioff_nand_p $FF]}]
-set i_gbl [expr {[D ioff_gbl_pd $FF] + [D ioff_gbl_keep $FF]*0}]
-set i_lat [expr {4*0.5*([D ioff_inv_n $FF]+[D ioff_inv_p $FF])}]
+set i_gbl [expr {[D ioff_pre_gbl $FF] + 0.5*[D ioff_gbl_pd $FF]}]
+set i_lat [expr {2*0.5*([D ioff_inv_n $FF]+[D ioff_inv_p $FF])}]
 set nbp [expr {$plan::rports*$plan::bits}]
 lappend L lbl "$nbp x (2 keeper NANDs, series nfets off)" [expr {$nbp*$i_lblp}]
 lappend L merge "$nbp NAND merges (output low: 2 hvt pfets off)" [expr {$nbp*$i_merge}]
-lappend L gbl "$nbp GBL pull-downs off" [expr {$nbp*$i_gbl}]
-lappend L latch "$nbp latches + output drivers (4 inverters, one device off each)" [expr {$nbp*$i_lat}]
-# row drivers: 32 x 3 ports: NAND3 output high (3 series nfets off, ~1/3 of one), inverter output low (hvt pfet off)
+lappend L gbl "$nbp GBLs (precharge pfet off, pull-down half the time)" [expr {$nbp*$i_gbl}]
+lappend L latch "$nbp GB inverters + output drivers (2 inverters, one device off each)" [expr {$nbp*$i_lat}]
+# row drivers: 32 x 3 ports: NAND2 output high (2 series nfets off, ~1/2 of one), inverter output low (hvt pfet off);
+# PA gates: 4 x 3 ports, the same
 set nrow [expr {$plan::words*($plan::rports+$plan::wports)}]
-set i_row [expr {[D ioff_row_nand_n $FF]/3.0 + [D ioff_row_inv_p $FF]}]
+set i_row [expr {[D ioff_row_nand_n $FF]/2.0 + [D ioff_row_inv_p $FF]}]
 lappend L rows "$nrow row drivers (inverter hvt pfet off)" [expr {$nrow*$i_row}]
+set npg [expr {4*($plan::rports+$plan::wports)}]
+lappend L pagates "$npg clock-gated PA lines (inverter hvt pfet off)" [expr {$npg*([D ioff_pag_n $FF]/2.0 + [D ioff_pag_inv_p $FF])}]
+# half clocks: NOR output high (nfets off), inverter output low (hvt pfet off); GBL pulse gates: PREN high,
+# the NAND3's nfets off (a third of one) and its two PCKN pfets (hvt) on
+set nhc [expr {2*$plan::rports}]
+lappend L halfclk "$nhc half clocks + $plan::rports GBL pulse gates" [expr {$nhc*(2*[D ioff_hc_nor_n $FF] + [D ioff_hc_inv_p $FF]) + $plan::rports*[D ioff_gp_n $FF]/3.0}]
 # clock buffers (per port + write): clock parked low -> first inverter output high (n off), second output low (hvt p off)
 set i_ck [expr {[D ioff_ckb1_n $FF] + [D ioff_ckb2_p $FF]}]
 lappend L clk "3 clock buffers" [expr {3*$i_ck}]
-# delay element per port: half the stages have the hvt pfet off, half the nfet
+# delay element per port and LBL half: half the stages have the pfet off, half the nfet
 set i_dly [expr {($nstage-1)*0.5*([D ioff_dly_n $FF]+[D ioff_dly_p $FF]) + 0.5*([D ioff_dly_drv_n $FF]+[D ioff_dly_drv_p $FF])}]
-lappend L dly "$plan::rports delay elements ($nstage stages)" [expr {$plan::rports*$i_dly}]
+lappend L dly "[expr {2*$plan::rports}] delay elements ($nstage stages)" [expr {2*$plan::rports*$i_dly}]
 # write drivers: WBL parked low -> second inverter hvt pfet off, first inverter nfet off
 set i_wd [expr {[D ioff_wdrv_n $FF] + [D ioff_wdrv_p $FF]}]
 lappend L wdrv "$plan::bits write drivers" [expr {$plan::bits*$i_wd}]
@@ -571,16 +642,17 @@ set a_cell [expr {$w_cell*$h_strip}]
 out "- **bitcell ~ [f2 $w_cell] x [f2 $h_strip] = [f2 $a_cell] um^2** (brief: [spec abit limit] um^2; design target 12 um^2)."
 out ""
 # macro: array + periphery devices x average area per device in a logic layout (1.2 um^2 incl. local routing)
-set ndev_col [expr {$plan::rports*(2*(1+3+4) + 4 + 3 + 12) + 4}]
-set ndev_row [expr {$plan::words*($plan::rports+$plan::wports)*8}]
-set ndev_misc [expr {$plan::rports*(4+$nstage*2) + 8}]
+set ndev_col [expr {$plan::rports*(2*(1+3+4) + 4 + 7 + 2) + 4}]
+set ndev_row [expr {$plan::words*($plan::rports+$plan::wports)*6}]
+set ndev_misc [expr {($plan::rports+$plan::wports)*(4 + 4*6) + $plan::rports*(2*6 + 6 + 2*$nstage*2)}]
 set ndev [expr {$plan::bits*$ndev_col + $ndev_row + $ndev_misc}]
 set a_arr [expr {$ncell*$a_cell}]
 set a_per [expr {$ndev*1.2}]
 set a_mac [expr {($a_arr + $a_per)*1.25}]
 out "Macro: array 256 x [f2 $a_cell] = [g3 $a_arr] um^2; periphery $ndev devices (per column $ndev_col: per port 2 LBLs x"
-out "(precharge, PK1+PK2, keeper NAND), NAND merge, GBL, latch/output; write driver; rows $ndev_row: 96 NAND3+inverter row drivers;"
-out "clock buffers and delay elements $ndev_misc) x 1.2 um^2 = [g3 $a_per] um^2; +25 % for power straps and pins:"
+out "(precharge, PK1+PK2, keeper NAND), NAND merge, GBL with its hold latch, output driver; write driver; rows $ndev_row: 96"
+out "NAND2+inverter row drivers; clock buffers, PA gates, half clocks, GBL pulse gates and delay elements $ndev_misc)"
+out "x 1.2 um^2 = [g3 $a_per] um^2; +25 % for power straps and pins:"
 out "**macro ~ [g3 [expr {$a_mac*1e-6}]] mm^2** (brief [spec amacro limit] mm^2; design target 0.006 mm^2); array efficiency [f2 [expr {100*$a_arr/$a_mac}]] %."
 out ""
 
@@ -595,7 +667,7 @@ proc dec {id fig} {
   out "| $id | $b $u | $l $u | $fig | $d |"
 }
 dec supply "all rows evaluated at 1.62 and 1.98 V"
-dec fread "[g3 [expr {1e-6/(2*max($t_cq, $t_pre+$tck))}]] MHz"
+dec fread "[g3 [expr {1e-6/(2*max($t_cq, $t_pre+$tck+$t_prehc))}]] MHz"
 dec tlbl "[g3 [expr {$tmax_ss*1e12}]] ps"
 dec tcq "[g3 [expr {$t_cq*1e9}]] ns"
 dec ugnm "[f3 [expr {min($ugn1, $ugn_pk0)}]] V (CKP, min of case 1 and case 2)"

@@ -8,10 +8,10 @@
 # Five cycles reading words 0, 1, 16, 17, 2 (Q = 1, 1, 0, 0, 1); cycles 2-5 are averaged (cycle 1 settles
 # the initial state): over them the LBL discharges in half the cycles and the output makes each of the four
 # transitions 1->1, 1->0, 0->0, 0->1 once, the average over random data.
-# Port 1 and the write port are idle (clocks parked low).
+# Port 1 and the write port are idle (clocks parked low; port 1 through its decoder with every PA line low).
 #   e_read      (Q_shared + 8 Q_column) VDD per access         [pJ]
 #   e_col_bit   column part per bit and access                   [fJ]
-#   e_shared    clock buffer + delay element + row driver         [fJ]
+#   e_shared    clock buffers, clock-gated PA lines, precharge clocks, delay elements, row drivers [fJ]
 source [file join [file dirname [info script]] lib.tcl]
 set opts [bench::init energy $argv]
 if {[llength $opts]} { bench::die "unknown option [lindex $opts 0]" }
@@ -26,7 +26,9 @@ set words {0 1 16 17 2}
 set sched {}
 foreach w $words k {0 1 2 3 4} { lappend sched $k $w }
 lappend L [bench::decoder 0 CK0 $sched $wires]
-for {set w 0} {$w < 32} {incr w} { lappend L "VRS1_$w RS1_$w 0 0" "VWWL_$w WWL_$w 0 0" }
+# port 1 parked: its PA lines low, so its PAC lines and precharge clocks stay low (precharge on)
+lappend L [bench::decoder 1 CK1 {} $wires]
+for {set w 0} {$w < 32} {incr w} { lappend L "VWWL_$w WWL_$w 0 0" }
 set ic {}
 for {set w 0} {$w < 32} {incr w} {
   set q [expr {$w < 16 ? $V : 0}]

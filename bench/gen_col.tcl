@@ -4,8 +4,10 @@
 # with the standard keeper). Regular structure, so it is generated; the leaf cells are hand-written.
 # tests check that the committed rf_col.sp equals this script's output.
 #
-# Pins: RS0_0..RS0_31 (port 0 read selects), RS1_0..RS1_31 (port 1), WWL_0..WWL_31, CK0 CKB0 CKD0
-#       CK1 CKB1 CKD1 (internal read clocks, inverted clocks, delayed clocks), WD (write data), DOUT0 DOUT1, VPWR VGND
+# Pins: RS0_0..RS0_31 (port 0 read selects), RS1_0..RS1_31 (port 1), WWL_0..WWL_31, per read port p:
+#       PRENp (the GBL precharge pulse), PCKpA PCKpB (precharge clocks of the LBL halves: words 0-15 /
+#       16-31), CKDpA CKDpB (their delayed clocks: the keeper NANDs);
+#       WD (write data), DOUT0 DOUT1, VPWR VGND
 #
 # gen_col.tcl ?OUT? ?-slice?  With -slice the port-0 half A (words 0-15, their LBL0A periphery, the NAND
 # merge and a delay element) is one instance XS0A of the LBL slice lbl16_<variant> (netlist/lbl16.sp or
@@ -30,13 +32,13 @@ foreach v {ckp pk0} {
   for {set w 0} {$w < $NW} {incr w} { lappend pins RS0_$w }
   for {set w 0} {$w < $NW} {incr w} { lappend pins RS1_$w }
   for {set w 0} {$w < $NW} {incr w} { lappend pins WWL_$w }
-  lappend pins CK0 CKB0 CKD0 CK1 CKB1 CKD1 WD DOUT0 DOUT1 VPWR VGND
+  lappend pins PREN0 PCK0A PCK0B CKD0A CKD0B PREN1 PCK1A PCK1B CKD1A CKD1B WD DOUT0 DOUT1 VPWR VGND
   lappend L "" ".subckt rf_col_$v [join $pins]"
   lappend L "XWD WD WBL VPWR VGND wdrv"
   if {$slice} {
     set sp {}
     foreach g {RS0 RS1 WWL} { for {set w 0} {$w < 16} {incr w} { lappend sp ${g}_$w } }
-    lappend sp WBL LBL1A CK0 LBL0B M0 LBL0A VPWR VGND
+    lappend sp WBL LBL1A PCK0A LBL0B M0 LBL0A VPWR VGND
     lappend L "XS0A [join $sp] lbl16_$v"
   }
   for {set w [expr {$slice ? 16 : 0}]} {$w < $NW} {incr w} {
@@ -47,16 +49,15 @@ foreach v {ckp pk0} {
     foreach h {A B} {
       if {$slice && $p == 0 && $h eq "A"} continue
       if {$v eq "ckp"} {
-        lappend L "XL$p$h LBL$p$h CK$p CKD$p M$p VPWR VGND lbl_ckp"
+        lappend L "XL$p$h LBL$p$h PCK$p$h CKD$p$h M$p VPWR VGND lbl_ckp"
       } else {
-        lappend L "XL$p$h LBL$p$h CK$p M$p VPWR VGND lbl_pk0"
+        lappend L "XL$p$h LBL$p$h PCK$p$h M$p VPWR VGND lbl_pk0"
       }
     }
     if {!($slice && $p == 0)} { lappend L "XN$p LBL${p}A LBL${p}B M$p VPWR VGND nand_merge" }
-    lappend L "XG$p M$p GBL$p GB$p CK$p VPWR VGND gbl"
-    lappend L "XR$p GB$p Y$p Z$p CK$p CKB$p VPWR VGND rdlatch"
-    # port 0: DOUT = not Z (= Q); port 1 senses QB, so DOUT = not Y (= Q)
-    lappend L "XO$p [expr {$p == 0 ? "Z0" : "Y1"}] DOUT$p VPWR VGND outdrv"
+    lappend L "XG$p M$p GBL$p GB$p PREN$p VPWR VGND gbl"
+    # port 0: DOUT = not GBL (= Q); port 1 senses QB, so DOUT = not GB (= Q)
+    lappend L "XO$p [expr {$p == 0 ? "GBL0" : "GB1"}] DOUT$p VPWR VGND outdrv"
   }
   lappend L ".ends rf_col_$v"
 }

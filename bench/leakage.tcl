@@ -2,14 +2,17 @@
 # bench/leakage.tcl CORNER TEMP VDD ?-netdir DIR? ?-out FILE?
 #
 # Standby leakage of the whole 32x8 array and its periphery (schematic level): eight bit columns
-# (rf_col_ckp: 256 cells, LBL precharge and keepers, NAND merges, GBLs, latches, output drivers, write
-# drivers), 96 row drivers, three clock buffers and two delay elements, each block on
-# its own supply so the current is reported per block. Standby state: clock pins parked low (LBL and
-# GBL precharged), predecoded lines and write data low (controller disabled), read selects and word
-# lines low; cells hold a checkerboard (half 1, half 0); latches hold 0.
+# (rf_col_ckp: 256 cells, LBL precharge and keepers, NAND merges, GBLs with their hold latches, output
+# drivers, write drivers), 96 row drivers and the 12 clock-gated PA lines, three clock buffers, the four
+# LBL-half precharge clocks and the two GBL pulse gates, four delay elements, each group on its own
+# supply so the current is reported per group. Standby state: clock pins parked low (LBLs precharged,
+# GBL pulses off: each GBL holds the last data), predecoded lines and write data low (controller
+# disabled), read selects and word lines low; cells hold a checkerboard (half 1, half 0), the GBLs of
+# alternate bits hold 1 and 0.
 #   i_standby  total VPWR current                 [uA]  (FAIL when the cells lost their set state or the
 #              current has not settled: the two late averaging windows differ by more than 10 %)
-#   i_cells_cols, i_rows, i_clk, i_dly  per block  [uA]
+#   i_cells_cols, i_rows (row drivers, PA gates), i_clk (clock buffers, precharge clocks, GBL pulse
+#   gates), i_dly  per group  [uA]
 source [file join [file dirname [info script]] lib.tcl]
 set opts [bench::init leakage $argv]
 if {[llength $opts]} { bench::die "unknown option [lindex $opts 0]" }
@@ -23,23 +26,29 @@ for {set b 0} {$b < 8} {incr b} {
   for {set w 0} {$w < 32} {incr w} { lappend pins RS0_$w }
   for {set w 0} {$w < 32} {incr w} { lappend pins RS1_$w }
   for {set w 0} {$w < 32} {incr w} { lappend pins WWL_$w }
-  lappend pins CK0 CKB0 CKD0 CK1 CKB1 CKD1 WD_$b DOUT0_$b DOUT1_$b VDDCOL VGND
+  lappend pins PREN0 PCK0A PCK0B CKD0A CKD0B PREN1 PCK1A PCK1B CKD1A CKD1B WD_$b DOUT0_$b DOUT1_$b VDDCOL VGND
   lappend L "XCOL$b [join $pins] rf_col_ckp" "VWD$b WD_$b 0 0"
   for {set w 0} {$w < 32} {incr w} {
     set q [expr {($w + $b) % 2 ? $V : 0}]
     lappend ns "v(xcol$b.xc$w.q)=$q" "v(xcol$b.xc$w.qb)=[expr {$V - $q}]"
   }
-  lappend ns "v(xcol$b.y0)=0" "v(xcol$b.y1)=0"
+  set g [expr {$b % 2 ? $V : 0}]
+  lappend ns "v(xcol$b.gbl0)=$g" "v(xcol$b.gb0)=[expr {$V - $g}]" "v(xcol$b.gbl1)=$g" "v(xcol$b.gb1)=[expr {$V - $g}]"
 }
-# final decode: 32 row drivers per port (read 0, read 1, write),
-# predecoded lines low
-foreach {p ck} {0 CK0 1 CK1 w WCKI} {
+# final decode: 4 clock-gated PA lines and 32 row drivers per port (read 0, read 1, write), predecoded
+# lines low; the LBL halves' precharge clocks and the GBL pulse gates of the read ports
+foreach {p ck pc} {0 CK0 PAC0 1 CK1 PAC1 w WCKI WPAC} {
   set rl [expr {$p eq "w" ? "WWL" : "RS$p"}]
-  for {set w 0} {$w < 32} {incr w} { lappend L "XRD${p}_$w PA$p PB$p $ck ${rl}_$w VDDROW VGND rowdrv" }
+  for {set i 0} {$i < 4} {incr i} { lappend L "XPG${p}_$i PA$p $ck ${pc}_$i VDDROW VGND pagate" }
+  for {set w 0} {$w < 32} {incr w} { lappend L "XRD${p}_$w ${pc}_[expr {$w >> 3}] PB$p ${rl}_$w VDDROW VGND rowdrv" }
   lappend L "VPA$p PA$p 0 0" "VPB$p PB$p 0 0"
+  if {$p ne "w"} {
+    lappend L "XHC${p}A ${pc}_0 ${pc}_1 PCK${p}A PCKN${p}A VDDCK VGND halfclk" "XHC${p}B ${pc}_2 ${pc}_3 PCK${p}B PCKN${p}B VDDCK VGND halfclk"
+    lappend L "XGP$p $ck PCKN${p}A PCKN${p}B PREN$p VDDCK VGND gblpre"
+    lappend L "XDLY${p}A PCK${p}A CKD${p}A VDDDLY VGND dly" "XDLY${p}B PCK${p}B CKD${p}B VDDDLY VGND dly"
+  }
 }
 foreach {i pin ck ckb} {0 RCLK0 CK0 CKB0 1 RCLK1 CK1 CKB1 2 WCLK WCKI WCKBI} { lappend L "XCKB$i $pin $ck $ckb VDDCK VGND ckbuf" "VP$i $pin 0 0" }
-lappend L "XDLY0 CK0 CKD0 VDDDLY VGND dly" "XDLY1 CK1 CKD1 VDDDLY VGND dly"
 # The state is set by .ic and held by a transient, not by .nodeset and an operating point: when direct
 # Newton does not converge, ngspice's gmin stepping drops the nodesets and finds the metastable point
 # (cells at Q = QB: a crowbar "leakage" of 0.6-1.8 mA at tt and ss). A transient from the .ic state

@@ -138,7 +138,11 @@ proc bench::handres {} {
   return [array get hand]
 }
 # bench::context VARIANT WIRES -> SPICE text: the column XCOL (rf_col_VARIANT), both ports' clock buffers
-# (pins RCLK0/RCLK1 -> CK0/CK1), delay elements (CK -> CKD), loads. Row drivers are added by the bench.
+# (pins RCLK0/RCLK1 -> CK0/CK1), the four delay elements (PCKpH -> CKDpH, one per port and LBL half), the
+# two GBL precharge-pulse gates (CKp, PCKNpA, PCKNpB -> PRENp), loads. The final decode -- the clock-gated
+# PA lines (pagate: CKp -> PACp_i), the LBL halves' precharge clocks (halfclk: PACp_i -> PCKpA/PCKpB) and
+# the row drivers -- is added by bench::decoder; a bench that runs a port without it drives that port's
+# PCKpA/PCKpB itself.
 proc bench::context {variant {wires 1}} {
   array set h [handres]
   set cw $h(cell_w); set ch $h(cell_h); set cm $h(c_m1); set cb $h(c_bl); set cc $h(c_clk)
@@ -148,40 +152,43 @@ proc bench::context {variant {wires 1}} {
   for {set w 0} {$w < 32} {incr w} { lappend pins RS0_$w }
   for {set w 0} {$w < 32} {incr w} { lappend pins RS1_$w }
   for {set w 0} {$w < 32} {incr w} { lappend pins WWL_$w }
-  lappend pins CK0 CKB0 CKD0 CK1 CKB1 CKD1 WD DOUT0 DOUT1 VPWR VGND
+  lappend pins PREN0 PCK0A PCK0B CKD0A CKD0B PREN1 PCK1A PCK1B CKD1A CKD1B WD DOUT0 DOUT1 VPWR VGND
   lappend L "XCOL [join $pins] rf_col_$variant"
   foreach p {0 1} {
-    lappend L "XCKB$p RCLK$p CK$p CKB$p VPWR VGND ckbuf" "XDLY$p CK$p CKD$p VPWR VGND dly"
-    # CK load of the 7 other bits (per bit: 2 LBL precharge pfets 0.52 and a GBL one 0.42, GBL foot
-    # 1.26, latch transmission nfet 0.42) and of the row NAND3 clock inputs (the decoder adds the rows
-    # it drives itself; the other rows' clock inputs are loads: see bench::decoder)
-    lappend L "XLCKP$p 0 CK$p 0 VPWR sky130_fd_pr__pfet_01v8 w=0.52 l=0.15 m=14"
-    lappend L "XLCKG$p 0 CK$p 0 VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=7"
-    lappend L "XLCKF$p 0 CK$p 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 m=7"
-    lappend L "XLCKN$p 0 CK$p 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=7"
-    # CKB load of the 7 other latches: transmission pfet and clocked-inverter nfet 0.42
-    lappend L "XLCKBP$p 0 CKB$p 0 VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 m=7"
-    lappend L "XLCKBN$p 0 CKB$p 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=7"
-    # CKD load: keeper NANDs of the 7 other bits (2 per bit)
-    lappend L "XLKN$p 0 CKD$p 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=14"
-    lappend L "XLKP$p 0 CKD$p 0 VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 m=14"
+    lappend L "XCKB$p RCLK$p CK$p CKB$p VPWR VGND ckbuf" "XGP$p CK$p PCKN${p}A PCKN${p}B PREN$p VPWR VGND gblpre"
+    foreach hh {A B} { lappend L "XDLY$p$hh PCK$p$hh CKD$p$hh VPWR VGND dly" }
+    # loads of the 7 other bits (ngspice's instance multiplier m; pfets whose source is VPWR in the
+    # circuit have source and drain on VPWR here, so that they invert when their gate is low):
+    # PREN: GBL precharge pfet (hvt) 0.84 and foot nfet 0.84
+    lappend L "XLPRP$p VPWR PREN$p VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 m=7"
+    lappend L "XLPRN$p 0 PREN$p 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=7"
+    foreach hh {A B} {
+      # PCK of the half: the 7 other bits' LBL precharge pfets 0.52; CKD: their keeper NANDs
+      lappend L "XLPCK$p$hh VPWR PCK$p$hh VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.52 l=0.15 m=7"
+      lappend L "XLKN$p$hh 0 CKD$p$hh 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=7"
+      lappend L "XLKP$p$hh VPWR CKD$p$hh VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 m=7"
+    }
     lappend L "XOUTLD$p 0 DOUT$p 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2"
   }
   if {$wires} {
     # met1 wire estimates from the hand analysis' wire plan: bitlines (LBL, WBL) c_bl = [format %.3g $cb] F/um,
     # clock nets c_clk = [format %.3g $cc] F/um (double spacing), others c_m1 = [format %.3g $cm] F/um. Floorplan:
     # words 0-15 above and 16-31 below a central periphery strip that holds, per bit, the LBL
-    # precharge and keepers of both halves, the NAND merge, the GBL, the latch and the output driver;
-    # row drivers in a column at the side. LBL: 16 cells; GBL: local (one cell pitch); CK: along the
-    # 32 row drivers and across the 8 bits of the strip; CKB: across the strip; CKD: across the strip twice.
+    # precharge and keepers of both halves, the NAND merge, the GBL and the output driver; row drivers,
+    # clock buffers, clock gates and delay elements in a column at the side, beside the strip.
+    # LBL: 16 cells; GBL: local (one cell pitch); CK: 6 rows' height in the driver column (its four PA
+    # gates and the GBL pulse gate); PREN and PCK (per half): across the strip and 4 rows' height from
+    # their gates; CKD (per half): its lines across the strip (hand(ckd_lines)).
     set clbl [expr {16*$ch*$cb}]
     set cgbl [expr {$cw*$cm}]
-    set cck  [expr {(32*$ch + 8*$cw)*$cc}]
+    set cstrip [expr {(4*$ch + 8*$cw)*$cc}]
     foreach p {0 1} {
-      foreach hh {A B} { if {![covered LBL$p$hh]} { lappend L "CWL$p$hh XCOL.LBL$p$hh 0 [format %.4g $clbl]" } }
-      lappend L "CWG$p XCOL.GBL$p 0 [format %.4g $cgbl]" "CWCK$p CK$p 0 [format %.4g $cck]" "CWCKB$p CKB$p 0 [format %.4g [expr {8*$cw*$cc}]]"
-      # CKD: its lines across the strip, one per LBL half (the hand analysis' plan, hand(ckd_lines))
-      lappend L "CWCKD$p CKD$p 0 [format %.4g [expr {$h(ckd_lines)*8*$cw*$cc}]]"
+      foreach hh {A B} {
+        if {![covered LBL$p$hh]} { lappend L "CWL$p$hh XCOL.LBL$p$hh 0 [format %.4g $clbl]" }
+        lappend L "CWPCK$p$hh PCK$p$hh 0 [format %.4g $cstrip]"
+        lappend L "CWCKD$p$hh CKD$p$hh 0 [format %.4g [expr {$h(ckd_lines)*8*$cw*$cc}]]"
+      }
+      lappend L "CWG$p XCOL.GBL$p 0 [format %.4g $cgbl]" "CWPRE$p PREN$p 0 [format %.4g $cstrip]" "CWCK$p CK$p 0 [format %.4g [expr {6*$ch*$cc}]]"
     }
     lappend L "CWBL XCOL.WBL 0 [format %.4g [expr {32*$ch*$cb}]]"
   }
@@ -189,15 +196,19 @@ proc bench::context {variant {wires 1}} {
 }
 # bench::decoder PORT CK SCHEDULE ?WIRES? -> SPICE for one port's final decode: predecoded-line
 # sources PA<p>_0..3 and PB<p>_0..7 (stimulus, as the controller drives them: high from 0.5 ns to 3.9 ns
-# of each cycle whose scheduled word selects them), the row drivers of the scheduled words (real),
-# the clock-input load of the other row drivers, every driven row line's load (the other 7 cells of the
-# row) and wire; unscheduled row lines are tied low (their drivers' pull-downs).
-# PORT is 0, 1 (read selects RS<p>_w) or W (write word lines WWL_w). SCHEDULE: {cycle word ...}.
+# of each cycle whose scheduled word selects them), the four clock-gated PA lines (pagate: CK -> PAC<p>_i,
+# real), for a read port the precharge clocks of the two LBL halves (halfclk: PCK<p>A = PAC_0 | PAC_1,
+# PCK<p>B = PAC_2 | PAC_3, real), the row drivers of the scheduled words (real), the PAC-input load of
+# the other row drivers, every driven row line's load (the other 7 cells of the row) and wire;
+# unscheduled row lines are tied low (their drivers' pull-downs).
+# PORT is 0, 1 (read selects RS<p>_w) or W (write word lines WWL_w). SCHEDULE: {cycle word ...} (may be
+# empty: a parked port, every PA line low).
 proc bench::decoder {port ck sched {wires 1}} {
   variable vdd
   array set h [handres]
   set V $vdd
   set rl [expr {$port eq "W" ? "WWL" : "RS$port"}]
+  set pc [expr {$port eq "W" ? "WPAC" : "PAC$port"}]
   set L [list "* ---- final decode of port $port (bench::decoder)"]
   set used {}
   foreach {c w} $sched { if {$w ni $used} { lappend used $w } }
@@ -213,13 +224,24 @@ proc bench::decoder {port ck sched {wires 1}} {
       lappend L "V$grp${port}_$i $grp${port}_$i 0 PWL($pw)"
     }
   }
-  set nu [llength $used]
-  # clock inputs of the row drivers not simulated (NAND3: nfet 0.63, hvt pfet 0.42)
-  lappend L "XLRCN$port 0 $ck 0 0 sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 m=[expr {32-$nu}]"
-  lappend L "XLRCP$port 0 $ck 0 VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 m=[expr {32-$nu}]"
+  for {set i 0} {$i < 4} {incr i} {
+    lappend L "XPG${port}_$i PA${port}_$i $ck ${pc}_$i VPWR VGND pagate"
+    # PAC input load of the group's row drivers not simulated (NAND2: nfet 0.63, hvt pfet 0.42)
+    set nu 0
+    foreach w $used { if {($w >> 3) == $i} { incr nu } }
+    if {$nu < 8} {
+      lappend L "XLPN${port}_$i 0 ${pc}_$i 0 0 sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 m=[expr {8-$nu}]"
+      lappend L "XLPP${port}_$i VPWR ${pc}_$i VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 m=[expr {8-$nu}]"
+    }
+    # PAC wire: along the group's 8 rows and, for the two groups away from the strip, 8 rows more
+    if {$wires} { lappend L "CW${pc}_$i ${pc}_$i 0 [format %.4g [expr {(($i == 0 || $i == 3) ? 16 : 8)*$h(cell_h)*$h(c_m1)}]]" }
+  }
+  if {$port ne "W"} {
+    lappend L "XHC${port}A ${pc}_0 ${pc}_1 PCK${port}A PCKN${port}A VPWR VGND halfclk" "XHC${port}B ${pc}_2 ${pc}_3 PCK${port}B PCKN${port}B VPWR VGND halfclk"
+  }
   for {set w 0} {$w < 32} {incr w} {
     if {$w in $used} {
-      lappend L "XRD${port}_$w PA${port}_[expr {$w >> 3}] PB${port}_[expr {$w & 7}] $ck ${rl}_$w VPWR VGND rowdrv"
+      lappend L "XRD${port}_$w ${pc}_[expr {$w >> 3}] PB${port}_[expr {$w & 7}] ${rl}_$w VPWR VGND rowdrv"
       set m [expr {$port eq "W" ? 14 : 7}]
       lappend L "XLD_${rl}_$w 0 ${rl}_$w 0 0 sky130_fd_pr__nfet_01v8 w=[expr {$port eq "W" ? 0.42 : 0.64}] l=0.15 m=$m"
       if {$wires} { lappend L "CW_${rl}_$w ${rl}_$w 0 [format %.4g [expr {8*$h(cell_w)*$h(c_m1)}]]" }

@@ -243,7 +243,7 @@ proc deck_tlbl {} {
     set q [expr {$w < 16 ? $V : 0}]; set qb [expr {$w < 16 ? 0 : $V}]
     lappend ic "v(xcol.xc$w.q)=$q" "v(xcol.xc$w.qb)=$qb"
   }
-  lappend ic "v(xcol.y0)=0" "v(xcol.y1)=0"
+  lappend ic "v(xcol.gbl0)=$V" "v(xcol.gbl1)=$V"
   lappend L ".ic [join $ic { }]"
   lappend L ".save v(ck0) v(ck1) v(xcol.lbl0a) v(xcol.lbl1b)"
   set h [expr {$V/2}]

@@ -13,17 +13,22 @@
 #   C (eval 10-12 ns): both ports read word 15 (0);                        write word 31 <- 1
 #   D (eval 14-16 ns): both ports read word 31 (1)
 # Figures (ckp design; the pk0 ones carry the suffix _pk0):
-#   t_lbl     internal clock CK (50 %) -> LBL at 50 %, cycle A, worst of the two ports     [ps]
+#   t_lbl     the clocked PA line of the word read (PACp_i, 50 %: it starts the row driver and the LBL
+#             half's precharge clock) -> LBL at 50 %, cycle A, worst of the two ports             [ps]
 #   t_clk2q   pin RCLK (50 %) -> DOUT at 50 %, cycles A and B, both ports, worst         [ns]
 #   t_eval    pin RCLK -> DOUT settled at 90 % (rise) / 10 % (fall), worst               [ns]
-#   t_pre     pin fall -> discharged LBL and GBL back at 90 % VDD, worst                  [ns]
+#   t_pre     pin fall -> discharged LBL back at 90 % VDD, worst (the GBL holds the data through the
+#             precharge phase; its precharge pulse at the next rising edge is inside t_eval)       [ns]
 #   fmax_read 1 / (2 max(t_eval, t_pre))                                                  [MHz]
 #   func_ok   every read of A-D correct at the end of its evaluation and after the clock falls [bool]
-#   t_local   CK (50 %) -> NAND-merge output at 50 %, port 0, cycle A (local read)          [ps]
-#   q_cont    charge through the keepers of the falling LBL from CK rise to LBL at 10 % VDD, port 0 [fC]
-#   t_keeper  CK (50 %) -> PK2 gate of the LBL that stays high at 50 % (falling), port 0, cycle A [ps]
+#   t_local   PAC0_0 (50 %) -> NAND-merge output at 50 %, port 0, cycle A (local read)      [ps]
+#   q_cont    charge through the keepers of the falling LBL from PCK0A rise to LBL at 10 % VDD, port 0 [fC]
+#   t_keeper  PAC0_1 (50 %) -> PK2 gate of LBL0A at 50 % (falling), port 0, cycle C (word 15, written 0
+#             in B: LBL0A stays high while its half is clocked)                                  [ps]
 #   tk_ratio  t_keeper / t_lbl(port 0)
 #   pk2_gate_min  lowest PK2 gate voltage of the evaluating LBL during cycle A, / VDD (1: PK2 stayed off)
+# Only the LBL half that holds the word read is clocked (its precharge clock PCKpA/PCKpB and its delayed
+# clock); the other half keeps its precharge on.
 source [file join [file dirname [info script]] lib.tcl]
 set opts [bench::init read $argv]
 set variants {ckp pk0}; set wires [bench::schematic]
@@ -63,7 +68,7 @@ proc deck {variant} {
     set q [expr {$w < 16 ? $V : 0}]; set qb [expr {$w < 16 ? 0 : $V}]
     lappend ic "v([bench::cellnode xcol $variant $w q])=$q" "v([bench::cellnode xcol $variant $w qb])=$qb"
   }
-  lappend ic "v(xcol.y0)=0" "v(xcol.y1)=0"
+  lappend ic "v(xcol.gbl0)=$V" "v(xcol.gbl1)=$V"
   lappend L ".ic [join $ic { }]"
   # keeper device models as the netlist folder has them (the all-LVT comparison variant differs)
   set km {}
@@ -78,13 +83,13 @@ proc deck {variant} {
   set K0 "@m.xcol.xl0a.xpk0.m[dict get $km XPK0]\[id\]"
   set keepers [expr {$variant eq "ckp" ? [list $K1 $K2] : [list $K0]}]
   if {[llength [bench::keepers $variant]]} { set keepers [bench::keepers $variant] }
-  lappend L ".save v(rclk0) v(rclk1) v(ck0) v(ck1) v(dout0) v(dout1) v(xcol.lbl0a) v(xcol.lbl0b) v(xcol.lbl1a) v(xcol.lbl1b) v(xcol.gbl0) v(xcol.gbl1) [join $keepers { }] v(xcol.xl0b.k2) [expr {[info exists ex(ckp,k2)] ? "" : "v(xcol.xl0a.k2)"}] v(ckd0) v(rs0_0) v(xcol.m0)[expr {[info exists ex(ckp,k2)] && $variant eq "ckp" ? " v(xcol.xs0a.$ex(ckp,k2))" : ""}]"
+  lappend L ".save v(rclk0) v(rclk1) v(ck0) v(ck1) v(pac0_0) v(pac0_1) v(pac1_2) v(pck0a) v(pck1b) v(pck0b) v(pren0) v(dout0) v(dout1) v(xcol.lbl0a) v(xcol.lbl0b) v(xcol.lbl1a) v(xcol.lbl1b) v(xcol.gbl0) v(xcol.gbl1) [join $keepers { }] [expr {[info exists ex(ckp,k2)] ? "" : "v(xcol.xl0a.k2)"}] v(ckd0a) v(rs0_0) v(xcol.m0)[expr {[info exists ex(ckp,k2)] && $variant eq "ckp" ? " v(xcol.xs0a.$ex(ckp,k2))" : ""}]"
   set h [expr {$V/2}]; set hi [expr {0.9*$V}]; set lo [expr {0.1*$V}]
   set C {}
   lappend C ".control" "set wr_singlescale" "tran 5p 17.5n" 
-  # LBL evaluation: CK -> LBL 50 %, cycle A
-  lappend C "meas tran t_lbl0 trig v(ck0) val=$h rise=1 targ v(xcol.lbl0a) val=$h fall=1"
-  lappend C "meas tran t_lbl1 trig v(ck1) val=$h rise=1 targ v(xcol.lbl1b) val=$h fall=1"
+  # LBL evaluation: the LBL's precharge clock -> LBL 50 %, cycle A
+  lappend C "meas tran t_lbl0 trig v(pac0_0) val=$h rise=1 targ v(xcol.lbl0a) val=$h fall=1"
+  lappend C "meas tran t_lbl1 trig v(pac1_2) val=$h rise=1 targ v(xcol.lbl1b) val=$h fall=1"
   # clock to read data: A (port 0 rises, port 1 falls), B (port 0 falls, port 1 rises)
   lappend C "meas tran tcq0a trig v(rclk0) val=$h rise=1 targ v(dout0) val=$h rise=1"
   lappend C "meas tran tcq1a trig v(rclk1) val=$h rise=1 targ v(dout1) val=$h fall=1"
@@ -97,33 +102,28 @@ proc deck {variant} {
   # precharge after cycle A: pin falls at 4 ns
   lappend C "meas tran tpl0 trig v(rclk0) val=$h fall=1 targ v(xcol.lbl0a) val=$hi rise=1"
   lappend C "meas tran tpl1 trig v(rclk1) val=$h fall=1 targ v(xcol.lbl1b) val=$hi rise=1"
-  lappend C "meas tran tpg0 trig v(rclk0) val=$h fall=1 targ v(xcol.gbl0) val=$hi rise=1"
-  lappend C "meas tran tpg1 trig v(rclk1) val=$h fall=1 targ v(xcol.gbl1) val=$hi rise=1"
-  # local read: CK -> NAND-merge output (driver + LBL + merge, the paper's "total local read")
-  lappend C "meas tran t_local trig v(ck0) val=$h rise=1 targ v(xcol.m0) val=$h rise=1"
+  # local read: PCK -> NAND-merge output (driver + LBL + merge, the paper's "total local read")
+  lappend C "meas tran t_local trig v(pac0_0) val=$h rise=1 targ v(xcol.m0) val=$h rise=1"
   # stage breakdown, port 0, cycle A (pin -> CK -> RS -> LBL -> M -> GBL -> DOUT)
   lappend C "meas tran b_ck trig v(rclk0) val=$h rise=1 targ v(ck0) val=$h rise=1"
   lappend C "meas tran b_rs trig v(ck0) val=$h rise=1 targ v(rs0_0) val=$h rise=1"
+  lappend C "meas tran b_pac trig v(ck0) val=$h rise=1 targ v(pac0_0) val=$h rise=1"
+  lappend C "meas tran b_pck trig v(pac0_0) val=$h rise=1 targ v(pck0a) val=$h rise=1"
   lappend C "meas tran b_lbl trig v(rs0_0) val=$h rise=1 targ v(xcol.lbl0a) val=$h fall=1"
   lappend C "meas tran b_m trig v(xcol.lbl0a) val=$h fall=1 targ v(xcol.m0) val=$h rise=1"
   lappend C "meas tran b_g trig v(xcol.m0) val=$h rise=1 targ v(xcol.gbl0) val=$h fall=1"
   lappend C "meas tran b_o trig v(xcol.gbl0) val=$h fall=1 targ v(dout0) val=$h rise=1"
   # keeper timing and contention, port 0, cycle A
-  lappend C "meas tran t_ckd trig v(ck0) val=$h rise=1 targ v(ckd0) val=$h rise=1"
-  # T_keeper: CK -> PK2 gate of an LBL that stays high. On the schematic: LBL0B in cycle A; with the
-  # extracted slice (LBL0A): its own PK2 gate in cycle B, when port 0 reads word 16 and LBL0A stays high.
-  # The target is searched from the cycle-B pin edge (6 ns) on: in the precharge before it, the gate
-  # pulses low once LBL0A is back high while CKD (delayed like its rise) is still high -- PK2 then
-  # only helps the precharge, and that pulse is not T_keeper (at ss/-40 C it crosses 50 % near 5 ns)
-  if {[info exists ex(ckp,k2)] && $variant eq "ckp"} {
-    lappend C "meas tran t_k2 trig v(ck0) val=$h rise=2 targ v(xcol.xs0a.$ex(ckp,k2)) val=$h fall=1 td=6n"
-    # PK2 of the LBL that falls in cycle A must stay off (its gate high) through the evaluation
-    lappend C "meas tran k2min min v(xcol.xs0a.$ex(ckp,k2)) from=2n to=4n"
-  } else {
-    lappend C "meas tran t_k2 trig v(ck0) val=$h rise=1 targ v(xcol.xl0b.k2) val=$h fall=1"
-    lappend C "meas tran k2min min v(xcol.xl0a.k2) from=2n to=4n"
-  }
-  lappend C "meas tran t_ck0r when v(ck0)=$h rise=1"
+  lappend C "meas tran t_ckd trig v(pac0_0) val=$h rise=1 targ v(ckd0a) val=$h rise=1"
+  # T_keeper: PAC0_1 (word 15's clocked PA line, it rises only in C) -> PK2 gate of LBL0A in cycle C, when port 0 reads word 15 (written 0 in B): the
+  # LBL stays high while its half is clocked (only the half that holds the word is clocked, so an LBL
+  # of the other half never sees its keeper clock). The same on the schematic and on the extracted
+  # slice (LBL0A's keeper NAND output by its extracted name). PCK0A rises in A and C (B and D read half B).
+  set k2n [expr {[info exists ex(ckp,k2)] && $variant eq "ckp" ? "xcol.xs0a.$ex(ckp,k2)" : "xcol.xl0a.k2"}]
+  lappend C "meas tran t_k2 trig v(pac0_1) val=$h rise=1 targ v($k2n) val=$h fall=1 td=10n"
+  # PK2 of the LBL that falls in cycle A must stay off (its gate high) through the evaluation
+  lappend C "meas tran k2min min v($k2n) from=2n to=4n"
+  lappend C "meas tran t_ck0r when v(pck0a)=$h rise=1"
   lappend C "meas tran t_lbl10 when v(xcol.lbl0a)=$lo fall=1"
   lappend C "let ik = [join $keepers { + }]"
   lappend C "meas tran q_cont integ ik from=t_ck0r to=t_lbl10"
@@ -136,7 +136,7 @@ proc deck {variant} {
     lappend C "echo \"exp$k $e0$e1\" >> @RES@"
     incr k
   }
-  set ms {t_lbl0 t_lbl1 tcq0a tcq1a tcq0b tcq1b tev0a tev1a tev0b tev1b tpl0 tpl1 tpg0 tpg1 t_ckd t_k2 k2min q_cont t_local b_ck b_rs b_lbl b_m b_g b_o}
+  set ms {t_lbl0 t_lbl1 tcq0a tcq1a tcq0b tcq1b tev0a tev1a tev0b tev1b tpl0 tpl1 b_pac b_pck t_ckd t_k2 k2min q_cont t_local b_ck b_rs b_lbl b_m b_g b_o}
   for {set i 0} {$i < 4} {incr i} { lappend ms d0e$i d1e$i d0h$i d1h$i }
   foreach m $ms { lappend C "echo \"$m \$&$m\" >> @RES@" }
   lappend C "echo \"done 1\" >> @RES@" ".endc" ".end"
@@ -166,7 +166,7 @@ foreach v $variants {
   set tl [maxof [num $d t_lbl0] [num $d t_lbl1]]
   set tcq [maxof [num $d tcq0a] [num $d tcq1a] [num $d tcq0b] [num $d tcq1b]]
   set tev [maxof [num $d tev0a] [num $d tev1a] [num $d tev0b] [num $d tev1b]]
-  set tpre [maxof [num $d tpl0] [num $d tpl1] [num $d tpg0] [num $d tpg1]]
+  set tpre [maxof [num $d tpl0] [num $d tpl1]]
   # functional: every sample on the expected side of VDD/2
   set ok [expr {[dict exists $d done] ? 1 : 0}]
   for {set i 0} {$i < 4 && $ok} {incr i} {

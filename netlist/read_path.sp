@@ -9,35 +9,26 @@ XN1 M LBLA MN VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XN2 MN LBLB VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 .ends nand_merge
 
-* dynamic global bitline, one-way for 32 words: precharged high while CK is low, pulled low by the
-* NAND-merge output M during evaluation; hvt keeper fed back through the GBL inverter (GB = not GBL).
-* Footed: the NAND output falls only after the LBLs have been precharged again, so without the clocked
-* foot the precharge device would fight the pull-down at the start of every precharge (crowbar).
-.subckt gbl M GBL GB CK VPWR VGND
-XPRE GBL CK VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XPD GBL M GF VGND sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
-XFT GF CK VGND VGND sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
-XKP GBL GB VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5
+* dynamic global bitline, one-way for 32 words, with its hold latch. It is precharged by a pulse at the
+* start of each evaluation (PREN low from the rising read clock until the accessed LBL half's PA line
+* has risen: drivers.sp gblpre), then pulled low by the NAND-merge output M. Through the following
+* precharge phase, and in standby, GBL holds its value: the pfet keeper (gate GB) holds a 1, the nfet
+* keeper (gate GB) a 0. GBL and GB therefore carry the read data until the next evaluation, and no output
+* latch is needed. The pull-down and the nfet keeper share a foot clocked by PREN: during the pulse
+* neither can fight the precharge, even with slow edges at the end of the pulse (by design M is still low
+* then: gblpre). The precharge device is off in standby (clock parked low), so it is an hvt pfet.
+.subckt gbl M GBL GB PREN VPWR VGND
+XPRE GBL PREN VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15
+XPD GBL M KN VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XKN GBL GB KN VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XFT KN PREN VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XKP GBL GB VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.55
 XIP GB GBL VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 XIN GB GBL VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends gbl
 
-* output latch: transparent while CK is high (evaluate), holds while CK is low (precharge).
-* D -> transmission gate -> Y; Z = not Y; clocked inverter Z -> Y closes the loop while CK is low.
-* Y and Z are both brought out; the output driver takes the node that gives Q on the pin.
-* CKB is the port's inverted clock from the clock buffer (shared by the eight latches).
-.subckt rdlatch D Y Z CK CKB VPWR VGND
-XTN D CK Y VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XTP D CKB Y VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XZP Z Y VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
-XZN Z Y VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XFP1 FP Z VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XFP2 Y CK FP VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XFN2 Y CKB FN VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XFN1 FN Z VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-.ends rdlatch
-
-* output driver (inverter) to the macro pin
+* output driver (inverter) to the macro pin: port 0 takes GBL (DOUT = not GBL = Q), port 1 takes GB
+* (port 1 senses QB: DOUT = GBL = Q)
 .subckt outdrv A Y VPWR VGND
 XP Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15
 XN Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15

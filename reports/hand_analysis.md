@@ -13,16 +13,25 @@ Symbols: W, L in um; currents from the runs are quoted at their corner.
 | cell_pu | pfet_01v8_hvt | 0.42/0.15 | 0.776 V | 32.2 uA | 78 pA |
 | cell_wpass | nfet_01v8 | 0.63/0.15 | 0.712 V | 170 uA | 55.4 pA |
 | cell_wstk | nfet_01v8 | 0.42/0.15 | 0.777 V | 102 uA | 40.3 pA |
-| ckb1_n | nfet_01v8 | 2.1/0.15 | 0.701 V | 652 uA | 323 pA |
-| ckb1_p | pfet_01v8_hvt | 4.2/0.15 | 0.807 V | 407 uA | 141 pA |
-| ckb2_n | nfet_01v8 | 8.4/0.15 | 0.673 V | 2.83 mA | 84 pA |
-| ckb2_p | pfet_01v8_hvt | 16.8/0.15 | 0.797 V | 1.67 mA | 567 pA |
+| ckb1_n | nfet_01v8 | 0.42/0.15 | 0.777 V | 102 uA | 40.3 pA |
+| ckb1_p | pfet_01v8_hvt | 0.84/0.15 | 0.750 V | 75 uA | 355 pA |
+| ckb2_n | nfet_01v8 | 1.26/0.15 | 0.723 V | 373 uA | 167 pA |
+| ckb2_p | pfet_01v8_hvt | 2.52/0.15 | 0.784 V | 240 uA | 104 pA |
 | dly_drv_n | nfet_01v8 | 0.84/0.18 | 0.685 V | 212 uA | 8.34 pA |
 | dly_drv_p | pfet_01v8 | 1.68/0.18 | 0.646 V | 171 uA | 5.19 nA |
 | dly_n | nfet_01v8 | 0.42/0.25 | 0.593 V | 90.5 uA | 52.7 pA |
 | dly_p | pfet_01v8 | 0.42/0.25 | 0.655 V | 30.4 uA | 170 pA |
-| gbl_keep | pfet_01v8_hvt | 0.42/0.5 | 0.146 V | 53.2 uA | 55.7 fA |
-| gbl_pd | nfet_01v8 | 1.26/0.15 | 0.723 V | 373 uA | 167 pA |
+| gbl_foot | nfet_01v8 | 0.84/0.15 | 0.724 V | 237 uA | 92.2 pA |
+| gbl_keep | pfet_01v8_hvt | 0.42/0.55 | 0.857 V | 11 uA | 36.6 fA |
+| gbl_keepn | nfet_01v8 | 0.42/0.15 | 0.777 V | 102 uA | 40.3 pA |
+| gbl_pd | nfet_01v8 | 0.84/0.15 | 0.724 V | 237 uA | 92.2 pA |
+| gp_ckp | pfet_01v8 | 0.84/0.15 | 0.477 V | 110 uA | 88.9 nA |
+| gp_n | nfet_01v8 | 1.68/0.15 | 0.709 V | 513 uA | 244 pA |
+| gp_p | pfet_01v8_hvt | 1.68/0.15 | 0.778 V | 157 uA | 129 pA |
+| hc_inv_n | nfet_01v8 | 0.84/0.15 | 0.724 V | 237 uA | 92.2 pA |
+| hc_inv_p | pfet_01v8_hvt | 1.68/0.15 | 0.778 V | 157 uA | 129 pA |
+| hc_nor_n | nfet_01v8 | 0.42/0.15 | 0.777 V | 102 uA | 40.3 pA |
+| hc_nor_p | pfet_01v8_hvt | 0.84/0.15 | 0.750 V | 75 uA | 355 pA |
 | inv_n | nfet_01v8 | 0.42/0.15 | 0.777 V | 102 uA | 40.3 pA |
 | inv_p | pfet_01v8_hvt | 0.84/0.15 | 0.750 V | 75 uA | 355 pA |
 | knand_n | nfet_01v8 | 0.42/0.15 | 0.777 V | 102 uA | 40.3 pA |
@@ -31,13 +40,18 @@ Symbols: W, L in um; currents from the runs are quoted at their corner.
 | nand_p | pfet_01v8_hvt | 1.26/0.15 | 0.771 V | 116 uA | 198 pA |
 | out_n | nfet_01v8 | 0.84/0.15 | 0.724 V | 237 uA | 92.2 pA |
 | out_p | pfet_01v8_hvt | 1.68/0.15 | 0.778 V | 157 uA | 129 pA |
-| pre_gbl | pfet_01v8 | 0.42/0.15 | 0.595 V | 50.2 uA | 9.35 nA |
+| pag_inv_n | nfet_01v8 | 1.26/0.15 | 0.723 V | 373 uA | 167 pA |
+| pag_inv_p | pfet_01v8_hvt | 2.52/0.15 | 0.784 V | 240 uA | 104 pA |
+| pag_n | nfet_01v8 | 0.84/0.15 | 0.724 V | 237 uA | 92.2 pA |
+| pag_p | pfet_01v8_hvt | 0.84/0.15 | 0.750 V | 75 uA | 355 pA |
+| pre_gbl | pfet_01v8_hvt | 1.26/0.15 | 0.771 V | 116 uA | 198 pA |
 | pre_lbl | pfet_01v8 | 0.52/0.15 | 0.536 V | 65.2 uA | 19.3 nA |
 | rdata | nfet_01v8_lvt | 0.64/0.15 | 0.564 V | 203 uA | 535 pA |
 | row_inv_n | nfet_01v8 | 0.84/0.15 | 0.724 V | 237 uA | 92.2 pA |
 | row_inv_p | pfet_01v8_hvt | 2.52/0.15 | 0.784 V | 240 uA | 104 pA |
 | row_nand_n | nfet_01v8 | 1.26/0.15 | 0.723 V | 373 uA | 167 pA |
 | row_nand_p | pfet_01v8_hvt | 0.42/0.15 | 0.776 V | 32.2 uA | 78 pA |
+| row_pac_n | nfet_01v8 | 0.63/0.15 | 0.712 V | 170 uA | 55.4 pA |
 | rsel | nfet_01v8 | 0.64/0.15 | 0.712 V | 173 uA | 57.3 pA |
 | wdrv_n | nfet_01v8 | 0.84/0.15 | 0.724 V | 237 uA | 92.2 pA |
 | wdrv_p | pfet_01v8_hvt | 2.52/0.15 | 0.784 V | 240 uA | 104 pA |
@@ -50,6 +64,14 @@ Symbols: W, L in um; currents from the runs are quoted at their corner.
 | c_n1 | nfet_01v8 | 1.00/0.15 | 0.738 V | 286 uA | 119 pA |
 | c_p1 | pfet_01v8 | 1.00/0.15 | 0.464 V | 132 uA | 127 nA |
 | c_ph1 | pfet_01v8_hvt | 1.00/0.15 | 0.762 V | 90 uA | 373 pA |
+| c_k015 | pfet_01v8_hvt | 0.42/0.15 | 0.776 V | 32.2 uA | 78 pA |
+| c_k025 | pfet_01v8_hvt | 0.42/0.25 | 0.806 V | 22.2 uA | 1.24 pA |
+| c_k035 | pfet_01v8_hvt | 0.42/0.35 | 0.722 V | 20.9 uA | 200 fA |
+| c_k050 | pfet_01v8_hvt | 0.42/0.5 | 0.146 V | 53.2 uA | 55.7 fA |
+| c_k055 | pfet_01v8_hvt | 0.42/0.55 | 0.857 V | 11 uA | 36.6 fA |
+| c_k075 | pfet_01v8_hvt | 0.42/0.75 | 0.899 V | 7.63 uA | 11.2 fA |
+| c_k100 | pfet_01v8_hvt | 0.42/1.0 | 0.907 V | 5.48 uA | 4.4 fA |
+| c_k150 | pfet_01v8_hvt | 0.42/1.5 | 0.847 V | 3.68 uA | 3.17 fA |
 
 Leakage finding: at FF a minimum pfet_01v8 leaks 9.35 nA, a 1 um one 127 nA,
 against 78 pA and 373 pA for pfet_01v8_hvt (120x less at minimum width);
@@ -102,29 +124,34 @@ Target: spec limit 0.35 V + guard 0.05 V (mismatch, coupling after layout) = 0.4
 Keeper length: PK1 (minimum width 0.42) fights every evaluation; its current at SS (gate 0, Vsd = VDD/4) is held
 to 10 % of the read-stack current (96.3 uA). PK0 = PK1 + PK2 starts at the paper's lambda = 1/3, W(PK0) = 1.68.
 
-| L um | smallest W(PK0) for the UGNM target | UGNM FF at W(PK0) = 1.68 | area 1.68 x L um^2 | I(PK1 = 0.42) at SS | / I_stack |
-|---|---|---|---|---|---|
-| 0.15 | 0.42 | 0.724 V | 0.252 | 22.8 uA | 23.67 % |
-| 0.25 | 0.42 | 0.694 V | 0.420 | 14.1 uA | 14.64 % |
-| 0.35 | 0.42 | 0.667 V | 0.588 | 10.7 uA | 11.14 % |
-| 0.5 | 0.42 | 0.642 V | 0.840 | 8.13 uA | 8.45 % |
-| 0.75 | 0.42 | 0.608 V | 1.260 | 5.4 uA | 5.60 % |
-| 1.0 | 0.42 | 0.585 V | 1.680 | 3.99 uA | 4.14 % |
-| 1.5 | 0.42 | 0.558 V | 2.520 | 2.67 uA | 2.77 % |
+| L um | smallest W(PK0) for the UGNM target | UGNM FF at W(PK0) = 1.68 | area 1.68 x L um^2 | I(PK1 = 0.42) at SS | / I_stack | model of the drawn 0.42 x L device |
+|---|---|---|---|---|---|---|
+| 0.15 | 0.42 | 0.724 V | 0.252 | 22.8 uA | 23.67 % | consistent |
+| 0.25 | 0.42 | 0.694 V | 0.420 | 14.1 uA | 14.64 % | consistent |
+| 0.35 | 0.42 | 0.667 V | 0.588 | 10.7 uA | 11.14 % | **broken bin** (ss/-40/1.62: Ion 1.18x, Ioff 20.5x typical) |
+| 0.5 | 0.42 | 0.642 V | 0.840 | 8.13 uA | 8.45 % | **broken bin** (ss/-40/1.62: Ion 5.58x, Ioff 9.05e+12x typical) |
+| 0.55 | 0.42 | 0.634 V | 0.924 | 7.37 uA | 7.65 % | consistent |
+| 0.75 | 0.42 | 0.608 V | 1.260 | 5.4 uA | 5.60 % | consistent |
+| 1.0 | 0.42 | 0.585 V | 1.680 | 3.99 uA | 4.14 % | consistent |
+| 1.5 | 0.42 | 0.558 V | 2.520 | 2.67 uA | 2.77 % | consistent |
+
+Model check: the tables above are per um of a wide device, the keeper is drawn at W = 0.42 (another model
+bin). A length is usable only if, at every temperature and VDD, the drawn device's ss model drives no more
+than its tt model and leaks at most 10x it (section 1 candidates c_k015..c_k150).
 
 The UGNM target asks for almost no keeper: a minimum device at any of these lengths exceeds it, because the
 stack leakage rises by a decade per ~0.131 V of select noise at FF. The keeper is therefore sized
 by contention (PK1) and by energy (PK2, below), and the UGNM margin is reported.
-Chosen: **L = 0.5 um** (shortest length within the contention budget).
+Chosen: **L = 0.55 um** (shortest length within the contention budget whose drawn device has a consistent model).
 
 | W(PK0) um | UGNM ff/110/1.62 | ff/110/1.80 | ff/110/1.98 |
 |---|---|---|---|
-| 0.42 | 0.517 V | 0.531 V | 0.542 V |
-| 0.84 | 0.561 V | 0.576 V | 0.589 V |
-| 1.68 | 0.609 V | 0.627 V | 0.642 V |
-| 3.36 | 0.665 V | 0.688 V | 0.707 V |
+| 0.42 | 0.510 V | 0.525 V | 0.536 V |
+| 0.84 | 0.554 V | 0.569 V | 0.582 V |
+| 1.68 | 0.601 V | 0.619 V | 0.634 V |
+| 3.36 | 0.656 V | 0.678 V | 0.697 V |
 
-Result: **W(PK0) = 0.84 um** (L = 0.5); its UGNM at FF is 0.589 V. The reference UGN level of the
+Result: **W(PK0) = 0.84 um** (L = 0.55); its UGNM at FF is 0.582 V. The reference UGN level of the
 ISO-robustness criterion is the level the design must guarantee, Vn_ref = target = 0.400 V (the paper sizes
 PK0 marginally above the noise floor and protects that level; here PK0 lands well above it).
 
@@ -134,120 +161,133 @@ Case 1 (only PK1 on during T_keeper): LBL droop integrated from VDD with Vn_ref 
 C_LBL dV/dt = W1 I_K(V_NAND(V), VDD - V) - 16 I_stack(Vn_ref), until T_keeper at FF; PK1 is the
 smallest width (>= 0.42) with V_NAND(T_keeper) <= Vn_ref.
 
-- T_keeper at FF = 183 ps; droop with W1 = 0.42: V_LBL = 1.964 V, V_NAND = 0.000 V (limit 0.400 V).
+- T_keeper at FF = 204 ps; droop with W1 = 0.42: V_LBL = 1.962 V, V_NAND = 0.000 V (limit 0.400 V).
 - with a minimum PK1 (0.42): V_NAND = 0.000 V; the criterion alone would accept PK1 down to W = 0.0 um.
 - **W(PK1) = 0.42, W(PK2) = 0.42, lambda = W1/W2 = 1.000** (paper: 0.25/0.75 = 0.333).
-- Case 1 does not bind at the reference level: 16 I_stack(Vn_ref) T_keeper / C_LBL = 0.021 V of droop
+- Case 1 does not bind at the reference level: 16 I_stack(Vn_ref) T_keeper / C_LBL = 0.023 V of droop
   without any keeper. PK1 is kept at the minimum width against coupling and charge-sharing noise at the start
   of evaluation (the paper: the standard keeper is required for the 2-3 inversion delays before PK2), and
   PK2 is the smallest device the UGNM allows: the target needs W(PK0) >= 0.42, so PK2 = max(0.42, 0.42 - W(PK1)).
   Its gate pulses on every access for each LBL that stays high; the paper's PK2 = 3 PK1 would cost
-  199 fJ per 8-bit access at FF against 66.2 fJ, for UGNM the target does not need.
+  72.9 fJ per 8-bit access at FF against 24.3 fJ, for UGNM the target does not need.
   Re-derived **lambda = 1.000** (the minimum devices bind, not case 1).
 - Case-1 UGN level of this design (noise at which the NAND output reaches the noise by T_keeper, PK1 alone):
-  **0.651 V**; with PK1 at a quarter of its strength 0.640 V; with T_keeper doubled 0.607 V.
-  The CKP design's robustness is min(case 1, case 2) = 0.589 V at FF.
+  **0.642 V**; with PK1 at a quarter of its strength 0.632 V; with T_keeper doubled 0.600 V.
+  The CKP design's robustness is min(case 1, case 2) = 0.582 V at FF.
 
 ## 5. T_MAX, the delay element and T_keeper/T_MAX
 
-T_MAX is taken from the internal read clock at the LBL (the edge that ends the precharge and, through the row
-driver, raises the read select) to the LBL at VDD/2: T_MAX = t_row + t_LBL (worst case: SS, one cell
-conducting, 15 leaking, PK1 fighting); each t = C VDD/2 / I_avg, I_avg = (I(Vds=VDD) + I(Vds=VDD/2))/2.
-The clock buffer from the macro pin (shown for the budget) adds equally to T_MAX and T_keeper:
+Clocking: the port clock CK (clock buffer) reaches only the four clock-gated PA lines (PAC = PA and CK). The
+rising PAC line of the word's group starts both the row driver (RS = PAC and PB) and the precharge clock of its
+LBL half (PCK = PAC_a or PAC_b), which ends the precharge and starts the delay element. T_MAX and T_keeper are
+both taken from the PAC line: T_MAX = t_row + t_LBL (worst case: SS, one cell conducting, 15 leaking, PK1
+fighting); T_keeper = t_PCK + T_delay + T_NAND; each t = C VDD/2 / I_avg, I_avg = (I(Vds=VDD) + I(Vds=VDD/2))/2.
+The clock buffer and the PA gate (shown for the budget) are common to both:
 
 | term | load | current | value at SS |
 |---|---|---|---|
-| (clock buffer, 2 inverters, not in T_MAX) | internal clock 100 fF (row NAND3s 47.4 fF, precharge 11.6 fF, latches 18.9 fF, wire 21.2 fF) | ckb2_p 1.52 mA | 93.2 ps |
-| row driver NAND3 + inverter | RS line 13.3 fF (8 select gates + wire) | row_inv_p 219 uA | 79.1 ps |
-| LBL to VDD/2 | C_LBL 18 fF | stack 96.3 uA - PK1 8.13 uA | 165 ps |
-| **T_MAX** | | | **244 ps** |
+| (clock buffer, 2 inverters, not in T_MAX) | CK 14.1 fF (4 PA-gate inputs 6.16 fF, GBL pulse gate 2.27 fF, wire 5.67 fF) | ckb2_p 219 uA | 92.9 ps |
+| (PA gate NAND2 + inverter, not in T_MAX) | PAC line 29 fF (8 row inputs, the half clock's input, wire) | pag_inv_p 219 uA | 141 ps |
+| row driver NAND2 + inverter | RS line 13.3 fF (8 select gates + wire) | row_inv_p 219 uA | 79.7 ps |
+| LBL to VDD/2 | C_LBL 18 fF | stack 96.3 uA - PK1 7.37 uA | 164 ps |
+| **T_MAX** | | | **243 ps** |
 
-Delay element: a chain of 6 inverters, 5 of them n 0.42/0.25, p 0.42/0.25 (standard pfet; stage delay 32 ps at SS),
-the last the CKD driver n 0.84/0.18, p 1.68/0.18 into C_CKD = 24.5 fF (16 keeper-NAND inputs and its two lines across the strip);
-T_keeper = T_delay + T_NAND = 321 ps + 17.4 ps = 338 ps;
+Delay element: a chain of 4 inverters, 3 of them n 0.42/0.25, p 0.42/0.25 (standard pfet; stage delay 32 ps at SS),
+the last the CKD driver n 0.84/0.18, p 1.68/0.18 into C_CKD = 12.2 fF (the 8 keeper-NAND inputs of its LBL half and its line across the strip);
+T_keeper = t_PCK + T_delay + T_NAND = 145 ps + 194 ps + 17.4 ps = 356 ps (t_PCK: PCK line 16.4 fF);
 the stage count is the smallest even number with T_keeper >= 1.25 T_MAX at SS.
 
 Tracking over the 27 PVT points (T_MAX and T_keeper at each):
 
 | corner | T_MAX | T_keeper | T_keeper/T_MAX |
 |---|---|---|---|
-| tt/-40/1.62 | 168 ps | 352 ps | 2.10 |
-| tt/-40/1.80 | 139 ps | 270 ps | 1.94 |
-| tt/-40/1.98 | 123 ps | 224 ps | 1.83 |
-| tt/27/1.62 | 180 ps | 314 ps | 1.75 |
-| tt/27/1.80 | 152 ps | 255 ps | 1.67 |
-| tt/27/1.98 | 135 ps | 219 ps | 1.62 |
-| tt/110/1.62 | 196 ps | 283 ps | 1.44 |
-| tt/110/1.80 | 169 ps | 241 ps | 1.42 |
-| tt/110/1.98 | 151 ps | 213 ps | 1.41 |
-| ss/-40/1.62 | 210 ps | 417 ps | 1.99 |
-| ss/-40/1.80 | 170 ps | 314 ps | 1.85 |
-| ss/-40/1.98 | 146 ps | 257 ps | 1.76 |
-| ss/27/1.62 | 224 ps | 374 ps | 1.67 |
-| ss/27/1.80 | 186 ps | 299 ps | 1.61 |
-| ss/27/1.98 | 162 ps | 254 ps | 1.56 |
-| ss/110/1.62 | 244 ps | 338 ps | 1.39 |
-| ss/110/1.80 | 207 ps | 284 ps | 1.37 |
-| ss/110/1.98 | 183 ps | 250 ps | 1.36 |
-| ff/-40/1.62 | 142 ps | 296 ps | 2.09 |
-| ff/-40/1.80 | 119 ps | 232 ps | 1.94 |
-| ff/-40/1.98 | 106 ps | 195 ps | 1.85 |
-| ff/27/1.62 | 148 ps | 264 ps | 1.78 |
-| ff/27/1.80 | 128 ps | 217 ps | 1.70 |
-| ff/27/1.98 | 115 ps | 189 ps | 1.64 |
-| ff/110/1.62 | 164 ps | 239 ps | 1.46 |
-| ff/110/1.80 | 143 ps | 205 ps | 1.43 |
-| ff/110/1.98 | 130 ps | 183 ps | 1.41 |
+| tt/-40/1.62 | 167 ps | 348 ps | 2.08 |
+| tt/-40/1.80 | 139 ps | 272 ps | 1.95 |
+| tt/-40/1.98 | 122 ps | 229 ps | 1.88 |
+| tt/27/1.62 | 179 ps | 318 ps | 1.77 |
+| tt/27/1.80 | 151 ps | 260 ps | 1.72 |
+| tt/27/1.98 | 134 ps | 226 ps | 1.68 |
+| tt/110/1.62 | 195 ps | 294 ps | 1.50 |
+| tt/110/1.80 | 168 ps | 251 ps | 1.49 |
+| tt/110/1.98 | 151 ps | 224 ps | 1.49 |
+| ss/-40/1.62 | 210 ps | 424 ps | 2.02 |
+| ss/-40/1.80 | 169 ps | 321 ps | 1.89 |
+| ss/-40/1.98 | 146 ps | 266 ps | 1.82 |
+| ss/27/1.62 | 224 ps | 387 ps | 1.73 |
+| ss/27/1.80 | 185 ps | 309 ps | 1.67 |
+| ss/27/1.98 | 162 ps | 264 ps | 1.63 |
+| ss/110/1.62 | 243 ps | 356 ps | 1.46 |
+| ss/110/1.80 | 206 ps | 299 ps | 1.45 |
+| ss/110/1.98 | 183 ps | 263 ps | 1.44 |
+| ff/-40/1.62 | 141 ps | 298 ps | 2.12 |
+| ff/-40/1.80 | 119 ps | 238 ps | 2.01 |
+| ff/-40/1.98 | 105 ps | 204 ps | 1.94 |
+| ff/27/1.62 | 147 ps | 271 ps | 1.84 |
+| ff/27/1.80 | 127 ps | 227 ps | 1.79 |
+| ff/27/1.98 | 114 ps | 201 ps | 1.76 |
+| ff/110/1.62 | 162 ps | 258 ps | 1.59 |
+| ff/110/1.80 | 142 ps | 225 ps | 1.58 |
+| ff/110/1.98 | 129 ps | 204 ps | 1.57 |
 
-Re-derived: **T_keeper/T_MAX = 1.39 at SS** (design point), 1.36..2.10 over the corners (lowest at ss/110/1.98).
-The inverter chain (nfet + hvt pfet) and the LBL path (row driver + nfet/LVT stack) track within this band; the
-paper's 1.25 is kept as the SS design point because the ratio stays >= 1 at every corner, so PK2 never turns on
-before a worst-case LBL has crossed the NAND threshold. The T_keeper/T_MAX bench sweeps the chain and confirms.
+Re-derived: **T_keeper/T_MAX = 1.46 at SS** (design point), 1.44..2.12 over the corners (lowest at ss/110/1.98).
+The precharge clock and the row driver leave the PAC line together, so T_keeper already holds t_PCK ~ t_row
+before the delay element; the inverter chain (nfet + standard pfet) and the LBL path (nfet/LVT stack) track
+within this band. The paper's 1.25 is kept as the SS design point because the ratio stays >= 1 at every
+corner, so PK2 never turns on before a worst-case LBL has crossed the NAND threshold. The T_keeper/T_MAX bench
+sweeps the keeper clock and confirms.
 
 ## 6. First-cut read timing budget at SS (250 MHz: 2 ns per phase)
 
 | stage | load | value |
 |---|---|---|
-| clock buffer | see section 5 | 93.2 ps |
-| row driver + LBL (T_MAX) | see section 5 | 244 ps |
-| NAND merge output rise | GBL pull-down gate + keeper gates 7.26 fF | 55.4 ps |
-| GBL fall | 9.55 fF | 21.9 ps |
-| latch + output driver | pin load 5.0 fF | 54.3 ps |
-| **clock to read data** | spec 1.6 ns | **469 ps** |
+| clock buffer | see section 5 | 92.9 ps |
+| PA gate | see section 5 | 141 ps |
+| row driver + LBL (T_MAX) | see section 5 | 243 ps |
+| NAND merge output rise | GBL pull-down gate + keeper gates 6.9 fF | 52.7 ps |
+| GBL fall (pull-down and foot in series) | 11.1 fF (with port 0's output driver) | 80.1 ps |
+| GB inverter + output driver (port 1; port 0 drives from the GBL) | pin load 5.0 fF | 88.8 ps |
+| **clock to read data** | spec 1.6 ns | **699 ps** |
 
-Precharge of the LBL (pfet W=0.52): 247 ps (plus the clock buffer 93.2 ps).
-Hand fmax at SS = 1 / (2 max(t_eval, t_pre)) = 1.07e+03 MHz (spec 250 MHz).
-LBL evaluation (internal clock at the LBL to LBL at 50 %) = T_MAX = 244 ps against 600 ps.
+Precharge of the LBL (pfet W=0.52): 247 ps (plus the clock buffer, the PA gate and the half clock 379 ps).
+The GBL is precharged by a pulse at the start of the evaluation (PREN: from CK rising until the accessed half's PAC
+line has risen; pfet W=1.26 hvt, 84.5 ps to VDD/2 at SS); it is inside t_eval.
+Hand fmax at SS = 1 / (2 max(t_eval, t_pre)) = 716 MHz (spec 250 MHz).
+LBL evaluation (the PAC line to LBL at 50 %) = T_MAX = 243 ps against 600 ps.
 
 ## 7. Read energy per 8-bit port access (supply charge x VDD, clock and precharge included)
 
 | part | TT | ff/-40 C/1.98 V |
 |---|---|---|
-| internal clock net + buffer (C VDD^2 per cycle) | 461 fJ | 556 fJ |
+| clock buffer and CK (C VDD^2 per cycle) | 63.7 fJ | 76.5 fJ |
+| one clock-gated PA line | 105 fJ | 127 fJ |
+| the clocked LBL half's precharge clock | 70.7 fJ | 85.4 fJ |
+| the GBL precharge pulse line | 90.3 fJ | 109 fJ |
 | one read-select line + its driver | 53.1 fJ | 63.9 fJ |
 | 8 selected LBLs, 1/2 discharge | 220 fJ | 252 fJ |
-| NAND outputs and GBLs, 1/2 switch | 77.6 fJ | 92.6 fJ |
-| PK2 gates of LBLs that stay high | 30.2 fJ | 34.2 fJ |
-| delay element and keeper-NAND inputs | 119 fJ | 143 fJ |
-| latch and output pins, 1/2 toggle | 95.9 fJ | 116 fJ |
-| **total** | **1.06 pJ** | **1.26 pJ** |
+| NAND outputs, GBLs and their latches, 1/2 switch | 202 fJ | 242 fJ |
+| PK2 gates of clocked LBLs that stay high | 10.1 fJ | 11.4 fJ |
+| the half's delay element and keeper-NAND inputs | 68.2 fJ | 81.8 fJ |
+| output pins, 1/2 toggle | 77 fJ | 91.1 fJ |
+| **total** | **961 fJ** | **1.14 pJ** |
 
-Spec: 1.5 pJ. Contention (keeper against the falling LBL) is left to the bench; at these keeper widths it is a few percent of the LBL term.
+Spec: 1.5 pJ. Contention (keeper against the falling LBL) and short-circuit currents are left to the bench.
 
-## 8. Standby leakage at FF (clocks parked low: LBL/GBL precharged, read selects and WWL low, WBL low)
+## 8. Standby leakage at FF (clocks parked low: LBLs precharged, each GBL holding its last data, read selects and WWL low, WBL low)
 
 | block | state / devices off | leakage FF |
 |---|---|---|
 | cells | 256 cells: latch nfet + hvt pfet off, write pass (1/2), 2 read stacks | 63.8 nA |
 | lbl | 16 x (2 keeper NANDs, series nfets off) | 645 pA |
 | merge | 16 NAND merges (output low: 2 hvt pfets off) | 6.33 nA |
-| gbl | 16 GBL pull-downs off | 2.67 nA |
-| latch | 16 latches + output drivers (4 inverters, one device off each) | 12.7 nA |
-| rows | 96 row drivers (inverter hvt pfet off) | 15.3 nA |
-| clk | 3 clock buffers | 2.67 nA |
-| dly | 2 delay elements (6 stages) | 6.31 nA |
+| gbl | 16 GBLs (precharge pfet off, pull-down half the time) | 3.9 nA |
+| latch | 16 GB inverters + output drivers (2 inverters, one device off each) | 6.33 nA |
+| rows | 96 row drivers (inverter hvt pfet off) | 18 nA |
+| pagates | 12 clock-gated PA lines (inverter hvt pfet off) | 1.8 nA |
+| halfclk | 4 half clocks + 2 GBL pulse gates | 1 nA |
+| clk | 3 clock buffers | 432 pA |
+| dly | 4 delay elements (4 stages) | 11.7 nA |
 | wdrv | 8 write drivers | 1.57 nA |
-| **total** | | **112 nA** |
+| **total** | | **115 nA** |
 
 Per cell 249 pA (latch nfet 40.3 pA, hvt pfet 78 pA, read stack data-on 62.3 pA).
 With pfet_01v8 instead of hvt in the latch alone the cells would leak 2.37 uA more. Spec: 2 uA.
@@ -265,26 +305,27 @@ word lines RS0, RS1 and WWL are horizontal poly, the bitlines LBL0, LBL1 and WBL
 - width ~ 2 x (nfet W 0.42 + diff spacing 0.27) + 2 x ndiff-to-nwell 0.34 + 2 x nwell enclosure 0.18 + pdiff 0.42 + 0.20 (poly contact) = 3.04 um
 - **bitcell ~ 3.04 x 3.77 = 11.46 um^2** (brief: 30 um^2; design target 12 um^2).
 
-Macro: array 256 x 11.46 = 2.93e+03 um^2; periphery 1400 devices (per column 74: per port 2 LBLs x
-(precharge, PK1+PK2, keeper NAND), NAND merge, GBL, latch/output; write driver; rows 768: 96 NAND3+inverter row drivers;
-clock buffers and delay elements 40) x 1.2 um^2 = 1.68e+03 um^2; +25 % for power straps and pins:
-**macro ~ 0.00577 mm^2** (brief 0.02 mm^2; design target 0.006 mm^2); array efficiency 50.87 %.
+Macro: array 256 x 11.46 = 2.93e+03 um^2; periphery 1224 devices (per column 62: per port 2 LBLs x
+(precharge, PK1+PK2, keeper NAND), NAND merge, GBL with its hold latch, output driver; write driver; rows 576: 96
+NAND2+inverter row drivers; clock buffers, PA gates, half clocks, GBL pulse gates and delay elements 152)
+x 1.2 um^2 = 1.47e+03 um^2; +25 % for power straps and pins:
+**macro ~ 0.0055 mm^2** (brief 0.02 mm^2; design target 0.006 mm^2); array efficiency 53.31 %.
 
 ## 10. First-milestone decision on the limits
 
 | row | brief | project limit | hand figure | decision |
 |---|---|---|---|---|
 | supply | 1.62 1.98 V | 1.62 1.98 V | all rows evaluated at 1.62 and 1.98 V | confirmed |
-| fread | 250 MHz | 250 MHz | 1.07e+03 MHz | confirmed |
-| tlbl | 600 ps | 600 ps | 244 ps | confirmed |
-| tcq | 1.6 ns | 1.6 ns | 0.469 ns | confirmed |
-| ugnm | 0.35 V | 0.35 V | 0.589 V (CKP, min of case 1 and case 2) | confirmed |
+| fread | 250 MHz | 250 MHz | 716 MHz | confirmed |
+| tlbl | 600 ps | 600 ps | 243 ps | confirmed |
+| tcq | 1.6 ns | 1.6 ns | 0.699 ns | confirmed |
+| ugnm | 0.35 V | 0.35 V | 0.582 V (CKP, min of case 1 and case 2) | confirmed |
 | snm | 250 mV | 250 mV | left to the butterfly bench (latch of minimum devices, hvt pull-ups) | confirmed |
 | wtrip | 0.2 VDD | 0.2 VDD | left to the write-trip bench | confirmed |
-| ileak | 2 uA | 2 uA | 0.112 uA | confirmed |
-| eread | 1.5 pJ | 1.5 pJ | 1.26 pJ (worst, ff/-40 C/1.98 V) | confirmed |
+| ileak | 2 uA | 2 uA | 0.115 uA | confirmed |
+| eread | 1.5 pJ | 1.5 pJ | 1.14 pJ (worst, ff/-40 C/1.98 V) | confirmed |
 | abit | 30 um^2 | 30 um^2 | 11.46 um^2 | confirmed |
-| amacro | 0.02 mm^2 | 0.02 mm^2 | 0.00577 mm^2 | confirmed |
+| amacro | 0.02 mm^2 | 0.02 mm^2 | 0.0055 mm^2 | confirmed |
 
 Each limit the hand analysis shows within reach stays as the brief wrote it; the margins are reported
 by the benches and the datasheet. A limit is revised only with a reason recorded in spec/spec.tcl.
@@ -293,24 +334,33 @@ by the benches and the datasheet. A limit is revised only with a reason recorded
 
 | device | model | W | L |
 |---|---|---|---|
-| PK0 (standard keeper) | pfet_01v8_hvt | 0.84 | 0.5 |
-| PK1 (fixed keeper) | pfet_01v8_hvt | 0.42 | 0.5 |
-| PK2 (conditional keeper) | pfet_01v8_hvt | 0.42 | 0.5 |
-| delay element | 6 inverters: 5 x n 0.42/0.25, p pfet_01v8 0.42/0.25; CKD driver n 0.84/0.18, p pfet_01v8 1.68/0.18 | | |
+| PK0 (standard keeper) | pfet_01v8_hvt | 0.84 | 0.55 |
+| PK1 (fixed keeper) | pfet_01v8_hvt | 0.42 | 0.55 |
+| PK2 (conditional keeper) | pfet_01v8_hvt | 0.42 | 0.55 |
+| delay element | 4 inverters: 3 x n 0.42/0.25, p pfet_01v8 0.42/0.25; CKD driver n 0.84/0.18, p pfet_01v8 1.68/0.18 | | |
 | cell_pd | nfet_01v8 | 0.42 | 0.15 |
 | cell_pu | pfet_01v8_hvt | 0.42 | 0.15 |
 | cell_wpass | nfet_01v8 | 0.63 | 0.15 |
 | cell_wstk | nfet_01v8 | 0.42 | 0.15 |
-| ckb1_n | nfet_01v8 | 2.1 | 0.15 |
-| ckb1_p | pfet_01v8_hvt | 4.2 | 0.15 |
-| ckb2_n | nfet_01v8 | 8.4 | 0.15 |
-| ckb2_p | pfet_01v8_hvt | 16.8 | 0.15 |
+| ckb1_n | nfet_01v8 | 0.42 | 0.15 |
+| ckb1_p | pfet_01v8_hvt | 0.84 | 0.15 |
+| ckb2_n | nfet_01v8 | 1.26 | 0.15 |
+| ckb2_p | pfet_01v8_hvt | 2.52 | 0.15 |
 | dly_drv_n | nfet_01v8 | 0.84 | 0.18 |
 | dly_drv_p | pfet_01v8 | 1.68 | 0.18 |
 | dly_n | nfet_01v8 | 0.42 | 0.25 |
 | dly_p | pfet_01v8 | 0.42 | 0.25 |
-| gbl_keep | pfet_01v8_hvt | 0.42 | 0.5 |
-| gbl_pd | nfet_01v8 | 1.26 | 0.15 |
+| gbl_foot | nfet_01v8 | 0.84 | 0.15 |
+| gbl_keep | pfet_01v8_hvt | 0.42 | 0.55 |
+| gbl_keepn | nfet_01v8 | 0.42 | 0.15 |
+| gbl_pd | nfet_01v8 | 0.84 | 0.15 |
+| gp_ckp | pfet_01v8 | 0.84 | 0.15 |
+| gp_n | nfet_01v8 | 1.68 | 0.15 |
+| gp_p | pfet_01v8_hvt | 1.68 | 0.15 |
+| hc_inv_n | nfet_01v8 | 0.84 | 0.15 |
+| hc_inv_p | pfet_01v8_hvt | 1.68 | 0.15 |
+| hc_nor_n | nfet_01v8 | 0.42 | 0.15 |
+| hc_nor_p | pfet_01v8_hvt | 0.84 | 0.15 |
 | inv_n | nfet_01v8 | 0.42 | 0.15 |
 | inv_p | pfet_01v8_hvt | 0.84 | 0.15 |
 | knand_n | nfet_01v8 | 0.42 | 0.15 |
@@ -319,13 +369,18 @@ by the benches and the datasheet. A limit is revised only with a reason recorded
 | nand_p | pfet_01v8_hvt | 1.26 | 0.15 |
 | out_n | nfet_01v8 | 0.84 | 0.15 |
 | out_p | pfet_01v8_hvt | 1.68 | 0.15 |
-| pre_gbl | pfet_01v8 | 0.42 | 0.15 |
+| pag_inv_n | nfet_01v8 | 1.26 | 0.15 |
+| pag_inv_p | pfet_01v8_hvt | 2.52 | 0.15 |
+| pag_n | nfet_01v8 | 0.84 | 0.15 |
+| pag_p | pfet_01v8_hvt | 0.84 | 0.15 |
+| pre_gbl | pfet_01v8_hvt | 1.26 | 0.15 |
 | pre_lbl | pfet_01v8 | 0.52 | 0.15 |
 | rdata | nfet_01v8_lvt | 0.64 | 0.15 |
 | row_inv_n | nfet_01v8 | 0.84 | 0.15 |
 | row_inv_p | pfet_01v8_hvt | 2.52 | 0.15 |
 | row_nand_n | nfet_01v8 | 1.26 | 0.15 |
 | row_nand_p | pfet_01v8_hvt | 0.42 | 0.15 |
+| row_pac_n | nfet_01v8 | 0.63 | 0.15 |
 | rsel | nfet_01v8 | 0.64 | 0.15 |
 | wdrv_n | nfet_01v8 | 0.84 | 0.15 |
 | wdrv_p | pfet_01v8_hvt | 2.52 | 0.15 |
