@@ -103,8 +103,9 @@ namespace eval plan {
   variable dly_drv_n  {nfet_01v8     0.84 0.18}
   variable dly_drv_p  {pfet_01v8     1.68 0.18}
 
-  # ---- row (read-select) driver: NAND2(PB, PAC) + inverter, drives 8 cells of a row; the PAC input (the
-  #      clock edge, at the bottom of the stack) is the narrow one: it loads the PAC line 8 times
+  # ---- row (read-select) driver: NAND3(PA, PB, CK) + inverter, drives 8 cells of a row; a read port's CK
+  #      input is its group's PAC line (PA is then redundant; the write port's is the write clock). The clock
+  #      input (at the bottom of the stack) is the narrow one: it loads the PAC line 8 times
   variable row_nand_n {nfet_01v8     1.26 0.15}
   variable row_pac_n  {nfet_01v8     0.63 0.15}
   variable row_nand_p {pfet_01v8_hvt 0.42 0.15}

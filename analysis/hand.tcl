@@ -195,11 +195,11 @@ proc t_pag {c} {
   set cn [expr {[cgate {pag_inv_n pag_inv_p} $c] + [cjunc {pag_n pag_p pag_p} $c]}]
   return [expr {[tgate $cn [expr {[iavg pag_n $c]/2.0}] $c] + [tgate [c_pac $c] [iavg pag_inv_p $c] $c]}]
 }
-# row driver from the PAC line: NAND2 output falls (PB 1.26 over PAC 0.63 in series), inverter output rises
+# row driver from the PAC line: NAND3 output falls (PA, PB 1.26 over PAC 0.63 in series), inverter output rises
 proc t_row {c} {
-  set cn [expr {[cgate {row_inv_n row_inv_p} $c] + [cjunc {row_nand_n row_nand_p row_nand_p} $c]}]
-  set i2 [expr {1.0/(1.0/[iavg row_nand_n $c] + 1.0/[iavg row_pac_n $c])}]
-  return [expr {[tgate $cn $i2 $c] + [tgate [c_rs $c] [iavg row_inv_p $c] $c]}]
+  set cn [expr {[cgate {row_inv_n row_inv_p} $c] + [cjunc {row_nand_n row_nand_p row_nand_p row_nand_p} $c]}]
+  set i3 [expr {1.0/(2.0/[iavg row_nand_n $c] + 1.0/[iavg row_pac_n $c])}]
+  return [expr {[tgate $cn $i3 $c] + [tgate [c_rs $c] [iavg row_inv_p $c] $c]}]
 }
 # precharge clock of the half from the PAC line: NOR2 output falls (one nfet), inverter output rises
 proc t_hc {c} {
@@ -601,7 +601,7 @@ lappend L latch "$nbp GB inverters + output drivers (2 inverters, one device off
 set nrow [expr {$plan::words*($plan::rports+$plan::wports)}]
 set i_row [expr {[D ioff_row_nand_n $FF]/2.0 + [D ioff_row_inv_p $FF]}]
 lappend L rows "$nrow row drivers (inverter hvt pfet off)" [expr {$nrow*$i_row}]
-set npg [expr {4*($plan::rports+$plan::wports)}]
+set npg [expr {4*$plan::rports}]
 lappend L pagates "$npg clock-gated PA lines (inverter hvt pfet off)" [expr {$npg*([D ioff_pag_n $FF]/2.0 + [D ioff_pag_inv_p $FF])}]
 # half clocks: NOR output high (nfets off), inverter output low (hvt pfet off); GBL pulse gates: PREN high,
 # the NAND3's nfets off (a third of one) and its two PCKN pfets (hvt) on
@@ -644,7 +644,7 @@ out ""
 # macro: array + periphery devices x average area per device in a logic layout (1.2 um^2 incl. local routing)
 set ndev_col [expr {$plan::rports*(2*(1+3+4) + 4 + 7 + 2) + 4}]
 set ndev_row [expr {$plan::words*($plan::rports+$plan::wports)*6}]
-set ndev_misc [expr {($plan::rports+$plan::wports)*(4 + 4*6) + $plan::rports*(2*6 + 6 + 2*$nstage*2)}]
+set ndev_misc [expr {($plan::rports+$plan::wports)*4 + $plan::rports*(4*6 + 2*6 + 6 + 2*$nstage*2)}]
 set ndev [expr {$plan::bits*$ndev_col + $ndev_row + $ndev_misc}]
 set a_arr [expr {$ncell*$a_cell}]
 set a_per [expr {$ndev*1.2}]

@@ -196,10 +196,11 @@ proc bench::context {variant {wires 1}} {
 }
 # bench::decoder PORT CK SCHEDULE ?WIRES? -> SPICE for one port's final decode: predecoded-line
 # sources PA<p>_0..3 and PB<p>_0..7 (stimulus, as the controller drives them: high from 0.5 ns to 3.9 ns
-# of each cycle whose scheduled word selects them), the four clock-gated PA lines (pagate: CK -> PAC<p>_i,
-# real), for a read port the precharge clocks of the two LBL halves (halfclk: PCK<p>A = PAC_0 | PAC_1,
-# PCK<p>B = PAC_2 | PAC_3, real), the row drivers of the scheduled words (real), the PAC-input load of
-# the other row drivers, every driven row line's load (the other 7 cells of the row) and wire;
+# of each cycle whose scheduled word selects them), for a read port the four clock-gated PA lines (pagate:
+# CK -> PAC<p>_i, real) and the precharge clocks of the two LBL halves (halfclk: PCK<p>A = PAC_0 | PAC_1,
+# PCK<p>B = PAC_2 | PAC_3, real), the row drivers of the scheduled words (real; a read row's clock input
+# is its group's PAC line, a write row's the write clock), the clock-input load of the other row
+# drivers, every driven row line's load (the other 7 cells of the row) and wire;
 # unscheduled row lines are tied low (their drivers' pull-downs).
 # PORT is 0, 1 (read selects RS<p>_w) or W (write word lines WWL_w). SCHEDULE: {cycle word ...} (may be
 # empty: a parked port, every PA line low).
@@ -224,24 +225,31 @@ proc bench::decoder {port ck sched {wires 1}} {
       lappend L "V$grp${port}_$i $grp${port}_$i 0 PWL($pw)"
     }
   }
-  for {set i 0} {$i < 4} {incr i} {
-    lappend L "XPG${port}_$i PA${port}_$i $ck ${pc}_$i VPWR VGND pagate"
-    # PAC input load of the group's row drivers not simulated (NAND2: nfet 0.63, hvt pfet 0.42)
-    set nu 0
-    foreach w $used { if {($w >> 3) == $i} { incr nu } }
-    if {$nu < 8} {
-      lappend L "XLPN${port}_$i 0 ${pc}_$i 0 0 sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 m=[expr {8-$nu}]"
-      lappend L "XLPP${port}_$i VPWR ${pc}_$i VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 m=[expr {8-$nu}]"
+  if {$port ne "W"} {
+    for {set i 0} {$i < 4} {incr i} {
+      lappend L "XPG${port}_$i PA${port}_$i $ck ${pc}_$i VPWR VGND pagate"
+      # PAC input load of the group's row drivers not simulated (their NAND3's clock input: nfet 0.63, hvt pfet 0.42)
+      set nu 0
+      foreach w $used { if {($w >> 3) == $i} { incr nu } }
+      if {$nu < 8} {
+        lappend L "XLPN${port}_$i 0 ${pc}_$i 0 0 sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 m=[expr {8-$nu}]"
+        lappend L "XLPP${port}_$i VPWR ${pc}_$i VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 m=[expr {8-$nu}]"
+      }
+      # PAC wire: along the group's 8 rows and, for the two groups away from the strip, 8 rows more
+      if {$wires} { lappend L "CW${pc}_$i ${pc}_$i 0 [format %.4g [expr {(($i == 1 || $i == 3) ? 16 : 8)*$h(cell_h)*$h(c_m1)}]]" }
     }
-    # PAC wire: along the group's 8 rows and, for the two groups away from the strip, 8 rows more
-    if {$wires} { lappend L "CW${pc}_$i ${pc}_$i 0 [format %.4g [expr {(($i == 0 || $i == 3) ? 16 : 8)*$h(cell_h)*$h(c_m1)}]]" }
+  } else {
+    # the write port: the word-line drivers' clock is the write clock itself; load of the rows not simulated
+    set nu [llength $used]
+    lappend L "XLWCN 0 $ck 0 0 sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 m=[expr {32-$nu}]"
+    lappend L "XLWCP VPWR $ck VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 m=[expr {32-$nu}]"
   }
   if {$port ne "W"} {
     lappend L "XHC${port}A ${pc}_0 ${pc}_1 PCK${port}A PCKN${port}A VPWR VGND halfclk" "XHC${port}B ${pc}_2 ${pc}_3 PCK${port}B PCKN${port}B VPWR VGND halfclk"
   }
   for {set w 0} {$w < 32} {incr w} {
     if {$w in $used} {
-      lappend L "XRD${port}_$w ${pc}_[expr {$w >> 3}] PB${port}_[expr {$w & 7}] ${rl}_$w VPWR VGND rowdrv"
+      lappend L "XRD${port}_$w PA${port}_[expr {$w >> 3}] PB${port}_[expr {$w & 7}] [expr {$port eq "W" ? $ck : "${pc}_[expr {$w >> 3}]"}] ${rl}_$w VPWR VGND rowdrv"
       set m [expr {$port eq "W" ? 14 : 7}]
       lappend L "XLD_${rl}_$w 0 ${rl}_$w 0 0 sky130_fd_pr__nfet_01v8 w=[expr {$port eq "W" ? 0.42 : 0.64}] l=0.15 m=$m"
       if {$wires} { lappend L "CW_${rl}_$w ${rl}_$w 0 [format %.4g [expr {8*$h(cell_w)*$h(c_m1)}]]" }

@@ -39,13 +39,17 @@ XIP PAC PACN VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=2.52 l=0.15
 XIN PAC PACN VGND VGND sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 .ends pagate
 
-* row driver: final decode of the clocked PA line with the PB line, RS = PAC & PB (NAND2 + inverter),
-* drives the 8 cells of a row. PAC (the clock edge) at the bottom of the stack.
-.subckt rowdrv PAC PB RS VPWR VGND
-XP1 RSN PB VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XP2 RSN PAC VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XN1 RSN PB N1 VGND sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
-XN2 N1 PAC VGND VGND sky130_fd_pr__nfet_01v8 w=0.63 l=0.15
+* row driver: final decode, RS = PA & PB & CK (NAND3 + inverter), drives the 8 cells of a row. For a read
+* port CK is the clock-gated PA line of the row's group (PAC = PA & the port clock, pagate), so the PA
+* input is redundant there (the cell is the write port's, whose CK is the write clock); the clock edge
+* is at the bottom of the stack.
+.subckt rowdrv PA PB CK RS VPWR VGND
+XP1 RSN PA VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XP2 RSN PB VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XP3 RSN CK VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XN1 RSN PA N1 VGND sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
+XN2 N1 PB N2 VGND sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
+XN3 N2 CK VGND VGND sky130_fd_pr__nfet_01v8 w=0.63 l=0.15
 XIP RS RSN VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=2.52 l=0.15
 XIN RS RSN VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 .ends rowdrv

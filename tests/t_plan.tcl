@@ -19,19 +19,35 @@ set map {
   nand_n     {read_path.sp nand_merge {XN1 XN2}}
   nand_p     {read_path.sp nand_merge {XP1 XP2}}
   gbl_pd     {read_path.sp gbl {XPD}}
+  gbl_foot   {read_path.sp gbl {XFT}}
   pre_gbl    {read_path.sp gbl {XPRE}}
   gbl_keep   {read_path.sp gbl {XKP}}
+  gbl_keepn  {read_path.sp gbl {XKN}}
+  inv_n      {read_path.sp gbl {XIN}}
+  inv_p      {read_path.sp gbl {XIP}}
   ckb1_n     {drivers.sp ckbuf {XN1}}
   ckb1_p     {drivers.sp ckbuf {XP1}}
   ckb2_n     {drivers.sp ckbuf {XN2}}
   ckb2_p     {drivers.sp ckbuf {XP2}}
   wdrv_n     {drivers.sp wdrv {XN2}}
   wdrv_p     {drivers.sp wdrv {XP2}}
-  dly_n      {drivers.sp dly {XN1 XN2 XN3 XN4 XN5}}
-  dly_p      {drivers.sp dly {XP1 XP2 XP3 XP4 XP5}}
-  dly_drv_n  {drivers.sp dly {XN6}}
-  dly_drv_p  {drivers.sp dly {XP6}}
+  dly_n      {drivers.sp dly {XN1 XN2 XN3}}
+  dly_p      {drivers.sp dly {XP1 XP2 XP3}}
+  dly_drv_n  {drivers.sp dly {XN4}}
+  dly_drv_p  {drivers.sp dly {XP4}}
+  pag_n      {drivers.sp pagate {XN1 XN2}}
+  pag_p      {drivers.sp pagate {XP1 XP2}}
+  pag_inv_n  {drivers.sp pagate {XIN}}
+  pag_inv_p  {drivers.sp pagate {XIP}}
+  hc_nor_n   {drivers.sp halfclk {XN1 XN2}}
+  hc_nor_p   {drivers.sp halfclk {XP1 XP2}}
+  hc_inv_n   {drivers.sp halfclk {XIN}}
+  hc_inv_p   {drivers.sp halfclk {XIP}}
+  gp_n       {drivers.sp gblpre {XN1 XN2 XN3}}
+  gp_p       {drivers.sp gblpre {XP2 XP3}}
+  gp_ckp     {drivers.sp gblpre {XP1}}
   row_nand_n {drivers.sp rowdrv {XN1 XN2}}
+  row_pac_n  {drivers.sp rowdrv {XN3}}
   row_nand_p {drivers.sp rowdrv {XP1 XP2 XP3}}
   out_n      {read_path.sp outdrv {XN}}
   out_p      {read_path.sp outdrv {XP}}

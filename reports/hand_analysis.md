@@ -188,9 +188,9 @@ The clock buffer and the PA gate (shown for the budget) are common to both:
 |---|---|---|---|
 | (clock buffer, 2 inverters, not in T_MAX) | CK 14.1 fF (4 PA-gate inputs 6.16 fF, GBL pulse gate 2.27 fF, wire 5.67 fF) | ckb2_p 219 uA | 92.9 ps |
 | (PA gate NAND2 + inverter, not in T_MAX) | PAC line 29 fF (8 row inputs, the half clock's input, wire) | pag_inv_p 219 uA | 141 ps |
-| row driver NAND2 + inverter | RS line 13.3 fF (8 select gates + wire) | row_inv_p 219 uA | 79.7 ps |
+| row driver NAND2 + inverter | RS line 13.3 fF (8 select gates + wire) | row_inv_p 219 uA | 91.2 ps |
 | LBL to VDD/2 | C_LBL 18 fF | stack 96.3 uA - PK1 7.37 uA | 164 ps |
-| **T_MAX** | | | **243 ps** |
+| **T_MAX** | | | **255 ps** |
 
 Delay element: a chain of 4 inverters, 3 of them n 0.42/0.25, p 0.42/0.25 (standard pfet; stage delay 32 ps at SS),
 the last the CKD driver n 0.84/0.18, p 1.68/0.18 into C_CKD = 12.2 fF (the 8 keeper-NAND inputs of its LBL half and its line across the strip);
@@ -201,35 +201,35 @@ Tracking over the 27 PVT points (T_MAX and T_keeper at each):
 
 | corner | T_MAX | T_keeper | T_keeper/T_MAX |
 |---|---|---|---|
-| tt/-40/1.62 | 167 ps | 348 ps | 2.08 |
-| tt/-40/1.80 | 139 ps | 272 ps | 1.95 |
-| tt/-40/1.98 | 122 ps | 229 ps | 1.88 |
-| tt/27/1.62 | 179 ps | 318 ps | 1.77 |
-| tt/27/1.80 | 151 ps | 260 ps | 1.72 |
-| tt/27/1.98 | 134 ps | 226 ps | 1.68 |
-| tt/110/1.62 | 195 ps | 294 ps | 1.50 |
-| tt/110/1.80 | 168 ps | 251 ps | 1.49 |
-| tt/110/1.98 | 151 ps | 224 ps | 1.49 |
-| ss/-40/1.62 | 210 ps | 424 ps | 2.02 |
-| ss/-40/1.80 | 169 ps | 321 ps | 1.89 |
-| ss/-40/1.98 | 146 ps | 266 ps | 1.82 |
-| ss/27/1.62 | 224 ps | 387 ps | 1.73 |
-| ss/27/1.80 | 185 ps | 309 ps | 1.67 |
-| ss/27/1.98 | 162 ps | 264 ps | 1.63 |
-| ss/110/1.62 | 243 ps | 356 ps | 1.46 |
-| ss/110/1.80 | 206 ps | 299 ps | 1.45 |
-| ss/110/1.98 | 183 ps | 263 ps | 1.44 |
-| ff/-40/1.62 | 141 ps | 298 ps | 2.12 |
-| ff/-40/1.80 | 119 ps | 238 ps | 2.01 |
-| ff/-40/1.98 | 105 ps | 204 ps | 1.94 |
-| ff/27/1.62 | 147 ps | 271 ps | 1.84 |
-| ff/27/1.80 | 127 ps | 227 ps | 1.79 |
-| ff/27/1.98 | 114 ps | 201 ps | 1.76 |
-| ff/110/1.62 | 162 ps | 258 ps | 1.59 |
-| ff/110/1.80 | 142 ps | 225 ps | 1.58 |
-| ff/110/1.98 | 129 ps | 204 ps | 1.57 |
+| tt/-40/1.62 | 175 ps | 348 ps | 1.99 |
+| tt/-40/1.80 | 146 ps | 272 ps | 1.86 |
+| tt/-40/1.98 | 128 ps | 229 ps | 1.79 |
+| tt/27/1.62 | 188 ps | 318 ps | 1.69 |
+| tt/27/1.80 | 159 ps | 260 ps | 1.64 |
+| tt/27/1.98 | 141 ps | 226 ps | 1.60 |
+| tt/110/1.62 | 205 ps | 294 ps | 1.43 |
+| tt/110/1.80 | 177 ps | 251 ps | 1.42 |
+| tt/110/1.98 | 158 ps | 224 ps | 1.41 |
+| ss/-40/1.62 | 219 ps | 424 ps | 1.94 |
+| ss/-40/1.80 | 177 ps | 321 ps | 1.81 |
+| ss/-40/1.98 | 153 ps | 266 ps | 1.73 |
+| ss/27/1.62 | 234 ps | 387 ps | 1.65 |
+| ss/27/1.80 | 194 ps | 309 ps | 1.59 |
+| ss/27/1.98 | 170 ps | 264 ps | 1.55 |
+| ss/110/1.62 | 255 ps | 356 ps | 1.40 |
+| ss/110/1.80 | 216 ps | 299 ps | 1.38 |
+| ss/110/1.98 | 192 ps | 263 ps | 1.37 |
+| ff/-40/1.62 | 147 ps | 298 ps | 2.02 |
+| ff/-40/1.80 | 124 ps | 238 ps | 1.91 |
+| ff/-40/1.98 | 110 ps | 204 ps | 1.85 |
+| ff/27/1.62 | 154 ps | 271 ps | 1.76 |
+| ff/27/1.80 | 133 ps | 227 ps | 1.70 |
+| ff/27/1.98 | 120 ps | 201 ps | 1.67 |
+| ff/110/1.62 | 170 ps | 258 ps | 1.52 |
+| ff/110/1.80 | 149 ps | 225 ps | 1.50 |
+| ff/110/1.98 | 136 ps | 204 ps | 1.50 |
 
-Re-derived: **T_keeper/T_MAX = 1.46 at SS** (design point), 1.44..2.12 over the corners (lowest at ss/110/1.98).
+Re-derived: **T_keeper/T_MAX = 1.40 at SS** (design point), 1.37..2.02 over the corners (lowest at ss/110/1.98).
 The precharge clock and the row driver leave the PAC line together, so T_keeper already holds t_PCK ~ t_row
 before the delay element; the inverter chain (nfet + standard pfet) and the LBL path (nfet/LVT stack) track
 within this band. The paper's 1.25 is kept as the SS design point because the ratio stays >= 1 at every
@@ -242,17 +242,17 @@ sweeps the keeper clock and confirms.
 |---|---|---|
 | clock buffer | see section 5 | 92.9 ps |
 | PA gate | see section 5 | 141 ps |
-| row driver + LBL (T_MAX) | see section 5 | 243 ps |
+| row driver + LBL (T_MAX) | see section 5 | 255 ps |
 | NAND merge output rise | GBL pull-down gate + keeper gates 6.9 fF | 52.7 ps |
 | GBL fall (pull-down and foot in series) | 11.1 fF (with port 0's output driver) | 80.1 ps |
 | GB inverter + output driver (port 1; port 0 drives from the GBL) | pin load 5.0 fF | 88.8 ps |
-| **clock to read data** | spec 1.6 ns | **699 ps** |
+| **clock to read data** | spec 1.6 ns | **710 ps** |
 
 Precharge of the LBL (pfet W=0.52): 247 ps (plus the clock buffer, the PA gate and the half clock 379 ps).
 The GBL is precharged by a pulse at the start of the evaluation (PREN: from CK rising until the accessed half's PAC
 line has risen; pfet W=1.26 hvt, 84.5 ps to VDD/2 at SS); it is inside t_eval.
-Hand fmax at SS = 1 / (2 max(t_eval, t_pre)) = 716 MHz (spec 250 MHz).
-LBL evaluation (the PAC line to LBL at 50 %) = T_MAX = 243 ps against 600 ps.
+Hand fmax at SS = 1 / (2 max(t_eval, t_pre)) = 704 MHz (spec 250 MHz).
+LBL evaluation (the PAC line to LBL at 50 %) = T_MAX = 255 ps against 600 ps.
 
 ## 7. Read energy per 8-bit port access (supply charge x VDD, clock and precharge included)
 
@@ -282,7 +282,7 @@ Spec: 1.5 pJ. Contention (keeper against the falling LBL) and short-circuit curr
 | gbl | 16 GBLs (precharge pfet off, pull-down half the time) | 3.9 nA |
 | latch | 16 GB inverters + output drivers (2 inverters, one device off each) | 6.33 nA |
 | rows | 96 row drivers (inverter hvt pfet off) | 18 nA |
-| pagates | 12 clock-gated PA lines (inverter hvt pfet off) | 1.8 nA |
+| pagates | 8 clock-gated PA lines (inverter hvt pfet off) | 1.2 nA |
 | halfclk | 4 half clocks + 2 GBL pulse gates | 1 nA |
 | clk | 3 clock buffers | 432 pA |
 | dly | 4 delay elements (4 stages) | 11.7 nA |
@@ -305,27 +305,27 @@ word lines RS0, RS1 and WWL are horizontal poly, the bitlines LBL0, LBL1 and WBL
 - width ~ 2 x (nfet W 0.42 + diff spacing 0.27) + 2 x ndiff-to-nwell 0.34 + 2 x nwell enclosure 0.18 + pdiff 0.42 + 0.20 (poly contact) = 3.04 um
 - **bitcell ~ 3.04 x 3.77 = 11.46 um^2** (brief: 30 um^2; design target 12 um^2).
 
-Macro: array 256 x 11.46 = 2.93e+03 um^2; periphery 1224 devices (per column 62: per port 2 LBLs x
+Macro: array 256 x 11.46 = 2.93e+03 um^2; periphery 1200 devices (per column 62: per port 2 LBLs x
 (precharge, PK1+PK2, keeper NAND), NAND merge, GBL with its hold latch, output driver; write driver; rows 576: 96
-NAND2+inverter row drivers; clock buffers, PA gates, half clocks, GBL pulse gates and delay elements 152)
-x 1.2 um^2 = 1.47e+03 um^2; +25 % for power straps and pins:
-**macro ~ 0.0055 mm^2** (brief 0.02 mm^2; design target 0.006 mm^2); array efficiency 53.31 %.
+NAND2+inverter row drivers; clock buffers, PA gates, half clocks, GBL pulse gates and delay elements 128)
+x 1.2 um^2 = 1.44e+03 um^2; +25 % for power straps and pins:
+**macro ~ 0.00547 mm^2** (brief 0.02 mm^2; design target 0.006 mm^2); array efficiency 53.66 %.
 
 ## 10. First-milestone decision on the limits
 
 | row | brief | project limit | hand figure | decision |
 |---|---|---|---|---|
 | supply | 1.62 1.98 V | 1.62 1.98 V | all rows evaluated at 1.62 and 1.98 V | confirmed |
-| fread | 250 MHz | 250 MHz | 716 MHz | confirmed |
-| tlbl | 600 ps | 600 ps | 243 ps | confirmed |
-| tcq | 1.6 ns | 1.6 ns | 0.699 ns | confirmed |
+| fread | 250 MHz | 250 MHz | 704 MHz | confirmed |
+| tlbl | 600 ps | 600 ps | 255 ps | confirmed |
+| tcq | 1.6 ns | 1.6 ns | 0.71 ns | confirmed |
 | ugnm | 0.35 V | 0.35 V | 0.582 V (CKP, min of case 1 and case 2) | confirmed |
 | snm | 250 mV | 250 mV | left to the butterfly bench (latch of minimum devices, hvt pull-ups) | confirmed |
 | wtrip | 0.2 VDD | 0.2 VDD | left to the write-trip bench | confirmed |
 | ileak | 2 uA | 2 uA | 0.115 uA | confirmed |
 | eread | 1.5 pJ | 1.5 pJ | 1.14 pJ (worst, ff/-40 C/1.98 V) | confirmed |
 | abit | 30 um^2 | 30 um^2 | 11.46 um^2 | confirmed |
-| amacro | 0.02 mm^2 | 0.02 mm^2 | 0.0055 mm^2 | confirmed |
+| amacro | 0.02 mm^2 | 0.02 mm^2 | 0.00547 mm^2 | confirmed |
 
 Each limit the hand analysis shows within reach stays as the brief wrote it; the margins are reported
 by the benches and the datasheet. A limit is revised only with a reason recorded in spec/spec.tcl.
