@@ -53,7 +53,7 @@ namespace eval plan {
   variable gbl_pd     {nfet_01v8     0.84 0.15}
   variable gbl_foot   {nfet_01v8     0.84 0.15}
   #      the precharge pfet is off in standby (the pulse is off): hvt
-  variable pre_gbl    {pfet_01v8_hvt 1.26 0.15}
+  variable pre_gbl    {pfet_01v8_hvt 0.84 0.15}
   variable gbl_keep   {pfet_01v8_hvt 0.42 0.55}
   variable gbl_keepn  {nfet_01v8     0.42 0.15}
   variable inv_n      {nfet_01v8     0.42 0.15}

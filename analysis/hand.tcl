@@ -182,7 +182,7 @@ proc c_pck {c} {
 }
 proc c_pren {c} {
   set b $::plan::bits
-  return [expr {$b*[cgate {pre_gbl gbl_foot} $c] + (4*$::plan::cell_h + $b*$::plan::cell_w)*$::c_clk + [cjunc {gp_n gp_p gp_p gp_ckp} $c]}]
+  return [expr {$b*[cgate {pre_gbl gbl_foot gbl_keepn} $c] + (4*$::plan::cell_h + $b*$::plan::cell_w)*$::c_clk + [cjunc {gp_n gp_p gp_p gp_ckp} $c]}]
 }
 proc t_clkbuf {c} {
   set c1 [expr {[cgate {ckb2_n ckb2_p} $c] + [cjunc {ckb1_n ckb1_p} $c]}]

@@ -159,9 +159,10 @@ proc bench::context {variant {wires 1}} {
     foreach hh {A B} { lappend L "XDLY$p$hh PCK$p$hh CKD$p$hh VPWR VGND dly" }
     # loads of the 7 other bits (ngspice's instance multiplier m; pfets whose source is VPWR in the
     # circuit have source and drain on VPWR here, so that they invert when their gate is low):
-    # PREN: GBL precharge pfet (hvt) 0.84 and foot nfet 0.84
+    # PREN: GBL precharge pfet (hvt) 0.84, pull-down foot nfet 0.84, keeper foot nfet 0.42
     lappend L "XLPRP$p VPWR PREN$p VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 m=7"
     lappend L "XLPRN$p 0 PREN$p 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=7"
+    lappend L "XLPRK$p 0 PREN$p 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=7"
     foreach hh {A B} {
       # PCK of the half: the 7 other bits' LBL precharge pfets 0.52; CKD: their keeper NANDs
       lappend L "XLPCK$p$hh VPWR PCK$p$hh VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.52 l=0.15 m=7"

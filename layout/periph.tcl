@@ -11,12 +11,12 @@
 # half-shared with the column mirrored in X), each compared with its schematic subckt:
 #   lbl_ckp_a / lbl_ckp_b     lbl_ckp     3.53   (precharge, PK1, PK2, keeper NAND; LBL pin on X0 / X1)
 #   nand_merge_a / _b         nand_merge  1.64   (LBLA/LBLB pins on X0 / X1)
-#   gbl_s                     gbl         2.54
-#   rdlatch_s                 rdlatch     2.62   (Y and Z both on X3: port 0 uses Z, port 1 Y)
-#   outdrv_a / _b             outdrv      0.99   (Y pad at the DOUT0 / DOUT1 met3 bar x)
+#   gbl_a / gbl_b             gbl                (GBL with its hold latch; pad on X1: GBL (port 0) / GB (port 1))
+#   outdrv_a / _b             outdrv      0.99   (A pad on X1; Y pad at the DOUT0 / DOUT1 met3 bar x)
 #   wdrv                      wdrv        1.91   (also lands the met3 VGND strap)
-# Pins are met1 pads on the strip's met2 tracks X0..X7 (table below); the clocks (CK, CKD, CKB) are
-# full-width met1 lines (clkw) inside the cells, so that they run through the 8 columns by abutment.
+# Pins are met1 pads on the strip's met2 tracks X0..X7 (table below); the clocks (an LBL's precharge clock
+# CK and delayed clock CKD, the GBL pulse PREN) are full-width met1 lines (clkw) inside the cells, so that
+# they run through the 8 columns by abutment; each clock net is one line of one cell.
 # colstrip (one column's whole periphery, netlist/col_periph.sp; floorplan above proc colstrip) stacks
 # them between the two array edges. Test mode (env PERIPH_TEST=1) also writes colstrip_row4 (four
 # colstrips n,h,n,h) and colstrip_test (+ bitcell rows on both edges and the X-mirrored neighbour, with
@@ -25,8 +25,8 @@
 #   pgeom(CELL,H)                      cell height;  pgeom(CELL,PIN) = {x y} of a pin pad, or y of a line
 #   pgeom(lbl_ckp_a|b,K2)               {x y} of a point on the K2 (PK2 gate) met1 bar: a probe label position
 #   pgeom(colstrip,H)                  strip height Hs (array edge to array edge)
-#   pgeom(colstrip,CK0|CKB0|CKD0|CK1|CKB1|CKD1)   y of the clock line the driver column connects to;
-#   pgeom(colstrip,NET,all)            every full-width line of that clock (all tied inside each column)
+#   pgeom(colstrip,PREN0|PCK0A|PCK0B|CKD0A|CKD0B|PREN1|PCK1A|PCK1B|CKD1A|CKD1B)   y of the clock line the
+#                                      driver column connects to; pgeom(colstrip,NET,all) the same, as a list
 #   pgeom(colstrip,clkw) = pgeom(colstrip,w)      met1 width of the clock lines
 #   pgeom(colstrip,DOUT0|DOUT1|WD)     x centre of the met3 bars (0.30 wide, barw); DOUTn,ytop / WD,ybot
 #                                      their inner ends (DOUT bars run down to y = 0, WD up to y = Hs)
@@ -52,7 +52,6 @@ proc min {args} { return [tcl::mathfunc::min {*}$args] }
 set D(lbl_ckp)    [lay::spice_devices $netd/lbl_periph.sp lbl_ckp]
 set D(nand_merge) [lay::spice_devices $netd/read_path.sp nand_merge]
 set D(gbl)        [lay::spice_devices $netd/read_path.sp gbl]
-set D(rdlatch)    [lay::spice_devices $netd/read_path.sp rdlatch]
 set D(outdrv)     [lay::spice_devices $netd/read_path.sp outdrv]
 set D(wdrv)       [lay::spice_devices $netd/drivers.sp wdrv]
 # subckt pin order (port indices)
@@ -65,7 +64,7 @@ proc subckt_pins {file sub} {
   error "no subckt $sub in $file"
 }
 set PINS(lbl_ckp)    [subckt_pins $netd/lbl_periph.sp lbl_ckp]
-foreach s {nand_merge gbl rdlatch outdrv} { set PINS($s) [subckt_pins $netd/read_path.sp $s] }
+foreach s {nand_merge gbl outdrv} { set PINS($s) [subckt_pins $netd/read_path.sp $s] }
 set PINS(wdrv)       [subckt_pins $netd/drivers.sp wdrv]
 proc pidx {sub name} { global PINS; set i [lsearch -exact $PINS($sub) $name]; if {$i < 0} { error "$sub has no pin $name" }; return [expr {$i+1}] }
 
@@ -78,12 +77,10 @@ set OPT [dict create W $W xN0 $xN0 xP1 $xP1 xnw $xnw edge 1]
 # vertical met2 tracks of the strip (x, unmirrored column); the leaf cells put their signal pins as met1
 # pads on them, the strip (colstrip) runs its met2 verticals there:
 #   X0 0.52  port-0 LBLs (= the bitcell's LBL0 met1 track); LBL0A through the upper half
-#   X1 0.94  port-1 LBLs inside the port-1 cluster; GB (gbl -> rdlatch) of both ports
+#   X1 0.94  port-1 LBLs inside the port-1 cluster; GBL0 (gbl_a -> outdrv_a), GB1 (gbl_b -> outdrv_b)
 #   X2 1.36  LBL1B through the lower half (= the bitcell's LBL1 track)
-#   X3 1.78  M (NAND merge -> keeper gates, GBL pull-down), Z0 / Y1 (rdlatch -> outdrv), the VGND strap
-#            landing in wdrv (= x_vg3)
-#   X4 2.20  WBL (= the bitcell's WBL track)      X5 2.62  CK of the port (ties its lines)
-#   X6 3.035 CKD of the port (ties its lines)     X7 3.375 unused
+#   X3 1.78  M (NAND merge -> keeper gates, GBL pull-down), the VGND strap landing in wdrv (= x_vg3)
+#   X4 2.20  WBL (= the bitcell's WBL track)      X5 2.62, X6 3.035, X7 3.375  unused
 # DOUT0 / WD land on the met3 bar at 0.90 (over X1), DOUT1 at 2.75 (between X5 and X6).
 array set X {0 0.52 1 0.94 2 1.36 3 1.78 4 2.2 5 2.62 6 3.035 7 3.375}
 set clkw 0.26   ;# clock line width (met1): a via1 lands anywhere on it
@@ -260,7 +257,7 @@ proc nand_cell {name kind} {
 
 # ------------------------------------------------------------------ outdrv
 # N: VGND |N(A)| Y     P: VPWR |P/2(A)| Y |P/2(A)| VPWR ; A's gate contacts in the gap (both P fingers), dropped on li to the bottom row
-# where its pin sits on X3; Y's two contacts tied on met1 across the gap, the Y pin on that bar at the
+# at X3, and on met1 to its pin on X1; Y's two contacts tied on met1 across the gap, the Y pin on that bar at the
 # macro output bar's x (DOUT0 0.90 / DOUT1 2.75: the strip lands via1 + via2 there).
 set XDOUT(a) 0.90; set XDOUT(b) 2.75; set XWD 0.90
 proc outdrv_cell {name kind} {
@@ -275,12 +272,13 @@ proc outdrv_cell {name kind} {
   lay::R poly [expr {$xa-0.165}] [gy 1] [expr {$xa+0.165}] [gy 3]   ;# (one poly pad: two are too close)
   vli $xa [gy 3] [cy 0 0]
   cg::mc $xa [cy 0 0] x
-  pin1 A outdrv $xa [cy 0 0] input
+  hm1 $X(1) $xa [cy 0 0] 0.17
+  pin1 A outdrv $X(1) [cy 0 0] input
   set xn [lindex [cxs 0 2] end]; set xp [lindex [cxs 1 2] 0]
   cg::mc $xn $yy x; cg::mc $xp $yy x
   hm1 $xn $xp $yy 0.17
   pin1 Y outdrv $XDOUT($kind) $yy output
-  set GEO($name,A) [list $xa [g [cy 0 0]]]
+  set GEO($name,A) [list $X(1) [g [cy 0 0]]]
   set GEO($name,Y) [list $XDOUT($kind) [g $yy]]
   railports outdrv
   finish $name
@@ -334,115 +332,76 @@ proc wdrv_cell {name} {
 }
 
 # ------------------------------------------------------------------ gbl
-# N: GB |IN(GBL)| VGND |FT(CK)| GF |PD(M)| GBL     P: GB |IP(GBL)| VPWR |PRE(CK)| GBL |KP(GB)| VPWR
-# GB : the two bottom contacts tied on met1 (pin at X1), an li column at the right of the gap up to KP's
-#      gate contact
-# GBL: an li column over the N side from the inverter's gate contact (under FT: slot 2 tall) up to the
-#      top N contacts; P's GBL contact joins them on met1 (up over P, then left along the top row)
-# CK : shared gate, contact in the gap, full-width line;  M: PD's gate contact in the gap, pin at X3
-proc gbl_cell {name} {
+# N: GB |IN(GBL)| VGND |KN2(PREN)| ~ |KN(GB)| GBL |PD(M)| ~ |FT(PREN)| VGND
+# P: GB |IP(GBL)| VPWR |PRE(PREN)| GBL |KP(GB)| VPWR
+# GB  : the two bottom contacts tied on met1; an li column in the gap (xgb) up to the shared KN/KP gate
+# GBL : an li column (xg) from the shared IN/IP gate up to the N contact of slot 6; P's GBL contact
+#       (slot 4) joins it on met1 (up over P, then left along slot 6)
+# PREN: the shared KN2/PRE gate (slot 3) and FT's gate (slot 9) on one li column in the gap (xc), down to
+#       the full-width line at slot 2;  M: PD's gate contact in the gap, pin at X3
+# kind a (port 0): pad GBL on X1 (slot-6 height; outdrv_a sits above the cell);
+# kind b (port 1, placed mirrored in Y): pad GB on X1 (slot-0 height; outdrv_b sits beyond the cell's bottom)
+proc gbl_cell {name kind} {
   global D OPT W GEO X
   newcell $name
-  set slots { {GB GB} {XIN XIP} {VGND VPWR} {XFT XPRE} {~ GBL} {XPD XKP} {GBL VPWR} }
-  cg::chain $name $D(gbl) $slots [dict merge $OPT [dict create xnw [xnw_for gbl] slot,2 0.50 railv {}]]
+  set slots { {GB GB} {XIN XIP} {VGND VPWR} {XKN2 XPRE} {~ GBL} {XKN XKP} {GBL VPWR} {XPD -} {~ -} {XFT -} {VGND -} }
+  cg::chain $name $D(gbl) $slots [dict merge $OPT [dict create xnw [xnw_for gbl] slot,2 0.50 slot,6 0.75 slot,8 0.35 railv {}]]
   railvia [cy 1 4]
-  set xg 1.20; set xc 2.10; set xm 1.93; set xb 2.59
+  set xg 1.20; set xc 1.70; set xgb 2.20; set xm 2.40
   # GBL
   cg::gpc 0 1 $xg
-  vli $xg [gy 1] [cy 0 6]
+  vli $xg [gy 1] [expr {[cy 0 6]+0.085}]
   cbar 0 6 $xg
   set y4 [cy 1 4]; set y6 [cy 0 6]; set xp4 [lindex [cxs 1 4] 0]; set xn6 [lindex [cxs 0 6] end]
   cg::mc $xp4 $y4 x; cg::mc $xn6 $y6 x
   vm1 $xp4 $y4 [expr {$y6+0.085}] 0.17
   hm1 $xn6 [expr {$xp4+0.085}] $y6 0.17
-  cg::port GBL li $xg [expr {([gy 1]+[cy 0 6])/2}] [pidx gbl GBL] output signal
   # GB
-  cbar 1 0 $xb
-  cg::gpc 1 5 $xb
-  vli $xb [expr {[cy 1 0]-0.085}] [gy 5]
+  cbar 1 0 $xgb
+  gapc 5 $xgb
+  vli $xgb [expr {[cy 1 0]-0.085}] [gy 5]
   set y0 [cy 0 0]
   set xn0 [lindex [cxs 0 0] 0]; set xp0 [lindex [cxs 1 0] 0]
   cg::mc $xn0 $y0 x; cg::mc $xp0 $y0 x
   hm1 $xn0 $xp0 $y0 0.17
-  hm1 [expr {$xn0-0.145}] $X(1) $y0 0.26
-  pin1 GB gbl $X(1) $y0 output
-  # CK
+  # PREN: both gate contacts on one li column, down to the line
   gapc 3 $xc
-  vli $xc [gy 3] [cy 0 2]
-  clkline CK gbl $xc [cy 0 2] [cy 0 2]
+  cg::gpc 0 9 $xc
+  vli $xc [cy 0 2] [gy 9]
+  clkline PREN gbl $xc [cy 0 2] [cy 0 2]
   # M
-  cg::gpc 0 5 $xm
-  cg::mc $xm [gy 5] x
-  pin1 M gbl $X(3) [gy 5] input
-  set GEO($name,GB) [list $X(1) [g $y0]]
-  set GEO($name,GBLy) [g $y6]
-  set GEO($name,M) [list $X(3) [g [gy 5]]]
-  set GEO($name,CK) [g [cy 0 2]]
-  railports gbl
-  finish $name
-}
-
-# ------------------------------------------------------------------ rdlatch
-# N: D |TN(CK)| Y |FN2(CKB)| FN |FN1(Z)| VGND |ZN(Y)| Z     P: D |TP(CKB)| Y |FP2(CK)| FP |FP1(Z)| VPWR |ZP(Y)| Z
-# met1 rows: D bar (bottom contacts, pin X1), Y bar (pin X3), CK line, CKB line, Z bar (top, pin X3).
-# The four clock gate contacts sit in the N-P gap on li columns up to their lines (xa, xc -> CK; xb, xd
-# -> CKB); Y's gate (row 7) on an li column at X3 down to the Y bar; Z's gate (row 5) on an li column up
-# to the Z bar. One cell serves both ports (port 0 takes Z, port 1 takes Y, both are pads on X3).
-proc rdlatch_cell {name} {
-  global D OPT W GEO X
-  newcell $name
-  set slots { {D D} {XTN XTP} {Y Y} {XFN2 XFP2} {~ ~} {XFN1 XFP1} {VGND VPWR} {XZN XZP} {Z Z} }
-  cg::chain $name $D(rdlatch) $slots [dict merge $OPT [dict create xnw [xnw_for rdlatch] railv {} slot,2 0.38 slot,4 0.30 slot,6 0.50]]
-  set xa 1.09; set xb 1.43; set xy $X(3); set xc 2.12; set xd 2.46; set xz $xa; set dz 0.20
-  set r0 [cy 0 0]; set r2 [cy 0 2]; set r4 [gy 4]; set r6 [cy 0 6]; set r8 [cy 0 8]
-  railvia $r0
-  # bars across the gap
-  foreach {r i} [list $r0 0 $r2 2 $r8 8] {
-    set xn [lindex [cxs 0 $i] end]; set xp [lindex [cxs 1 $i] 0]
-    cg::mc $xn $r x; cg::mc $xp $r x
-    hm1 $xn $xp $r 0.17
+  cg::gpc 0 7 $xm
+  cg::mc $xm [gy 7] x
+  hm1 $X(3) $xm [gy 7] 0.17
+  pin1 M gbl $X(3) [gy 7] input
+  if {$kind eq "a"} {
+    hm1 $X(1) $xn6 $y6 0.17
+    pin1 GBL gbl $X(1) $y6 output
+    cg::port GB li $xgb [expr {([cy 1 0]+[gy 5])/2}] [pidx gbl GB] output signal
+    set GEO($name,GBL) [list $X(1) [g $y6]]
+  } else {
+    hm1 [expr {$xn0-0.145}] $X(1) $y0 0.26
+    pin1 GB gbl $X(1) $y0 output
+    cg::port GBL li $xg [expr {([gy 1]+[cy 0 6])/2}] [pidx gbl GBL] output signal
+    set GEO($name,GB) [list $X(1) [g $y0]]
   }
-  hm1 [expr {[lindex [cxs 0 0] end]-0.145}] $X(1) $r0 0.26
-  pin1 D rdlatch $X(1) $r0 input
-  # clocks: gate contacts (dir y) and li columns to the lines
-  cg::gpc 0 1 $xa y; cg::gpc 1 1 $xd y; cg::gpc 0 3 $xb y; cg::gpc 1 3 $xc y
-  vli $xa [gy 1] [expr {$r4+0.085}]; vli $xc [gy 3] [expr {$r4+0.085}]
-  vli $xd [gy 1] [expr {$r6+0.085}]; vli $xb [gy 3] [expr {$r6+0.085}]
-  clkline CK rdlatch $xa $r4 $r4
-  cg::mc $xc $r4
-  clkline CKB rdlatch $xb $r6 $r6
-  cg::mc $xd $r6
-  # Y: gate 7 contact on X3, li down to the Y bar
-  gapc 7 $xy y
-  vli $xy [expr {$r2-0.085}] [gy 7]
-  cg::mc $xy $r2 x
-  pin1 Y rdlatch $xy $r2 output
-  # Z: gate 5 contact (raised by dz above the CK columns' ends), li up to the Z bar
-  set yz [expr {[gy 5]+$dz}]
-  lassign $cg::G(g,0,5) gb gt
-  lay::R poly [lindex $cg::G(x,0,5) 1] $gb [expr {$xz+0.135}] $gt
-  lay::R poly [expr {$xz-0.135}] $gb [expr {$xz+0.135}] $yz
-  cg::pc $xz $yz y
-  vli $xz $yz [expr {$r8+0.085}]
-  cg::mc $xz $r8 x
-  hm1 $xy [expr {$xz-0.145}] $r8 0.26
-  pin1 Z rdlatch $xy $r8 output
-  foreach n {D Y Z} r [list $r0 $r2 $r8] x [list $X(1) $xy $xy] { set GEO($name,$n) [list $x [g $r]] }
-  set GEO($name,CK) [g $r4]; set GEO($name,CKB) [g $r6]
-  railports rdlatch
+  set GEO($name,M) [list $X(3) [g [gy 7]]]
+  set GEO($name,PREN) [g [cy 0 2]]
+  railports gbl
   finish $name
 }
 
 # ------------------------------------------------------------------ colstrip
 # One column's complete periphery (netlist/col_periph.sp), bottom to top:
-#   zone | L0B N0 L0A G0 R0 O0 | W | O1 R1 G1 L1B N1 L1A | zone
-# Port 0 (lower half): lbl_ckp_a (LBL0B), nand_merge_a, lbl_ckp_a (LBL0A), gbl, rdlatch, outdrv_a;
+#   zone | L0B N0 L0A G0 O0 | W | O1 G1 L1B N1 L1A | zone
+# Port 0 (lower half): lbl_ckp_a (LBL0B), nand_merge_a, lbl_ckp_a (LBL0A), gbl_a, outdrv_a;
 # port 1 (upper half, Y-mirrored except the NAND, so that each port's clocks stay inside its cluster):
-# outdrv_b, rdlatch, gbl, lbl_ckp_b (LBL1B), nand_merge_b, lbl_ckp_b (LBL1A). The wdrv in the middle.
+# outdrv_b, gbl_b, lbl_ckp_b (LBL1B), nand_merge_b, lbl_ckp_b (LBL1A). The wdrv in the middle.
 # The arrays meet the strip with the bitcell's top edge at y = 0 (lower array) and y = Hs (upper array,
 # mirrored): their LBL0 / LBL1 / WBL met1 tracks go to met2 in the zones (zone height zh, via row yv).
-# Vertical nets on the met2 tracks X0..X6 (see above); each clock of a port is one full-width met1 line
-# per cell that uses it, tied in the column by a met2 vertical (CK on X5, CKD on X6).
+# Vertical nets on the met2 tracks X0..X4 (see above); each clock net is one full-width met1 line of one
+# cell: an LBL's precharge clock PCKpH and delayed clock CKDpH (its lbl_ckp cell's CK and CKD lines), a
+# port's GBL pulse PRENp (its gbl cell's line).
 # LBL0A runs down X0 from the top zone to its keeper and NAND; LBL1B up X2 from the bottom zone and jogs
 # to X1 below L1B; LBL1A jogs from 1.36 to X1 in the top zone; WBL is X4 from edge to edge.
 # met3: the bitcells' VGND (x_vg3) and VPWR (x = W) straps run 0..Hs; VPWR lands with a via2 on the x = W
@@ -453,9 +412,9 @@ proc rdlatch_cell {name} {
 set zh 0.30     ;# zone height (array edge to the first cell)
 set yv 0.34     ;# via1 row in the zone (met2 0.21 from the array's VPWR met2 rail at the edge)
 set SEQ {
-  L0B lbl_ckp_a 0   N0 nand_merge_a 0   L0A lbl_ckp_a 0   G0 gbl_s 0   R0 rdlatch_s 0   O0 outdrv_a 0
+  L0B lbl_ckp_a 0   N0 nand_merge_a 0   L0A lbl_ckp_a 0   G0 gbl_a 0   O0 outdrv_a 0
   W wdrv 0
-  O1 outdrv_b v     R1 rdlatch_s v      G1 gbl_s v        L1B lbl_ckp_b v   N1 nand_merge_b 0   L1A lbl_ckp_b v
+  O1 outdrv_b v     G1 gbl_b v        L1B lbl_ckp_b v   N1 nand_merge_b 0   L1A lbl_ckp_b v
 }
 proc m2v {x y1 y2 {w 0.14}} { lay::R m2 [expr {$x-$w/2}] [expr {min($y1,$y2)}] [expr {$x+$w/2}] [expr {max($y1,$y2)}] }
 proc m2h {x1 x2 y {w 0.14}} { lay::R m2 [expr {min($x1,$x2)}] [expr {$y-$w/2}] [expr {max($x1,$x2)}] [expr {$y+$w/2}] }
@@ -519,10 +478,7 @@ proc colstrip {name} {
   vnet $X(0) [list [py N0 LBLA] [py L0A LBL]]                           ;# LBL0A (from the top, below)
   m2v $X(0) [py L0A LBL] $yt                                            ;#   ... up to the top zone
   vnet $X(3) [list [py L0B KG] [py N0 M] [py L0A KG] [py G0 M]]        ;# M0
-  vnet $X(5) [list [py L0B CK] [py L0A CK] [py G0 CK] [py R0 CK]]      ;# CK0
-  vnet $X(6) [list [py L0B CKD] [py L0A CKD]]                           ;# CKD0
-  vnet $X(1) [list [py G0 GB] [py R0 D]]                                ;# GB0
-  vnet $X(3) [list [py R0 Z] [py O0 A]]                                 ;# Z0
+  vnet $X(1) [list [py G0 GBL] [py O0 A]]                               ;# GBL0
   # ---- port 1
   set yj [expr {[lindex $IN(L1B) 2] + 0.10}]                            ;# LBL1B: X2 up to here, then X1
   m2v $geom(cx) $yv [expr {$yj+0.07}]; m2h $X(1) [expr {$geom(cx)+0.07}] $yj
@@ -530,10 +486,7 @@ proc colstrip {name} {
   vnet $X(1) [list [py N1 LBLA] [py L1A LBL]]                           ;# LBL1A
   m2v $X(1) [py L1A LBL] [expr {$yt+0.07}]; m2h [expr {$X(1)-0.07}] $geom(cx) $yt
   vnet $X(3) [list [py G1 M] [py L1B KG] [py N1 M] [py L1A KG]]        ;# M1
-  vnet $X(5) [list [py R1 CK] [py G1 CK] [py L1B CK] [py L1A CK]]      ;# CK1
-  vnet $X(6) [list [py L1B CKD] [py L1A CKD]]                           ;# CKD1
-  vnet $X(1) [list [py R1 D] [py G1 GB]]                                ;# GB1
-  vnet $X(3) [list [py O1 A] [py R1 Y]]                                 ;# Y1
+  vnet $X(1) [list [py O1 A] [py G1 GB]]                                ;# GB1
   # ---- WBL, write driver, outputs
   vnet $X(4) [list $yv [py W WBL] $yt]
   foreach {inst pin} {O0 Y O1 Y W WD} {
@@ -560,7 +513,7 @@ proc colstrip {name} {
   }
   set y [expr {$Hs/2}]
   lay::pin WBL m2 [expr {$X(4)-0.07}] [expr {$y-0.07}] [expr {$X(4)+0.07}] [expr {$y+0.07}] [incr k] inout signal
-  foreach {n inst pin} {CK0 L0B CK CKB0 R0 CKB CKD0 L0B CKD CK1 L1A CK CKB1 R1 CKB CKD1 L1A CKD} {
+  foreach {n inst pin} {PREN0 G0 PREN PCK0A L0A CK PCK0B L0B CK CKD0A L0A CKD CKD0B L0B CKD PREN1 G1 PREN PCK1A L1A CK PCK1B L1B CK CKD1A L1A CKD CKD1B L1B CKD} {
     set y [py $inst $pin]
     lay::R m1 0.1 [expr {$y-0.07}] 0.3 [expr {$y+0.07}]
     lay::pin $n m1 0.1 [expr {$y-0.07}] 0.3 [expr {$y+0.07}] [incr k] input signal
@@ -575,9 +528,9 @@ proc colstrip {name} {
   set cg::G(H) $Hs
   set cg::G(Hs) $Hs
   finish $name
-  # every line of each clock (full width, tied in the column)
-  foreach {n pin insts} {CK0 CK {L0B L0A G0 R0} CKB0 CKB {R0} CKD0 CKD {L0B L0A} CK1 CK {R1 G1 L1B L1A} CKB1 CKB {R1} CKD1 CKD {L1B L1A}} {
-    set CSG($n,all) [lsort -real [lmap i $insts {py $i $pin}]]
+  # every clock net is one full-width line (NET,all: the same, as a list)
+  foreach n {PREN0 PCK0A PCK0B CKD0A CKD0B PREN1 PCK1A PCK1B CKD1A CKD1B} {
+    set CSG($n,all) [list $CSG($n)]
     set GEO($name,$n) $CSG($n)
     set GEO($name,$n,all) $CSG($n,all)
   }
@@ -643,7 +596,7 @@ proc colstrip_test {netd} {
     }
     incr r
   }
-  foreach n {CK0 CKB0 CKD0 CK1 CKB1 CKD1} { tpin $n m1 0.2 $CSG($n) [incr k] input signal; lappend pins $n }
+  foreach n {PREN0 PCK0A PCK0B CKD0A CKD0B PREN1 PCK1A PCK1B CKD1A CKD1B} { tpin $n m1 0.2 $CSG($n) [incr k] input signal; lappend pins $n }
   for {set c 0} {$c < 2} {incr c} {
     proc xc {c x} { global W; return [expr {$c ? 2*$W - $x : $x}] }
     tpin WD_$c m3 [xc $c $XWD] [expr {$Hs-0.2}] [incr k] input signal
@@ -668,7 +621,7 @@ proc colstrip_test {netd} {
       set ab [expr {$r < 2 ? "B" : "A"}]
       lappend sch "XC${c}_$r WBL_$c WWL_$r RS0_$r RS1_$r LBL0${ab}_$c LBL1${ab}_$c VPWR VGND rf_bitcell_2r1w"
     }
-    lappend sch "XP$c LBL0A_$c LBL1A_$c LBL0B_$c LBL1B_$c WBL_$c CK0 CKB0 CKD0 CK1 CKB1 CKD1 WD_$c DOUT0_$c DOUT1_$c VPWR VGND col_periph"
+    lappend sch "XP$c LBL0A_$c LBL1A_$c LBL0B_$c LBL1B_$c WBL_$c PREN0 PCK0A PCK0B CKD0A CKD0B PREN1 PCK1A PCK1B CKD1A CKD1B WD_$c DOUT0_$c DOUT1_$c VPWR VGND col_periph"
   }
   lappend sch ".ends colstrip_test"
   set f [open colstrip_test.sp w]; puts $f [join $sch \n]; close $f
@@ -685,8 +638,8 @@ nand_cell nand_merge_b b
 outdrv_cell outdrv_a a
 outdrv_cell outdrv_b b
 wdrv_cell wdrv
-gbl_cell gbl_s
-rdlatch_cell rdlatch_s
+gbl_cell gbl_a a
+gbl_cell gbl_b b
 colstrip colstrip
 if {[info exists env(PERIPH_TEST)] && $env(PERIPH_TEST)} {
   colstrip_row4

@@ -22,7 +22,7 @@ set map {
   gbl_foot   {read_path.sp gbl {XFT}}
   pre_gbl    {read_path.sp gbl {XPRE}}
   gbl_keep   {read_path.sp gbl {XKP}}
-  gbl_keepn  {read_path.sp gbl {XKN}}
+  gbl_keepn  {read_path.sp gbl {XKN XKN2}}
   inv_n      {read_path.sp gbl {XIN}}
   inv_p      {read_path.sp gbl {XIP}}
   ckb1_n     {drivers.sp ckbuf {XN1}}

@@ -44,7 +44,7 @@ Symbols: W, L in um; currents from the runs are quoted at their corner.
 | pag_inv_p | pfet_01v8_hvt | 2.52/0.15 | 0.784 V | 240 uA | 104 pA |
 | pag_n | nfet_01v8 | 0.84/0.15 | 0.724 V | 237 uA | 92.2 pA |
 | pag_p | pfet_01v8_hvt | 0.84/0.15 | 0.750 V | 75 uA | 355 pA |
-| pre_gbl | pfet_01v8_hvt | 1.26/0.15 | 0.771 V | 116 uA | 198 pA |
+| pre_gbl | pfet_01v8_hvt | 0.84/0.15 | 0.750 V | 75 uA | 355 pA |
 | pre_lbl | pfet_01v8 | 0.52/0.15 | 0.536 V | 65.2 uA | 19.3 nA |
 | rdata | nfet_01v8_lvt | 0.64/0.15 | 0.564 V | 203 uA | 535 pA |
 | row_inv_n | nfet_01v8 | 0.84/0.15 | 0.724 V | 237 uA | 92.2 pA |
@@ -244,14 +244,14 @@ sweeps the keeper clock and confirms.
 | PA gate | see section 5 | 141 ps |
 | row driver + LBL (T_MAX) | see section 5 | 255 ps |
 | NAND merge output rise | GBL pull-down gate + keeper gates 6.9 fF | 52.7 ps |
-| GBL fall (pull-down and foot in series) | 11.1 fF (with port 0's output driver) | 80.1 ps |
+| GBL fall (pull-down and foot in series) | 10.9 fF (with port 0's output driver) | 78.9 ps |
 | GB inverter + output driver (port 1; port 0 drives from the GBL) | pin load 5.0 fF | 88.8 ps |
-| **clock to read data** | spec 1.6 ns | **710 ps** |
+| **clock to read data** | spec 1.6 ns | **709 ps** |
 
 Precharge of the LBL (pfet W=0.52): 247 ps (plus the clock buffer, the PA gate and the half clock 379 ps).
 The GBL is precharged by a pulse at the start of the evaluation (PREN: from CK rising until the accessed half's PAC
-line has risen; pfet W=1.26 hvt, 84.5 ps to VDD/2 at SS); it is inside t_eval.
-Hand fmax at SS = 1 / (2 max(t_eval, t_pre)) = 704 MHz (spec 250 MHz).
+line has risen; pfet W=0.84 hvt, 128 ps to VDD/2 at SS); it is inside t_eval.
+Hand fmax at SS = 1 / (2 max(t_eval, t_pre)) = 705 MHz (spec 250 MHz).
 LBL evaluation (the PAC line to LBL at 50 %) = T_MAX = 255 ps against 600 ps.
 
 ## 7. Read energy per 8-bit port access (supply charge x VDD, clock and precharge included)
@@ -261,14 +261,14 @@ LBL evaluation (the PAC line to LBL at 50 %) = T_MAX = 255 ps against 600 ps.
 | clock buffer and CK (C VDD^2 per cycle) | 63.7 fJ | 76.5 fJ |
 | one clock-gated PA line | 105 fJ | 127 fJ |
 | the clocked LBL half's precharge clock | 70.7 fJ | 85.4 fJ |
-| the GBL precharge pulse line | 90.3 fJ | 109 fJ |
+| the GBL precharge pulse line | 88.7 fJ | 107 fJ |
 | one read-select line + its driver | 53.1 fJ | 63.9 fJ |
 | 8 selected LBLs, 1/2 discharge | 220 fJ | 252 fJ |
-| NAND outputs, GBLs and their latches, 1/2 switch | 202 fJ | 242 fJ |
+| NAND outputs, GBLs and their latches, 1/2 switch | 200 fJ | 240 fJ |
 | PK2 gates of clocked LBLs that stay high | 10.1 fJ | 11.4 fJ |
 | the half's delay element and keeper-NAND inputs | 68.2 fJ | 81.8 fJ |
 | output pins, 1/2 toggle | 77 fJ | 91.1 fJ |
-| **total** | **961 fJ** | **1.14 pJ** |
+| **total** | **958 fJ** | **1.14 pJ** |
 
 Spec: 1.5 pJ. Contention (keeper against the falling LBL) and short-circuit currents are left to the bench.
 
@@ -279,7 +279,7 @@ Spec: 1.5 pJ. Contention (keeper against the falling LBL) and short-circuit curr
 | cells | 256 cells: latch nfet + hvt pfet off, write pass (1/2), 2 read stacks | 63.8 nA |
 | lbl | 16 x (2 keeper NANDs, series nfets off) | 645 pA |
 | merge | 16 NAND merges (output low: 2 hvt pfets off) | 6.33 nA |
-| gbl | 16 GBLs (precharge pfet off, pull-down half the time) | 3.9 nA |
+| gbl | 16 GBLs (precharge pfet off, pull-down half the time) | 6.42 nA |
 | latch | 16 GB inverters + output drivers (2 inverters, one device off each) | 6.33 nA |
 | rows | 96 row drivers (inverter hvt pfet off) | 18 nA |
 | pagates | 8 clock-gated PA lines (inverter hvt pfet off) | 1.2 nA |
@@ -287,7 +287,7 @@ Spec: 1.5 pJ. Contention (keeper against the falling LBL) and short-circuit curr
 | clk | 3 clock buffers | 432 pA |
 | dly | 4 delay elements (4 stages) | 11.7 nA |
 | wdrv | 8 write drivers | 1.57 nA |
-| **total** | | **115 nA** |
+| **total** | | **117 nA** |
 
 Per cell 249 pA (latch nfet 40.3 pA, hvt pfet 78 pA, read stack data-on 62.3 pA).
 With pfet_01v8 instead of hvt in the latch alone the cells would leak 2.37 uA more. Spec: 2 uA.
@@ -316,13 +316,13 @@ x 1.2 um^2 = 1.44e+03 um^2; +25 % for power straps and pins:
 | row | brief | project limit | hand figure | decision |
 |---|---|---|---|---|
 | supply | 1.62 1.98 V | 1.62 1.98 V | all rows evaluated at 1.62 and 1.98 V | confirmed |
-| fread | 250 MHz | 250 MHz | 704 MHz | confirmed |
+| fread | 250 MHz | 250 MHz | 705 MHz | confirmed |
 | tlbl | 600 ps | 600 ps | 255 ps | confirmed |
-| tcq | 1.6 ns | 1.6 ns | 0.71 ns | confirmed |
+| tcq | 1.6 ns | 1.6 ns | 0.709 ns | confirmed |
 | ugnm | 0.35 V | 0.35 V | 0.582 V (CKP, min of case 1 and case 2) | confirmed |
 | snm | 250 mV | 250 mV | left to the butterfly bench (latch of minimum devices, hvt pull-ups) | confirmed |
 | wtrip | 0.2 VDD | 0.2 VDD | left to the write-trip bench | confirmed |
-| ileak | 2 uA | 2 uA | 0.115 uA | confirmed |
+| ileak | 2 uA | 2 uA | 0.117 uA | confirmed |
 | eread | 1.5 pJ | 1.5 pJ | 1.14 pJ (worst, ff/-40 C/1.98 V) | confirmed |
 | abit | 30 um^2 | 30 um^2 | 11.46 um^2 | confirmed |
 | amacro | 0.02 mm^2 | 0.02 mm^2 | 0.00547 mm^2 | confirmed |
@@ -373,7 +373,7 @@ by the benches and the datasheet. A limit is revised only with a reason recorded
 | pag_inv_p | pfet_01v8_hvt | 2.52 | 0.15 |
 | pag_n | nfet_01v8 | 0.84 | 0.15 |
 | pag_p | pfet_01v8_hvt | 0.84 | 0.15 |
-| pre_gbl | pfet_01v8_hvt | 1.26 | 0.15 |
+| pre_gbl | pfet_01v8_hvt | 0.84 | 0.15 |
 | pre_lbl | pfet_01v8 | 0.52 | 0.15 |
 | rdata | nfet_01v8_lvt | 0.64 | 0.15 |
 | row_inv_n | nfet_01v8 | 0.84 | 0.15 |
