@@ -11,8 +11,8 @@
 # half-shared with the column mirrored in X), each compared with its schematic subckt:
 #   lbl_ckp_a / lbl_ckp_b     lbl_ckp     3.53   (precharge, PK1, PK2, keeper NAND; LBL pin on X0 / X1)
 #   nand_merge_a / _b         nand_merge  1.64   (LBLA/LBLB pins on X0 / X1)
-#   gbl_a / gbl_b             gbl                (GBL with its hold latch; pad on X1: GBL (port 0) / GB (port 1))
-#   outdrv_a / _b             outdrv      0.99   (A pad on X1; Y pad at the DOUT0 / DOUT1 met3 bar x)
+#   gbl_a / gbl_b             gbl         3.93   (GBL with its hold latch; pad GBL on X5 (port 0) / GB on X1 (port 1))
+#   outdrv_a / _b             outdrv      1.42   (A pad on X5 / X1; Y pad at the DOUT0 / DOUT1 met3 bar x)
 #   wdrv                      wdrv        1.91   (also lands the met3 VGND strap)
 # Pins are met1 pads on the strip's met2 tracks X0..X7 (table below); the clocks (an LBL's precharge clock
 # CK and delayed clock CKD, the GBL pulse PREN) are full-width met1 lines (clkw) inside the cells, so that
@@ -77,10 +77,11 @@ set OPT [dict create W $W xN0 $xN0 xP1 $xP1 xnw $xnw edge 1]
 # vertical met2 tracks of the strip (x, unmirrored column); the leaf cells put their signal pins as met1
 # pads on them, the strip (colstrip) runs its met2 verticals there:
 #   X0 0.52  port-0 LBLs (= the bitcell's LBL0 met1 track); LBL0A through the upper half
-#   X1 0.94  port-1 LBLs inside the port-1 cluster; GBL0 (gbl_a -> outdrv_a), GB1 (gbl_b -> outdrv_b)
+#   X1 0.94  port-1 LBLs inside the port-1 cluster; GB1 (gbl_b -> outdrv_b)
 #   X2 1.36  LBL1B through the lower half (= the bitcell's LBL1 track)
 #   X3 1.78  M (NAND merge -> keeper gates, GBL pull-down), the VGND strap landing in wdrv (= x_vg3)
-#   X4 2.20  WBL (= the bitcell's WBL track)      X5 2.62, X6 3.035, X7 3.375  unused
+#   X4 2.20  WBL (= the bitcell's WBL track)      X5 2.62  GBL0 (gbl_a -> outdrv_a)
+#   X6 3.035, X7 3.375  unused
 # DOUT0 / WD land on the met3 bar at 0.90 (over X1), DOUT1 at 2.75 (between X5 and X6).
 array set X {0 0.52 1 0.94 2 1.36 3 1.78 4 2.2 5 2.62 6 3.035 7 3.375}
 set clkw 0.26   ;# clock line width (met1): a via1 lands anywhere on it
@@ -257,7 +258,7 @@ proc nand_cell {name kind} {
 
 # ------------------------------------------------------------------ outdrv
 # N: VGND |N(A)| Y     P: VPWR |P/2(A)| Y |P/2(A)| VPWR ; A's gate contacts in the gap (both P fingers), dropped on li to the bottom row
-# at X3, and on met1 to its pin on X1; Y's two contacts tied on met1 across the gap, the Y pin on that bar at the
+# at X3, and on met1 to its pin (kind a: X5, clear of the DOUT0 via stack over X1; kind b: X1); Y's two contacts tied on met1 across the gap, the Y pin on that bar at the
 # macro output bar's x (DOUT0 0.90 / DOUT1 2.75: the strip lands via1 + via2 there).
 set XDOUT(a) 0.90; set XDOUT(b) 2.75; set XWD 0.90
 proc outdrv_cell {name kind} {
@@ -272,13 +273,14 @@ proc outdrv_cell {name kind} {
   lay::R poly [expr {$xa-0.165}] [gy 1] [expr {$xa+0.165}] [gy 3]   ;# (one poly pad: two are too close)
   vli $xa [gy 3] [cy 0 0]
   cg::mc $xa [cy 0 0] x
-  hm1 $X(1) $xa [cy 0 0] 0.17
-  pin1 A outdrv $X(1) [cy 0 0] input
+  set xpad [expr {$kind eq "a" ? $X(5) : $X(1)}]
+  hm1 $xpad $xa [cy 0 0] 0.17
+  pin1 A outdrv $xpad [cy 0 0] input
   set xn [lindex [cxs 0 2] end]; set xp [lindex [cxs 1 2] 0]
   cg::mc $xn $yy x; cg::mc $xp $yy x
   hm1 $xn $xp $yy 0.17
   pin1 Y outdrv $XDOUT($kind) $yy output
-  set GEO($name,A) [list $X(1) [g [cy 0 0]]]
+  set GEO($name,A) [list $xpad [g [cy 0 0]]]
   set GEO($name,Y) [list $XDOUT($kind) [g $yy]]
   railports outdrv
   finish $name
@@ -339,7 +341,7 @@ proc wdrv_cell {name} {
 #       (slot 4) joins it on met1 (up over P, then left along slot 6)
 # PREN: the shared KN2/PRE gate (slot 3) and FT's gate (slot 9) on one li column in the gap (xc), down to
 #       the full-width line at slot 2;  M: PD's gate contact in the gap, pin at X3
-# kind a (port 0): pad GBL on X1 (slot-6 height; outdrv_a sits above the cell);
+# kind a (port 0): pad GBL on X5 (slot-6 height; outdrv_a sits above the cell);
 # kind b (port 1, placed mirrored in Y): pad GB on X1 (slot-0 height; outdrv_b sits beyond the cell's bottom)
 proc gbl_cell {name kind} {
   global D OPT W GEO X
@@ -358,7 +360,9 @@ proc gbl_cell {name kind} {
   hm1 $xn6 [expr {$xp4+0.085}] $y6 0.17
   # GB
   cbar 1 0 $xgb
-  gapc 5 $xgb
+  # KN and KP have different lengths, so their gates are two polys: both contacted at xgb (one pad)
+  cg::gpc 0 5 $xgb
+  cg::gpc 1 5 $xgb
   vli $xgb [expr {[cy 1 0]-0.085}] [gy 5]
   set y0 [cy 0 0]
   set xn0 [lindex [cxs 0 0] 0]; set xp0 [lindex [cxs 1 0] 0]
@@ -375,10 +379,9 @@ proc gbl_cell {name kind} {
   hm1 $X(3) $xm [gy 7] 0.17
   pin1 M gbl $X(3) [gy 7] input
   if {$kind eq "a"} {
-    hm1 $X(1) $xn6 $y6 0.17
-    pin1 GBL gbl $X(1) $y6 output
+    pin1 GBL gbl $X(5) $y6 output
     cg::port GB li $xgb [expr {([cy 1 0]+[gy 5])/2}] [pidx gbl GB] output signal
-    set GEO($name,GBL) [list $X(1) [g $y6]]
+    set GEO($name,GBL) [list $X(5) [g $y6]]
   } else {
     hm1 [expr {$xn0-0.145}] $X(1) $y0 0.26
     pin1 GB gbl $X(1) $y0 output
@@ -478,7 +481,7 @@ proc colstrip {name} {
   vnet $X(0) [list [py N0 LBLA] [py L0A LBL]]                           ;# LBL0A (from the top, below)
   m2v $X(0) [py L0A LBL] $yt                                            ;#   ... up to the top zone
   vnet $X(3) [list [py L0B KG] [py N0 M] [py L0A KG] [py G0 M]]        ;# M0
-  vnet $X(1) [list [py G0 GBL] [py O0 A]]                               ;# GBL0
+  vnet $X(5) [list [py G0 GBL] [py O0 A]]                               ;# GBL0
   # ---- port 1
   set yj [expr {[lindex $IN(L1B) 2] + 0.10}]                            ;# LBL1B: X2 up to here, then X1
   m2v $geom(cx) $yv [expr {$yj+0.07}]; m2h $X(1) [expr {$geom(cx)+0.07}] $yj

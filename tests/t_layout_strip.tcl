@@ -9,7 +9,7 @@
 #  3. LVS (signoff/lvs.tcl, with its hard-connection check) of every leaf cell against its schematic
 #     subckt, of colstrip against netlist/col_periph.sp (+ the leaf files) and of colstrip_test against
 #     the schematic the generator writes (bitcells + col_periph)
-#  4. periph.geom.tcl: the strip height, the six clock lines (y inside the strip, full width), the met3
+#  4. periph.geom.tcl: the strip height, the ten clock lines (y inside the strip, full width), the met3
 #     bar x positions; every strip cell is one column (3.81 um) wide
 #  5. planted fault on a COPY (the generator is not touched): a via1 from the LBL1B met2 track (X2) down
 #     onto port 0's GBL met1 in gbl G0 (LBL shorted to the GBL) -> LVS of colstrip must FAIL
@@ -35,8 +35,8 @@ set CELLS [dict create \
   lbl_ckp_b    [list $N/lbl_periph.sp lbl_ckp] \
   nand_merge_a [list $N/read_path.sp nand_merge] \
   nand_merge_b [list $N/read_path.sp nand_merge] \
-  gbl_s        [list $N/read_path.sp gbl] \
-  rdlatch_s    [list $N/read_path.sp rdlatch] \
+  gbl_a        [list $N/read_path.sp gbl] \
+  gbl_b        [list $N/read_path.sp gbl] \
   outdrv_a     [list $N/read_path.sp outdrv] \
   outdrv_b     [list $N/read_path.sp outdrv] \
   wdrv         [list $N/drivers.sp wdrv]]
@@ -59,10 +59,11 @@ source $lay/periph.geom.tcl
 # ---------------------------------------------------------------- 4. geometry for the driver column
 set Hs $pgeom(colstrip,H)
 set okc 1
-foreach n {CK0 CKB0 CKD0 CK1 CKB1 CKD1} {
+set CLK {PREN0 PCK0A PCK0B CKD0A CKD0B PREN1 PCK1A PCK1B CKD1A CKD1B}
+foreach n $CLK {
   if {![info exists pgeom(colstrip,$n)] || $pgeom(colstrip,$n) <= 0 || $pgeom(colstrip,$n) >= $Hs} { set okc 0 }
 }
-ok $okc "periph.geom.tcl: six clock lines inside the strip ([join [lmap n {CK0 CKB0 CKD0 CK1 CKB1 CKD1} {format %s=%s $n $pgeom(colstrip,$n)}] {, }]), line width $pgeom(colstrip,clkw)"
+ok [expr {$okc && [llength [lsort -unique -real [lmap n $CLK {set pgeom(colstrip,$n)}]]] == 10}] "periph.geom.tcl: ten clock lines inside the strip, each at its own height ([join [lmap n $CLK {format %s=%s $n $pgeom(colstrip,$n)}] {, }]), line width $pgeom(colstrip,clkw)"
 ok [expr {$pgeom(colstrip,DOUT0) == 0.9 && $pgeom(colstrip,DOUT1) == 2.75 && $pgeom(colstrip,WD) == 0.9 \
           && $pgeom(colstrip,DOUT0,ytop) < $pgeom(colstrip,WD,ybot) - 0.3}] \
    "met3 bars: DOUT0 x $pgeom(colstrip,DOUT0) (0..$pgeom(colstrip,DOUT0,ytop)), DOUT1 x $pgeom(colstrip,DOUT1), WD x $pgeom(colstrip,WD) ($pgeom(colstrip,WD,ybot)..$Hs)"
@@ -79,9 +80,9 @@ proc fault {name body cell} {
   magic $d/overlay.tcl
   return $d
 }
-# GBL's met1 in G0: the top row of gbl_s (y6, from the N contacts to P's GBL column); X2 = LBL1B's track
+# GBL's met1 in G0: slot 6 of gbl_a (from the N contact to P's GBL column, across X2 = LBL1B's track)
 lassign $pgeom(colstrip,inst,G0) - - yg0
-set yf [expr {$yg0 + $pgeom(gbl_s,GBLy)}]
+set yf [expr {$yg0 + [lindex $pgeom(gbl_a,GBL) 1]}]
 set xf $pgeom(strip,X2)
 set dsh [fault lvs_lbl_gbl "lay::C v1 $xf $yf 0.26
 lay::R m1 [expr {$xf-0.13}] [expr {$yf-0.13}] [expr {$xf+0.13}] [expr {$yf+0.13}]
@@ -129,7 +130,7 @@ foreach c $all {
 dict for {c s} $CELLS {
   ok [expr {[last lvs_$c] eq "lvs $c PASS" && ![rc lvs_$c]}] "[last lvs_$c] (against [lindex $s 1])"
 }
-ok [expr {[last lvs_colstrip] eq "lvs colstrip PASS" && ![rc lvs_colstrip]}] "[last lvs_colstrip] (against col_periph, 69 devices after parallel merge)"
+ok [expr {[last lvs_colstrip] eq "lvs colstrip PASS" && ![rc lvs_colstrip]}] "[last lvs_colstrip] (against col_periph)"
 ok [regexp {hard connections: the \d+ nets} [lindex [dict get $res lvs_colstrip] 1]] \
    "colstrip: every port (VPWR/VGND rails and straps, bitlines, clocks) one net without the well/substrate ties"
 ok [expr {[last lvs_colstrip_test] eq "lvs colstrip_test PASS" && ![rc lvs_colstrip_test]}] \
