@@ -27,7 +27,7 @@
 #   verticals  met2: CKD, LBL1, VGND, WBL, CK, M, LBLX, VPWR (x = W, shared with the mirrored neighbour).
 #   straps     the bitcells' met3 VGND / VPWR straps (layout/rf_bitcell_2r1w.tcl) tie all 16 rows' rails;
 #              they continue below y=0 and land with a via2 on the VGND and VPWR met2 verticals.
-#   dly        the delay element is its own cell `dly` (6 inverters in one row, wider than the column),
+#   dly        the delay element is its own cell `dly` (its inverters in one row, wider than the column),
 #              placed below the rails; in the macro one serves the 8 bits of a port.
 #   taps       n-tap beside R1 (and the bitcells' own), p-tap beside R3, taps in dly: every diffusion of
 #              the periphery is within ~3 um of a tap.
@@ -70,10 +70,13 @@ set D(ckp) [devs_of $netd/lbl_periph.sp lbl_ckp [list \
 set D(pk0) [devs_of $netd/lbl_periph.sp lbl_pk0 [list XPRE "LBL CK VPWR $PF" XPK0 "LBL KG VPWR $PH"]]
 set D(nand) [devs_of $netd/read_path.sp nand_merge [list \
   XP1 "M LBLA VPWR $PH" XP2 "M LBLB VPWR $PH" XN1 "M LBLA MN $NF" XN2 "MN LBLB VGND $NF"]]
+# the delay element's stage count (even) from the netlist: inverter pairs in one row
+set NST [llength [lsearch -all -inline [dict keys [lay::spice_devices $netd/drivers.sp dly]] XP*]]
+if {$NST < 2 || $NST % 2} { error "dly: $NST stages, the generator draws an even count" }
 set dexp {}
 set prev A
-for {set i 1} {$i <= 6} {incr i} {
-  set o [expr {$i == 6 ? "Y" : "D$i"}]
+for {set i 1} {$i <= $NST} {incr i} {
+  set o [expr {$i == $NST ? "Y" : "D$i"}]
   lappend dexp XP$i "$o $prev VPWR $PF" XN$i "$o $prev VGND $NF"
   set prev $o
 }
@@ -145,20 +148,20 @@ set dsp  0.27  ;# diffusion spacing
 
 
 # ------------------------------------------------------------------ the delay element (own cell `dly`)
-# One row of 3 inverter pairs; pair = OUTa | g(IN) | supply | g(OUTa) | OUTb, pairs 0.27 apart.
+# One row of NST/2 inverter pairs; pair = OUTa | g(IN) | supply | g(OUTa) | OUTb, pairs 0.27 apart.
 # N row at the bottom over the VGND rail, P row on top under the VPWR rail (met1). Poly contacts in the
 # N-P gap on two levels: upper = input of a pair's first inverter (reached on met1 from the previous
 # pair's output), lower = its second inverter (li from OUTa). A and Y come out on met2 stubs at the top.
 proc draw_dly {} {
-  global cend cmid dsp dg
+  global cend cmid dsp dg NST
   # each inverter's pfet and nfet share one poly line (one L per stage; the last stage, the CKD driver, may
   # have another L and wider devices: the rows take the widest device)
-  for {set i 1} {$i <= 6} {incr i} { set Ls($i) [sameL dly XP$i dly XN$i] }
+  for {set i 1} {$i <= $NST} {incr i} { set Ls($i) [sameL dly XP$i dly XN$i] }
   set cout 0.35                          ;# output end region (room for the input contact beside it)
   set yvg 0.15                           ;# VGND rail centre (met1 0.30 wide)
   set ynb 0.45
   set wnmax 0; set wpmax 0
-  for {set i 1} {$i <= 6} {incr i} { set wnmax [max $wnmax [W dly XN$i]]; set wpmax [max $wpmax [W dly XP$i]] }
+  for {set i 1} {$i <= $NST} {incr i} { set wnmax [max $wnmax [W dly XN$i]]; set wpmax [max $wpmax [W dly XP$i]] }
   set ynt [expr {$ynb + $wnmax}]
   set ylo [expr {$ynt + 0.30}]
   set yhi [expr {$ylo + 0.50}]
@@ -167,8 +170,23 @@ proc draw_dly {} {
   set yvp [expr {$ypt + 0.30}]
   set ytop [expr {$yvp + 0.15}]
   set ync [expr {$ynt - 0.21}]; set ypc [expr {$ypb + 0.21}]   ;# contact rows
+  # the last pair sits far enough right that Y's met2 riser clears the slice's VPWR met2 at the column
+  # edge (x = Wc) and the verticals left of it: a dry run of the pair positions first
+  global Wc
+  set x 0.30
+  for {set p 0} {$p < $NST/2} {incr p} {
+    set a [expr {2*$p+1}]; set b [expr {2*$p+2}]
+    set cm [expr {abs([W dly XN$a]-[W dly XN$b]) > 1e-9 || abs([W dly XP$a]-[W dly XP$b]) > 1e-9 ? 0.53 : $cmid}]
+    set co [expr {$Ls($b) < 0.25 - 1e-9 ? 0.46 : $cout}]
+    set s [strip $x [list [list c oa $cout] [list g ga $Ls($a)] [list c sup $cm] [list g gb $Ls($b)] [list c ob $co]]]
+    set ylast [dict get $s ob]
+    set x [expr {[dict get $s end] + $dsp}]
+  }
+  # the extra room goes before the last pair (A's riser stays left, clear of the LBL1/WBL tracks)
+  set xextra [lay::g [expr {max(0.0, $Wc + 0.40 - $ylast)}]]
   set x 0.30; set prevout ""
-  for {set p 0} {$p < 3} {incr p} {
+  for {set p 0} {$p < $NST/2} {incr p} {
+    if {$p == $NST/2 - 1} { set x [expr {$x + $xextra}] }
     set a [expr {2*$p+1}]; set b [expr {2*$p+2}]
     # a pair of unequal widths (the CKD driver after a chain stage): the width step sits mid-way in a supply
     # region wide enough that each gate keeps 0.25 of its own diffusion (poly.7); a gate shorter than 0.25
@@ -365,7 +383,8 @@ proc draw_slice {kind} {
     set xk2 [expr {$a + 0.135}]
     pcon $xk2 $yr1
     set xK2 [dict get $s2 K2]
-    R li [expr {$xK2-0.085}] [expr {$yr1-0.085}] $xk2 [expr {$yr1+0.085}]
+    # (the bar covers the contact's li pad down to its lower end: no notch beside the K2 column)
+    R li [expr {$xK2-0.085}] [expr {$yr1-0.165}] [expr {$xk2+0.085}] [expr {$yr1+0.085}]
     R li [expr {$xK2-0.085}] $y2c [expr {$xK2+0.085}] [expr {$yr1+0.085}]   ;# K2 column R2 -> PK2
   }
   # M line (row 2): keeper gate, R2 M column, M met2
@@ -460,7 +479,10 @@ proc draw_slice {kind} {
   if {$kind eq "ckp"} {
     vwire m2 $xvg [expr {$ydly + $dg(yvg) - $dg(H) - 0.16}] $yv             ;# VGND down to dly
     v1 $xvg [expr {$ydly + $dg(yvg) - $dg(H)}]
-    v1 $Wc [expr {$ydly + $dg(yvp) - $dg(H)}]
+    # (pads 0.32 along x, 0.26 along y: inside dly's 0.30 VPWR rail, no notch with its supply contacts)
+    set yvv [expr {$ydly + $dg(yvp) - $dg(H)}]
+    C v1 $Wc $yvv 0.26
+    foreach l {m1 m2} { R $l [expr {$Wc-0.16}] [expr {$yvv-0.13}] [expr {$Wc+0.16}] [expr {$yvv+0.13}] }
   } else { vwire m2 $xvg [expr {$y3c - 0.16}] $yv }
   vwire m2 $xm2 $ypb $yr2
   vwire m2 $xlx2 $ypb $ya
