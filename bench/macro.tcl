@@ -17,16 +17,23 @@
 #   cycle 3  B: port 0 reads word 16 (00), port 1 word 0 (FF)
 #   cycles 4-7 C-F: port 0 reads words 1, 2, 16, 17; port 1 reads 1, 16, 17, 2: each port's outputs make
 #            each of the transitions 0->1, 1->1, 1->0, 0->0 once (the average over random data)
+#   cycle 8  G: port 0 reads word 18 (FF: LBL0B discharges right after F, in which it stayed high and its
+#            PK2 turned on), port 1 reads word 18 (00)
 #   standby: a separate DC operating point (i_standby below)
 # Figures:
 #   func_mac   every DOUT bit of cycles A-F right 0.4 ns after the following rising edge  [bool]
 #   t_clk2q    RCLK pin rise (50 %) -> DOUT at 50 %, every output transition of B-F, both ports, worst [ns]
-#   t_lbl      internal read clock CK0 (50 %) -> LBL0A of bit 0 at 50 % (falling), cycle A          [ps]
-#   t_ckd      CK0 (50 %) -> keeper clock CKD0 (50 %, rising), cycle A                              [ps]
-#   t_keeper   CK0 (50 %) -> PK2 gate of LBL0B of bit 0 (stays high in A) at 50 % falling           [ps]
-#   tk_ratio   t_keeper / t_lbl (the design rule ckp_race, held post-layout on this bench)          [ratio]
-#   pk2_gate_min  lowest PK2 gate voltage of LBL0A of bit 0 in the evaluation phases of A, C, D, where
-#              it discharges, / VDD (near 1: PK2 stayed off; C follows B, where its PK2 was on)      [VDD]
+#   t_lbl      word 0's clocked PA line PAC0_0 (50 %: it starts the row driver and the upper LBL half's
+#              precharge clock) -> LBL0A of bit 0 at 50 % (falling), cycle A                       [ps]
+#   t_ckd      word 16's clocked PA line PAC0_2 (50 %) -> the lower half's keeper clock CKD0B (50 %,
+#              rising), cycle B                                                                     [ps]
+#   t_keeper   PAC0_2 (50 %) -> PK2 gate of LBL0B of bit 0 (stays high in B: word 16 is 00) at 50 %
+#              falling, cycle B (only the half that holds the word is clocked)                      [ps]
+#   tk_ratio   t_keeper / t_lbl (the design rule ckp_race, held post-layout on this bench; the two halves
+#              are mirror images)                                                                   [ratio]
+#   pk2_gate_min  lowest PK2 gate voltage of the LBL that discharges, / VDD: LBL0A of bit 0 in the
+#              evaluation phases of A, C, D and LBL0B in G (which follows F, where LBL0B stayed high and
+#              its PK2 was on: the keeper clock must be down again before the next evaluation)     [VDD]
 #   e_read     supply charge x VDD per 8-bit port access: mean over C-F of the cycle's energy / 2
 #              (both ports read in each), clock buffers, delay elements, row drivers included; a cycle's
 #              energy: from its clock's rising edge to the next one (its evaluation and the precharge
@@ -38,7 +45,7 @@
 #              fallback drops the nodesets and finds the metastable point). Leakage is a device property;
 #              the column benches' leakage bench holds the row.                             [uA]
 # Output load: -cload (default 5 fF) on every DOUT. -eport 0: port 1 idle in C-F, e_read of port 0 alone.
-# The internal probes (CK0, LBL0A of bit 0, CKD0, the PK2 gates of bit 0's port-0 LBLs) are named by
+# The internal probes (PAC0_0, PAC0_2, LBL0A of bit 0, CKD0B, the PK2 gates of bit 0's port-0 LBLs) are named by
 # DIR/PROBES (Tcl: set probe(ck|lbl|ckd|k2a|k2b) NODE); without that file the schematic's hierarchical
 # names are used.
 source [file join [file dirname [info script]] lib.tcl]
@@ -97,12 +104,12 @@ proc storage_nodes {body} {
   }
   return [list [lsort -unique $qs] [lsort -unique $qbs]]
 }
-set probe(ck) xdut.ck0; set probe(lbl) xdut.xcol0.lbl0a
-set probe(ckd) xdut.ckd0; set probe(k2a) xdut.xcol0.xl0a.k2; set probe(k2b) xdut.xcol0.xl0b.k2
+set probe(ck) xdut.pac0_0; set probe(ckb) xdut.pac0_2; set probe(lbl) xdut.xcol0.lbl0a
+set probe(ckd) xdut.ckd0b; set probe(k2a) xdut.xcol0.xl0a.k2; set probe(k2b) xdut.xcol0.xl0b.k2
 if {[file readable $bench::netdir/PROBES]} { source $bench::netdir/PROBES }
 
 set P 4.0
-set ncyc 8
+set ncyc 9
 # schedule per cycle: {wpa wpb wd r0 r1}: wpa/wpb lists of active write lines, r0/r1 word read or ""
 set sched {
   {{2} {0} 0 "" ""}
@@ -113,6 +120,7 @@ set sched {
   {{} {} 0 2 16}
   {{} {} 0 16 17}
   {{} {} 0 17 2}
+  {{} {} 0 18 18}
 }
 set zeros {16 17}
 # -eport 0: port 1 idle in C-F (its clock parked), e_read = the whole cycle energy (diagnostic)
@@ -207,9 +215,9 @@ foreach c $sched {
   }
   incr k
 }
-# clock-to-output: every DOUT transition in cycles B-F (3..7), against the rising edge of that cycle's clock
+# clock-to-output: every DOUT transition in cycles B-G (3..8), against the rising edge of that cycle's clock
 set tcq {}
-for {set k 3} {$k <= 7} {incr k} {
+for {set k 3} {$k <= 8} {incr k} {
   set tr [expr {$k*$P + $P/2 + 0.025}]
   set tw0 [expr {$k*$P + $P/2}]; set tw1 [expr {($k+1)*$P}]
   lassign [lindex $sched $k] - - - r0 r1
@@ -230,14 +238,16 @@ for {set k 3} {$k <= 7} {incr k} {
 set tA [expr {2*$P + $P/2}]
 lappend C "meas tran ck_a when v($probe(ck))=$h rise=1 td=${tA}n" "echo \"ck_a \$&ck_a\" >> @RES@"
 lappend C "meas tran lbl_a when v($probe(lbl))=$h fall=1 td=${tA}n" "echo \"lbl_a \$&lbl_a\" >> @RES@"
-# conditional keeper, port 0, bit 0: T_keeper in cycle A = CK0 -> the PK2 gate of LBL0B (stays high:
-# the word read is in half A) at 50 % falling; the PK2 gate of LBL0A, which discharges in A, C and D,
-# must stay high through those evaluation phases (in C it follows B, where LBL0A stayed high and its
-# PK2 turned on: the keeper clock must be down again before the next evaluation)
-lappend C "meas tran k2b_a when v($probe(k2b))=$h fall=1 td=${tA}n" "echo \"k2b_a \$&k2b_a\" >> @RES@"
-lappend C "meas tran ckd_a when v($probe(ckd))=$h rise=1 td=${tA}n" "echo \"ckd_a \$&ckd_a\" >> @RES@"
-foreach k {2 4 5} {
-  lappend C "meas tran k2a_$k min v($probe(k2a)) from=[expr {$k*$P + $P/2}]n to=[expr {($k+1)*$P}]n" "echo \"k2a_$k \$&k2a_$k\" >> @RES@"
+# conditional keeper, port 0, bit 0: T_keeper in cycle B = PAC0_2 -> the PK2 gate of LBL0B (word 16 is
+# 00: LBL0B stays high while its half is clocked) at 50 % falling; the PK2 gate of the LBL that
+# discharges must stay high through those evaluation phases: LBL0A in A, C and D, LBL0B in G (after F,
+# where LBL0B stayed high and its PK2 turned on: the keeper clock must be down again by then)
+set tB [expr {3*$P + $P/2}]
+lappend C "meas tran ckb_b when v($probe(ckb))=$h rise=1 td=${tB}n" "echo \"ckb_b \$&ckb_b\" >> @RES@"
+lappend C "meas tran k2b_b when v($probe(k2b))=$h fall=1 td=${tB}n" "echo \"k2b_b \$&k2b_b\" >> @RES@"
+lappend C "meas tran ckd_b when v($probe(ckd))=$h rise=1 td=${tB}n" "echo \"ckd_b \$&ckd_b\" >> @RES@"
+foreach {k pr} {2 k2a 4 k2a 5 k2a 8 k2b} {
+  lappend C "meas tran k2m_$k min v($probe($pr)) from=[expr {$k*$P + $P/2}]n to=[expr {($k+1)*$P}]n" "echo \"k2m_$k \$&k2m_$k\" >> @RES@"
 }
 # energy per cycle C-F: from the clock's rising edge of the cycle to that of the next, i.e. the cycle's
 # evaluation and the whole precharge that follows it (the recharge of what it discharged). A window that
@@ -269,13 +279,13 @@ foreach t $tcq {
 bench::fig t_clk2q [expr {[llength $tcq] ? $worst : ""}] ns
 set a [num ck_a]; set b [num lbl_a]
 bench::fig t_lbl [expr {$a ne "" && $b ne "" && $b > $a ? ($b - $a)*1e12 : ""}] ps %.1f
-set kb [num k2b_a]; set cd [num ckd_a]
-set tk [expr {$a ne "" && $kb ne "" && $kb > $a ? $kb - $a : ""}]
-bench::fig t_ckd [expr {$a ne "" && $cd ne "" && $cd > $a ? ($cd - $a)*1e12 : ""}] ps %.1f
+set cb [num ckb_b]; set kb [num k2b_b]; set cd [num ckd_b]
+set tk [expr {$cb ne "" && $kb ne "" && $kb > $cb ? $kb - $cb : ""}]
+bench::fig t_ckd [expr {$cb ne "" && $cd ne "" && $cd > $cb ? ($cd - $cb)*1e12 : ""}] ps %.1f
 bench::fig t_keeper [expr {$tk eq "" ? "" : $tk*1e12}] ps %.1f
 bench::fig tk_ratio [expr {$tk ne "" && $a ne "" && $b ne "" && $b > $a ? $tk/($b - $a) : ""}] ratio %.3f
 set k2m {}
-foreach k {2 4 5} { set x [num k2a_$k]; if {$x eq ""} { set k2m ""; break }; lappend k2m $x }
+foreach k {2 4 5 8} { set x [num k2m_$k]; if {$x eq ""} { set k2m ""; break }; lappend k2m $x }
 bench::fig pk2_gate_min [expr {$k2m eq "" ? "" : [tcl::mathfunc::min {*}$k2m]/$V}] VDD %.3f
 set es {}
 set np [expr {$eport eq "both" ? 2.0 : 1.0}]

@@ -113,6 +113,8 @@ proc deck_ugnm {} {
   lappend L "VN VN 0 0"
   for {set w 0} {$w < 32} {incr w} { lappend L "VRS0_$w RS0_$w VN 0" "VRS1_$w RS1_$w 0 0" "VWWL_$w WWL_$w 0 0" }
   lappend L "VWD WD 0 0" "VRCLK1 RCLK1 0 0" "VRCLK0 RCLK0 0 $V"
+  # both LBL halves' precharge clocks high (evaluate) as in bench/ugnm.tcl; port 1 parked
+  foreach hh {A B} { lappend L "VPCK0$hh PCK0$hh 0 $V" "VPCKN0$hh PCKN0$hh 0 0" "VPCK1$hh PCK1$hh 0 0" "VPCKN1$hh PCKN1$hh 0 $V" }
   set ns {}
   for {set w 0} {$w < 32} {incr w} { lappend ns "v(xcol.xc$w.q)=$V" "v(xcol.xc$w.qb)=0" }
   lappend ns "v(xcol.lbl0a)=$V" "v(xcol.lbl0b)=$V"
@@ -122,8 +124,9 @@ proc deck_ugnm {} {
   # without hsa). In the stored state Q and QB sit at the rails, so the clamps carry only the
   # cell's leakage (nA: a shift of microvolts); the read selects (the noise input) do not touch Q/QB.
   for {set w 0} {$w < 32} {incr w} { lappend L "RCQ$w xcol.xc$w.q VPWR 10k" "RCQB$w xcol.xc$w.qb VGND 10k" }
-  # the delay element is cut off from CKD0, which is forced (high: case 2, low: PK1 alone)
-  set T [string map [list "XDLY0 CK0 CKD0 VPWR VGND dly" "XDLY0 CK0 CKDX VPWR VGND dly\nVCKD0 CKD0 0 $V"] [join $L \n]]
+  # the delay elements are cut off from CKD0A/CKD0B, which are forced (high: case 2, low: PK1 alone)
+  set T [string map [list "XDLY0A PCK0A CKD0A VPWR VGND dly" "XDLY0A PCK0A CKDXA VPWR VGND dly\nVCKD0 CKD0A 0 $V" \
+                          "XDLY0B PCK0B CKD0B VPWR VGND dly" "XDLY0B PCK0B CKDXB VPWR VGND dly\nVCKD0B CKD0B CKD0A 0"] [join $L \n]]
   set B {}
   foreach {tag ckd} [list ugnm_case2 $V ugnm_pk1 0] {
     lappend B "alter VCKD0 $ckd" "dc VN 0 0.9 0.01" "let d = v(xcol.m0) - v(vn)" \
@@ -245,11 +248,11 @@ proc deck_tlbl {} {
   }
   lappend ic "v(xcol.gbl0)=$V" "v(xcol.gbl1)=$V"
   lappend L ".ic [join $ic { }]"
-  lappend L ".save v(ck0) v(ck1) v(xcol.lbl0a) v(xcol.lbl1b)"
+  lappend L ".save v(pac0_0) v(pac1_2) v(xcol.lbl0a) v(xcol.lbl1b)"
   set h [expr {$V/2}]
   set B [list "tran 5p 3.2n" \
-    "meas tran t_lbl0 trig v(ck0) val=$h rise=1 targ v(xcol.lbl0a) val=$h fall=1" \
-    "meas tran t_lbl1 trig v(ck1) val=$h rise=1 targ v(xcol.lbl1b) val=$h fall=1" \
+    "meas tran t_lbl0 trig v(pac0_0) val=$h rise=1 targ v(xcol.lbl0a) val=$h fall=1" \
+    "meas tran t_lbl1 trig v(pac1_2) val=$h rise=1 targ v(xcol.lbl1b) val=$h fall=1" \
     "echo \"t_lbl0 \$&t_lbl0\" >> @RES@" "echo \"t_lbl1 \$&t_lbl1\" >> @RES@"]
   return [list [join $L \n] 1 {set wr_singlescale} [join $B \n]]
 }

@@ -11,6 +11,9 @@
 #               element; largest Vn at which the NAND output stays <= Vn up to T_keeper      [V]
 #   ugnm        the CKP design's figure: min(ugnm_case2, ugnm_case1)                          [V]
 #   ugnm_pk0    standard keeper PK0 (quasi-static ramp)                                      [V]
+# The precharge clocks of both LBL halves (PCK0A, PCK0B) are stimulus sources rising together with the read
+# clock pin: in the macro only the half that holds the word is clocked (the other LBL stays precharged),
+# so both LBLs evaluating under the same noise bounds the macro's case from above.
 source [file join [file dirname [info script]] lib.tcl]
 set opts [bench::init ugnm $argv]
 if {[llength $opts]} { bench::die "unknown option [lindex $opts 0]" }
@@ -25,6 +28,12 @@ proc common {variant ckd} {
   lappend L "VN VN 0 0"
   for {set w 0} {$w < 32} {incr w} { lappend L "VRS0_$w RS0_$w VN 0" "VRS1_$w RS1_$w 0 0" "VWWL_$w WWL_$w 0 0" }
   lappend L "VWD WD 0 0" "VRCLK1 RCLK1 0 0"
+  # precharge clocks (and their complements, for the GBL pulse gate) as stimulus: port 0's both halves
+  # rise with the clock pin at 1 ns, port 1 parked
+  foreach hh {A B} {
+    lappend L "VPCK0$hh PCK0$hh 0 PWL(0 0 1n 0 1.05n $V)" "VPCKN0$hh PCKN0$hh 0 PWL(0 $V 1n $V 1.05n 0)"
+    lappend L "VPCK1$hh PCK1$hh 0 0" "VPCKN1$hh PCKN1$hh 0 $V"
+  }
   set ns {}
   for {set w 0} {$w < 32} {incr w} { lappend ns "v([bench::cellnode xcol $variant $w q])=$V" "v([bench::cellnode xcol $variant $w qb])=0" }
   lappend ns "v(xcol.lbl0a)=$V" "v(xcol.lbl0b)=$V"
@@ -42,7 +51,8 @@ proc dcdeck {variant ckdhi tag} {
   # ~0.1 uA, far below the stack leakage at the UGN point, so the curve is the DC curve.
   lappend L "VRCLK0 RCLK0 0 PWL(0 0 1n 0 1.05n $V)"
   lappend L ".ic [join $ns { }]"
-  set L [string map [list "XDLY0 CK0 CKD0 VPWR VGND dly" "XDLY0 CK0 CKDX VPWR VGND dly\nVCKD0 CKD0 0 PWL(0 0 1.5n 0 1.55n [expr {$ckdhi ? $V : 0}])"] [join $L \n]]
+  set L [string map [list "XDLY0A PCK0A CKD0A VPWR VGND dly" "XDLY0A PCK0A CKDXA VPWR VGND dly\nVCKD0A CKD0A 0 PWL(0 0 1.5n 0 1.55n [expr {$ckdhi ? $V : 0}])" \
+                          "XDLY0B PCK0B CKD0B VPWR VGND dly" "XDLY0B PCK0B CKDXB VPWR VGND dly\nVCKD0B CKD0B CKD0A 0"] [join $L \n]]
   set L [string map [list "VN VN 0 0\n" "VN VN 0 PWL(0 0 5n 0 305n 0.9)\n"] $L]
   set C [list ".control" "tran 200p 305n 5n" \
     "echo \"$tag ramp\" >> @RES@" \
@@ -60,7 +70,7 @@ proc trdeck {} {
   # per Vn: the time the NAND output crosses Vn (if it does) and the time PK2 turns on (its gate falls)
   foreach vn {0 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75} {
     lappend C "alter VN dc=$vn" "tran 5p 3.5n" \
-      "meas tran tck when v(ck0)=[expr {$V/2}] rise=1" \
+      "meas tran tck when v(pck0b)=[expr {$V/2}] rise=1" \
       "meas tran tk2 when v(xcol.xl0b.k2)=[expr {$V/2}] fall=1" \
       "meas tran tx when v(xcol.m0)=[expr {$vn > 0 ? $vn : 0.001}] rise=1" \
       "echo \"tck$vn \$&tck\" >> @RES@" "echo \"tk$vn \$&tk2\" >> @RES@" "echo \"tx$vn \$&tx\" >> @RES@"
