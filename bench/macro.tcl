@@ -291,9 +291,9 @@ set es {}
 set np [expr {$eport eq "both" ? 2.0 : 1.0}]
 for {set k 4} {$k <= 7} {incr k} { set qk [num q_$k]; if {$qk ne ""} { lappend es [expr {-$qk*$V/$np}] } }
 bench::fig e_read [expr {[llength $es] == 4 ? ([tcl::mathop::+ {*}$es]/4.0)*1e12 : ""}] pJ
-# energy by evaluation cycle (both ports together; -eport both only) and what it splits into. The output
-# latch is transparent in the evaluation phase and its input GB is precharged low, so an output pulses
-# when the latch opens on an unchanged read (port 0 on 1->1, port 1 on 0->0). In 8-bit units, C-F hold:
+# energy by evaluation cycle (both ports together; -eport both only) and what it splits into. The
+# GBL holds the read data through the precharge phase and is precharged by a pulse at the start of the next
+# evaluation, so an output pulses on an unchanged read (port 0 on 1->1, port 1 on 0->0). In 8-bit units, C-F hold:
 #   C  port 0 0->1, port 1 1->1:  LBL discharges 1, DOUT rises 1, DOUT falls 0
 #   D  port 0 1->1 (pulse), port 1 1->0:   2, 1, 2
 #   E  port 0 1->0, port 1 0->0 (pulse):   1, 1, 2

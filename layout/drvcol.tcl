@@ -97,19 +97,31 @@ proc devs_of {file sub expect} {
   return $r
 }
 set PF sky130_fd_pr__pfet_01v8; set PH sky130_fd_pr__pfet_01v8_hvt; set NF sky130_fd_pr__nfet_01v8
-set D(rowdrv) [devs_of $netd/drivers.sp rowdrv [list \
+# expected topology of every cell the generator draws: device {d g s model}; devs_of checks the
+# schematic against it (d/s may be swapped) and returns W/L; TOPO keeps it for the strip cells' slot check
+set TOPO(rowdrv) [list \
   XP1 "RSN PA VPWR $PH" XP2 "RSN PB VPWR $PH" XP3 "RSN CK VPWR $PH" \
   XN1 "RSN PA N1 $NF" XN2 "N1 PB N2 $NF" XN3 "N2 CK VGND $NF" \
-  XIP "RS RSN VPWR $PH" XIN "RS RSN VGND $NF"]]
-set D(ckbuf) [devs_of $netd/drivers.sp ckbuf [list \
-  XP1 "CKN A VPWR $PH" XN1 "CKN A VGND $NF" XP2 "CK CKN VPWR $PH" XN2 "CK CKN VGND $NF"]]
-set dexp {}; set prev A
-for {set i 1} {$i <= 6} {incr i} {
-  set o [expr {$i == 6 ? "Y" : "D$i"}]
-  lappend dexp XP$i "$o $prev VPWR $PF" XN$i "$o $prev VGND $NF"
+  XIP "RS RSN VPWR $PH" XIN "RS RSN VGND $NF"]
+set TOPO(ckbuf) [list \
+  XP1 "CKN A VPWR $PH" XN1 "CKN A VGND $NF" XP2 "CK CKN VPWR $PH" XN2 "CK CKN VGND $NF"]
+set TOPO(pagate) [list \
+  XP1 "PACN PA VPWR $PH" XP2 "PACN CK VPWR $PH" XN1 "PACN PA N1 $NF" XN2 "N1 CK VGND $NF" \
+  XIP "PAC PACN VPWR $PH" XIN "PAC PACN VGND $NF"]
+set TOPO(halfclk) [list \
+  XP1 "PN A VPWR $PH" XP2 "PCKN B PN $PH" XN1 "PCKN A VGND $NF" XN2 "PCKN B VGND $NF" \
+  XIP "PCK PCKN VPWR $PH" XIN "PCK PCKN VGND $NF"]
+set TOPO(gblpre) [list \
+  XP1 "PREN CK VPWR $PF" XP2 "PREN PCKNA VPWR $PH" XP3 "PREN PCKNB VPWR $PH" \
+  XN1 "PREN CK N1 $NF" XN2 "N1 PCKNA N2 $NF" XN3 "N2 PCKNB VGND $NF"]
+# dly: three inverters A -> D1 -> D2 -> D3 (standard pfet, L = 0.25 in today's netlist) and the driver D3 -> Y
+set TOPO(dly) {}; set prev A
+for {set i 1} {$i <= 4} {incr i} {
+  set o [expr {$i == 4 ? "Y" : "D$i"}]
+  lappend TOPO(dly) XP$i "$o $prev VPWR $PF" XN$i "$o $prev VGND $NF"
   set prev $o
 }
-set D(dly) [devs_of $netd/drivers.sp dly $dexp]
+foreach s {rowdrv ckbuf pagate halfclk gblpre dly} { set D($s) [devs_of $netd/drivers.sp $s $TOPO($s)] }
 proc W {set n} { global D; return [lindex [dict get $D($set) $n] 0] }
 proc L {set n} { global D; return [lindex [dict get $D($set) $n] 1] }
 proc sameL {args} {
@@ -126,8 +138,10 @@ proc subckt_pins {file sub} {
   }
   error "no subckt $sub in $file"
 }
-foreach s {rowdrv ckbuf dly} { set PINS($s) [subckt_pins $netd/drivers.sp $s] }
-proc pidx {sub name} { global PINS; set i [lsearch -exact $PINS($sub) $name]; if {$i < 0} { error "$sub has no pin $name" }; return [expr {$i+1}] }
+foreach s {rowdrv ckbuf pagate halfclk gblpre dly} { set PINS($s) [subckt_pins $netd/drivers.sp $s] }
+# layout cell -> schematic subckt (the delay element is drawn as drvdly: lbl16 owns dly.mag)
+array set SUBOF {rowdrv rowdrv ckbuf ckbuf pagate pagate halfclk halfclk gblpre gblpre drvdly dly}
+proc pidx {sub name} { global PINS SUBOF; if {[info exists SUBOF($sub)]} { set sub $SUBOF($sub) }; set i [lsearch -exact $PINS($sub) $name]; if {$i < 0} { error "$sub has no pin $name" }; return [expr {$i+1}] }
 
 # ------------------------------------------------------------------ small drawing helpers (um)
 proc box4 {layer cx cy hx hy} { R $layer [expr {$cx-$hx}] [expr {$cy-$hy}] [expr {$cx+$hx}] [expr {$cy+$hy}] }
@@ -341,131 +355,396 @@ proc draw_rowdrv {} {
   return [finish_cell rowdrv $wcell $H]
 }
 
-# ================================================================== inverter rows (ckbuf, drvdly)
-# A horizontal standard-cell row: VGND rail (met1, y 0..0.30), N row (top-aligned at yN1), a 0.60 gap
-# (gate contacts at y1, 0.19 from ndiff / 0.235 from pdiff), P row (bottom-aligned at yP0), VPWR rail.
-# Stages left to right, each its own island S g D g S ...; stage k's gates joined by a poly bar at y1
-# with one contact over its first S column (S columns' li never enters the gap); stage k's drains ->
-# li bar at y1 -> stage k+1's contact. The last stage's drains are joined by a met1 bar at y3 (inside
-# the P row). Taps (p in the N row, n in the P row) at the right end.
-# stages: list of {pdev ndev nf}; pins: names of {input, output of stage 1, last output}; opts: dict
-#   out1pin 0|1  put a met1 pad (pin) on stage 1's output at y1 (ckbuf: CKN)
-proc draw_invrow {name set stages pins opts} {
-  global IV
-  set ns [llength $stages]
-  # "auto" finger count: fingers no wider than stage 1's devices
-  set st1 [lindex $stages 0]
-  set stages [lmap st $stages {
-    lassign $st pd nd nf
-    if {$nf eq "auto"} {
-      set nf [expr {max(1, int(ceil(max([W $set $pd]/[W $set [lindex $st1 0]], [W $set $nd]/[W $set [lindex $st1 1]]) - 1e-9)))}]
-    }
-    list $pd $nd $nf
-  }]
-  set wn 0; set wp 0
-  foreach st $stages {
-    lassign $st pd nd nf
-    set wn [max $wn [expr {[W $set $nd]/double($nf)}]]; set wp [max $wp [expr {[W $set $pd]/double($nf)}]]
-    if {[L $set $pd] != [L $set $nd]} { error "$name: $pd and $nd share a gate, L must be equal" }
-  }
-  set yN1 [expr {0.40 + $wn}]
-  set y1 [expr {$yN1 + 0.275}]
-  set yP0 [expr {$yN1 + 0.60}]
-  set yP1 [expr {$yP0 + $wp}]
-  set y3 [expr {$yP0 + min(0.21, $wp/2.0)}]
-  set hc [expr {$yP1 + 0.40}]
-  set yvg 0.15; set yvp [expr {$yP1 + 0.25}]
-  set x 0.30
-  set k 0
-  foreach st $stages {
-    incr k
-    lassign $st pd nd nf
-    set l [L $set $pd]
-    set fwn [expr {[W $set $nd]/double($nf)}]; set fwp [expr {[W $set $pd]/double($nf)}]
-    # columns: S at even index, D at odd
-    set cols {}; set gates {}
-    set cx [expr {$x + 0.145}]
-    for {set f 0} {$f <= $nf} {incr f} {
-      lappend cols [list $cx [expr {$f % 2 ? "D" : "S"}]]
-      if {$f < $nf} { lappend gates [expr {$cx + 0.14}]; set cx [expr {$cx + 0.28 + $l}] }
-    }
-    set xe [expr {[lindex $cols end 0] + 0.145}]
-    R ndiff $x [expr {$yN1 - $fwn}] $xe $yN1
-    R pdiff $x $yP0 $xe [expr {$yP0 + $fwp}]
-    foreach g0 $gates {
-      R poly $g0 [expr {$yN1 - $fwn - 0.13}] [expr {$g0 + $l}] [expr {$yP0 + $fwp + 0.13}]
-      if {[string match *hvt [lindex [dict get $::D($set) $pd] 2]]} {
-        R pfethvt $g0 $yP0 [expr {$g0 + $l}] [expr {$yP0 + $fwp}]
-      }
-    }
-    # diffusion contacts: as many as fit along y (0.34 pitch, 0.06 from the row ends)
-    foreach c $cols {
-      lassign $c cxx kind
-      foreach {ya yb ct} [list [expr {$yN1 - $fwn}] $yN1 ndc $yP0 [expr {$yP0 + $fwp}] pdc] {
-        set n [expr {max(1, int(($yb - $ya - 0.12 - 0.17)/0.34 + 1e-6) + 1)}]
-        set span [expr {$n*0.17 + ($n-1)*0.17}]
-        set c0 [expr {($ya + $yb)/2.0 - $span/2.0 + 0.085}]
-        for {set i 0} {$i < $n} {incr i} { C $ct $cxx [expr {$c0 + 0.34*$i}] }
-        set ext($ct) [list [expr {$c0 - 0.165}] [expr {$c0 + 0.34*($n-1) + 0.165}]]
-      }
-      lassign $ext(ndc) na nb; lassign $ext(pdc) pa pb
-      if {$kind eq "S"} {
-        R li [expr {$cxx-0.085}] $yvg [expr {$cxx+0.085}] $nb
-        R li [expr {$cxx-0.085}] $pa [expr {$cxx+0.085}] $yvp
-        mcon $cxx $yvg x; mcon $cxx $yvp x
-      } else {
-        R li [expr {$cxx-0.085}] $na [expr {$cxx+0.085}] $pb
-      }
-    }
-    # gate contact over the first S column, poly bar at y1
-    set xc [lindex $cols 0 0]
-    R poly [expr {$xc - 0.165}] [expr {$y1 - 0.135}] [expr {[lindex $gates end] + $l}] [expr {$y1 + 0.135}]
-    box4 poly $xc $y1 0.165 0.135
-    C pc $xc $y1
-    box4 li $xc $y1 0.165 0.085
-    set ST($k,xc) $xc
-    set ST($k,d) [lmap c $cols {if {[lindex $c 1] eq "D"} {lindex $c 0} else continue}]
-    set ST($k,x0) $x; set ST($k,x1) $xe
-    set x [expr {$xe + 0.27}]
-  }
-  # stage-to-stage li bars at y1
-  for {set k 1} {$k < $ns} {incr k} {
-    R li [expr {[lindex $ST($k,d) 0] - 0.085}] [expr {$y1 - 0.085}] [expr {$ST([expr {$k+1}],xc) + 0.085}] [expr {$y1 + 0.085}]
-  }
-  # taps at the right end
-  set xt [expr {$x + 0.125}]
-  # (the two taps 0.10 further apart than the rows: their implants stay 0.38 apart)
-  tapc psc $xt [expr {$yN1 - 0.26}] 0.125 0.21
-  R li [expr {$xt-0.085}] $yvg [expr {$xt+0.085}] [expr {$yN1 - 0.26 + 0.165}]
-  mcon $xt $yvg x
-  tapc nsc $xt [expr {$yP0 + 0.26}] 0.125 0.21
-  R li [expr {$xt-0.085}] [expr {$yP0 + 0.26 - 0.165}] [expr {$xt+0.085}] $yvp
-  mcon $xt $yvp x
-  set wc [g [expr {$xt + 0.125 + 0.30}]]
-  R nwell 0 [expr {$yP0 - 0.18}] $wc $hc
-  R m1 0 0 $wc 0.30
-  R m1 0 [expr {$yvp - 0.15}] $wc [expr {$yvp + 0.15}]
-  # pins
-  lassign $pins pin pout1 pout
-  mcon $ST(1,xc) $y1 y
-  lay::pin $pin m1 [expr {$ST(1,xc)-0.07}] [expr {$y1-0.07}] [expr {$ST(1,xc)+0.07}] [expr {$y1+0.07}] [pidx [string map {drvdly dly} $set] $pin] input signal
-  set IV($name,A) [list $ST(1,xc) $y1]
-  if {[dict exists $opts out1pin] && [dict get $opts out1pin]} {
-    set xo [lindex $ST(1,d) 0]
-    mcon $xo $y1 y
-    lay::pin $pout1 m1 [expr {$xo-0.07}] [expr {$y1-0.07}] [expr {$xo+0.07}] [expr {$y1+0.07}] [pidx $set $pout1] output signal
-    set IV($name,$pout1) [list $xo $y1]
-  }
-  set ds $ST($ns,d)
-  foreach xd $ds { mcon $xd $y3 x }
-  R m1 [expr {[lindex $ds 0] - 0.16}] [expr {$y3 - 0.13}] [expr {[lindex $ds end] + 0.16}] [expr {$y3 + 0.13}]
-  lay::pin $pout m1 [expr {[lindex $ds 0]-0.07}] [expr {$y3-0.07}] [expr {[lindex $ds 0]+0.07}] [expr {$y3+0.07}] [pidx [string map {drvdly dly} $set] $pout] output signal
-  set IV($name,$pout) [list [lindex $ds 0] $y3 [lindex $ds end]]
-  lay::pin VPWR m1 [expr {$wc-0.2}] [expr {$yvp-0.07}] [expr {$wc-0.06}] [expr {$yvp+0.07}] [pidx [string map {drvdly dly} $set] VPWR] inout power
-  lay::pin VGND m1 [expr {$wc-0.2}] [expr {$yvg-0.07}] [expr {$wc-0.06}] [expr {$yvg+0.07}] [pidx [string map {drvdly dly} $set] VGND] inout ground
-  array set IV [list $name,W $wc $name,H [g $hc] $name,yvg $yvg $name,yvp $yvp $name,y1 $y1 $name,y3 $y3]
-  return [finish_cell $name $wc $hc]
+# ================================================================== strip cells: standard-cell rows
+# The style of the old ckbuf/drvdly (draw_invrow), generalised to NAND/NOR stages: a cell is one
+# horizontal row, VGND rail (met1, y 0..0.30), N diffusion top-aligned at yN1 (each device its own width
+# downwards), a 0.60 gap with the gate contacts at y1 = yN1 + 0.275 (0.19 from ndiff, 0.235 from pdiff),
+# P diffusion bottom-aligned at yP0 = yN1 + 0.60, VPWR rail centred at yvp = yP1 + 0.25, top hc = yP1 +
+# 0.40; nwell over the P half; a p-tap and an n-tap at the right end.
+# Stages left to right, each a diffusion island (0.27 apart) given as a slot list: even slots are contact
+# columns {Nnet Pnet} (net: contacted, "~": shared and uncontacted, "-": no diffusion), odd slots gate
+# columns {Ndev Pdev} ("DEV/k": one of k fingers of W/k). isle checks every slot against the schematic
+# (the nets on both sides of a device are its drain and source) and cell_done that every device is drawn
+# once (all its fingers). VGND contacts strap down to the VGND rail on li, VPWR contacts up. Contact
+# columns are 0.28 wide (0.34 where a device width steps, 0.40 between a standard and an hvt pfet:
+# hvtp.4), uncontacted ones 0.25. Each cell draws its own gate contacts (in the gap, over a column whose
+# li does not cross the gap, with a poly bar to its gates), li/met1 wiring and pins.
+# Pins: every pin is a met1 line at y1 + k*0.40 (k = -2..2) that reaches the cell's left or right edge,
+# so that the strip router (met1 rows 0.40 apart) meets it there or wherever its column is free; an
+# output bar runs at y3 = y1 + 0.40, inside the P diffusion's height.
+#   ckbuf    INV -> INV (3 fingers): A (left, y1), CK (right, y3); CKN (stage 1 output) is a li pin
+#   drvdly   the delay element `dly`: three inverters and the 2-finger driver: A (left, y1), Y (right, y3)
+#   pagate   NAND2 (PA over CK) + INV: PA (left, y1), CK (right, y1-0.4), PAC (right, y3)
+#   halfclk  NOR2 (A, B) + INV: A (left, y1), B (left, y1+0.8), PCKN (left, y1-0.4), PCK (right, y3)
+#   gblpre   NAND3 (CK over PCKNA over PCKNB): CK (left, y1), PCKNA (left, y1-0.4), PCKNB (left,
+#            y1-0.8), PREN (right, y3)
+set RCQ 0.40                                 ;# row pitch of the strip router = pin pitch of the cells
+proc rc_dev {set it} {
+  # "DEV" or "DEV/k" -> {name k wfinger l model gate drain source}
+  global D TOPO
+  set k 1; set dn $it
+  regexp {^([^/]+)/(\d+)$} $it -> dn k
+  if {![dict exists $D($set) $dn]} { error "$set: no device $dn in the schematic" }
+  lassign [dict get $D($set) $dn] w l m
+  lassign [dict get $TOPO($set) $dn] d g s
+  return [list $dn $k [expr {$w/double($k)}] $l $m $g $d $s]
 }
+# row geometry of a cell from the widest N and P finger of its islands
+proc rc_geom {set islands} {
+  global RC RCQ
+  array unset RC
+  set wn 0; set wp 0
+  foreach sl $islands {
+    for {set i 1} {$i < [llength $sl]} {incr i 2} {
+      lassign [lindex $sl $i] a b
+      if {$a ne "-"} { set wn [max $wn [lindex [rc_dev $set $a] 2]] }
+      if {$b ne "-"} { set wp [max $wp [lindex [rc_dev $set $b] 2]] }
+    }
+  }
+  set RC(set) $set; set RC(used) {}
+  set RC(wn) $wn; set RC(wp) $wp
+  set RC(yN1) [expr {0.40 + $wn}]
+  set RC(y1) [expr {$RC(yN1) + 0.275}]
+  set RC(yP0) [expr {$RC(yN1) + 0.60}]
+  set RC(yP1) [expr {$RC(yP0) + $wp}]
+  set RC(yvg) 0.15; set RC(yvp) [expr {$RC(yP1) + 0.25}]
+  set RC(hc) [expr {$RC(yP1) + 0.40}]
+  set RC(y3) [expr {$RC(y1) + $RCQ}]
+  # a met1 line at y1 + 2*RCQ must stay 0.14 from the VPWR rail
+  if {$RC(y1) + 2*$RCQ + 0.07 + 0.14 > $RC(yvp) - 0.15 + 1e-9} { set RC(yP1) [expr {$RC(y1) + 2*$RCQ + 0.11}]; set RC(yvp) [expr {$RC(yP1) + 0.25}]; set RC(hc) [expr {$RC(yP1) + 0.40}] }
+}
+proc inv_slots {nd pd nf out} {
+  # an nf-finger inverter island: S g D g S ... (S = VGND/VPWR, D = out)
+  set sl [list {VGND VPWR}]
+  for {set f 1} {$f <= $nf} {incr f} {
+    set d [expr {$nf > 1 ? "$nd/$nf" : $nd}]; set p [expr {$nf > 1 ? "$pd/$nf" : $pd}]
+    lappend sl [list $d $p] [expr {$f % 2 ? [list $out $out] : {VGND VPWR}}]
+  }
+  return $sl
+}
+# fingers of an inverter so that no finger is wider than wmaxn / wmaxp
+proc nfing {set nd pd wmaxn wmaxp} { return [expr {max(1, int(ceil(max([W $set $nd]/$wmaxn, [W $set $pd]/$wmaxp) - 1e-6)))}] }
+# one island from x0 (left diffusion edge); returns a dict: x1 (right edge), cx,I (centre of contact
+# slot I), g,I ({x1 x2} of gate slot I), ct,S,I ({ylo yhi} of the li over the contacts of side S, slot I)
+proc isle {x0 slots {opts {}}} {
+  global RC
+  set set $RC(set)
+  set ns [llength $slots]
+  if {$ns % 2 == 0} { error "$set: an island starts and ends with a contact slot" }
+  for {set i 1} {$i < $ns} {incr i 2} {
+    foreach side {0 1} {
+      set it [lindex $slots $i $side]
+      if {$it eq "-"} continue
+      set dv [rc_dev $set $it]
+      if {[string match *pfet* [lindex $dv 4]] != $side} { error "$set: $it on the wrong side" }
+      set DV($side,$i) $dv
+      lappend RC(used) [lindex $dv 0] [lindex $dv 1]
+    }
+    if {[info exists DV(0,$i)] && [info exists DV(1,$i)]} {
+      if {[lindex $DV(0,$i) 5] ne [lindex $DV(1,$i) 5]} { error "$set: gate slot $i has two gate nets" }
+      if {abs([lindex $DV(0,$i) 3] - [lindex $DV(1,$i) 3]) > 1e-9} { error "$set: gate slot $i: N and P share the poly line, L must be equal" }
+    }
+  }
+  for {set i 0} {$i < $ns} {incr i 2} {
+    foreach side {0 1} {
+      set it [lindex $slots $i $side]
+      if {$it eq "-"} continue
+      set nb {}
+      foreach j [list [expr {$i-1}] [expr {$i+1}]] { if {[info exists DV($side,$j)]} { lappend nb [lrange $DV($side,$j) 6 7] } }
+      if {![llength $nb]} { error "$set: contact slot $i side $side has no device" }
+      if {$it eq "~"} {
+        if {[llength $nb] != 2} { error "$set: uncontacted slot $i needs devices on both sides" }
+        set common {}; foreach n [lindex $nb 0] { if {$n in [lindex $nb 1]} { lappend common $n } }
+        if {![llength $common]} { error "$set: slot $i: the two devices share no node" }
+      } else {
+        foreach pair $nb { if {$it ni $pair} { error "$set: slot $i: net $it is not a terminal of the neighbouring device ($pair)" } }
+      }
+    }
+  }
+  # slot widths
+  set x $x0
+  for {set i 0} {$i < $ns} {incr i} {
+    if {$i % 2} {
+      set w 0
+      foreach side {0 1} { if {[info exists DV($side,$i)]} { set w [lindex $DV($side,$i) 3] } }
+    } else {
+      set end [expr {$i == 0 || $i == $ns-1}]
+      set contacted 0; set step 0; set vtmix 0
+      foreach side {0 1} {
+        set it [lindex $slots $i $side]
+        if {$it eq "-"} continue
+        if {$it ne "~"} { set contacted 1 }
+        set ws {}; set ms {}
+        foreach j [list [expr {$i-1}] [expr {$i+1}]] { if {[info exists DV($side,$j)]} { lappend ws [lindex $DV($side,$j) 2]; lappend ms [lindex $DV($side,$j) 4] } }
+        if {[llength [lsort -unique -real $ws]] > 1} { set step 1 }
+        if {[llength [lsort -unique $ms]] > 1} { set vtmix 1 }
+      }
+      if {$end} { set w 0.285 } elseif {$step} { set w 0.34 } elseif {$contacted} { set w 0.28 } else { set w 0.25 }
+      if {$vtmix && !$end} { set w [max $w 0.40] }
+      if {[dict exists $opts slot,$i]} { set w [max $w [dict get $opts slot,$i]] }
+    }
+    set XS($i) $x; set x [expr {$x + $w}]; set XE($i) $x
+  }
+  set r [dict create x1 $x]
+  proc yr {side w} { global RC; return [expr {$side ? [list $RC(yP0) [expr {$RC(yP0) + $w}]] : [list [expr {$RC(yN1) - $w}] $RC(yN1)]}] }
+  set dt {ndiff pdiff}
+  # gates: diffusion of the device's width 0.26 into the neighbouring slots, poly, hvt
+  for {set i 1} {$i < $ns} {incr i 2} {
+    set gs {}
+    foreach side {0 1} {
+      if {![info exists DV($side,$i)]} continue
+      lappend gs $side
+      set w [lindex $DV($side,$i) 2]
+      set e0 [min 0.26 [expr {$XE([expr {$i-1}]) - $XS([expr {$i-1}])}]]; set e1 [min 0.26 [expr {$XE([expr {$i+1}]) - $XS([expr {$i+1}])}]]
+      lassign [yr $side $w] ya yb
+      R [lindex $dt $side] [expr {$XS($i) - $e0}] $ya [expr {$XE($i) + $e1}] $yb
+      if {[string match *hvt [lindex $DV($side,$i) 4]]} { R pfethvt $XS($i) $ya $XE($i) $yb }
+    }
+    set ylo [expr {[info exists DV(0,$i)] ? $RC(yN1) - [lindex $DV(0,$i) 2] - 0.13 : $RC(yP0) - 0.13}]
+    set yhi [expr {[info exists DV(1,$i)] ? $RC(yP0) + [lindex $DV(1,$i) 2] + 0.13 : $RC(yN1) + 0.13}]
+    R poly $XS($i) $ylo $XE($i) $yhi
+    dict set r g,$i [list $XS($i) $XE($i)]
+  }
+  # contact slots: the narrower neighbour's width over the whole slot, contacts, li, rail straps
+  for {set i 0} {$i < $ns} {incr i 2} {
+    set cx [expr {$i == 0 ? $XS($i) + 0.145 : ($i == $ns-1 ? $XE($i) - 0.145 : ($XS($i) + $XE($i))/2.0)}]
+    dict set r cx,$i $cx
+    foreach side {0 1} {
+      set it [lindex $slots $i $side]
+      if {$it eq "-"} continue
+      set ws {}
+      foreach j [list [expr {$i-1}] [expr {$i+1}]] { if {[info exists DV($side,$j)]} { lappend ws [lindex $DV($side,$j) 2] } }
+      set wmin [min {*}$ws]
+      lassign [yr $side $wmin] ya yb
+      R [lindex $dt $side] $XS($i) $ya $XE($i) $yb
+      if {$it eq "~"} continue
+      set n [expr {max(1, int(($wmin - 0.12 - 0.17)/0.34 + 1e-6) + 1)}]
+      set span [expr {$n*0.17 + ($n-1)*0.17}]
+      set c0 [expr {($ya + $yb)/2.0 - $span/2.0 + 0.085}]
+      for {set k 0} {$k < $n} {incr k} { C [expr {$side ? "pdc" : "ndc"}] $cx [expr {$c0 + 0.34*$k}] }
+      set la [expr {$c0 - 0.165}]; set lb [expr {$c0 + 0.34*($n-1) + 0.165}]
+      if {$side == 0 && $it eq "VGND"} { set la [expr {$RC(yvg) - 0.085}]; C mcon $cx $RC(yvg) }
+      if {$side == 1 && $it eq "VPWR"} { set lb [expr {$RC(yvp) + 0.085}]; C mcon $cx $RC(yvp) }
+      R li [expr {$cx - 0.085}] $la [expr {$cx + 0.085}] $lb
+      dict set r ct,$side,$i [list $la $lb]
+      dict set r ctc,$side,$i [list $c0 [expr {$c0 + 0.34*($n-1)}]]
+    }
+    # a column with the same net on both sides (an inverter's output): its li crosses the gap
+    lassign [lindex $slots $i] nn pn
+    if {$nn eq $pn && $nn ni {~ - VGND VPWR}} {
+      R li [expr {$cx - 0.085}] [lindex [dict get $r ct,0,$i] 0] [expr {$cx + 0.085}] [lindex [dict get $r ct,1,$i] 1]
+    }
+  }
+  return $r
+}
+# gate contact at (x, y1), with a poly bar at y1 from xa to xb (joining the gate lines)
+proc gcon {x xa xb} {
+  global RC
+  R poly [min $xa [expr {$x - 0.165}]] [expr {$RC(y1) - 0.135}] [max $xb [expr {$x + 0.165}]] [expr {$RC(y1) + 0.135}]
+  pcon $x $RC(y1) x
+}
+# met1 lines (0.14): horizontal ones end exactly at x1/x2, vertical ones half a width past y1/y2 (square corners)
+proc m1h {x1 x2 y {w 0.14}} { R m1 [min $x1 $x2] [expr {$y - $w/2.0}] [max $x1 $x2] [expr {$y + $w/2.0}] }
+proc m1v {x y1 y2 {w 0.14}} { R m1 [expr {$x - $w/2.0}] [expr {[min $y1 $y2] - $w/2.0}] [expr {$x + $w/2.0}] [expr {[max $y1 $y2] + $w/2.0}] }
+proc rcpin {name x y cls} {
+  global RC
+  set use [expr {$name in {VPWR VGND} ? ($name eq "VPWR" ? "power" : "ground") : "signal"}]
+  lay::pin $name m1 [expr {$x - 0.07}] [expr {$y - 0.07}] [expr {$x + 0.07}] [expr {$y + 0.07}] [pidx $RC(cell) $name] $cls $use
+}
+# right end: taps, rails, nwell; device check; pins of the rails; DRC and save. pins: {name side y cls}
+proc cell_done {name xend pins} {
+  global RC CELLS
+  set set $RC(set)
+  # every device once, all its fingers
+  set cnt [dict create]
+  foreach {dn k} $RC(used) { dict lappend cnt $dn $k }
+  dict for {dn ks} $cnt { set k [lindex $ks 0]; if {[llength $ks] != $k || [llength [lsort -unique $ks]] != 1} { error "$name: $dn drawn as fingers {$ks}" } }
+  foreach dn [dict keys $::D($set)] { if {![dict exists $cnt $dn]} { error "$name: device $dn not drawn" } }
+  set xt [expr {$xend + 0.27 + 0.125}]
+  tapc psc $xt [expr {$RC(yN1) - 0.26}] 0.125 0.21
+  R li [expr {$xt-0.085}] [expr {$RC(yvg) - 0.085}] [expr {$xt+0.085}] [expr {$RC(yN1) - 0.26 + 0.165}]
+  C mcon $xt $RC(yvg)
+  tapc nsc $xt [expr {$RC(yP0) + 0.26}] 0.125 0.21
+  R li [expr {$xt-0.085}] [expr {$RC(yP0) + 0.26 - 0.165}] [expr {$xt+0.085}] [expr {$RC(yvp) + 0.085}]
+  C mcon $xt $RC(yvp)
+  set wc [g [expr {$xt + 0.125 + 0.30}]]
+  R nwell 0 [expr {$RC(yP0) - 0.18}] $wc $RC(hc)
+  R m1 0 0 $wc 0.30
+  R m1 0 [expr {$RC(yvp) - 0.15}] $wc [expr {$RC(yvp) + 0.15}]
+  rcpin VPWR [expr {$wc - 0.13}] $RC(yvp) inout
+  rcpin VGND [expr {$wc - 0.13}] $RC(yvg) inout
+  set CELLS($name,pins) {}
+  foreach pn $pins {
+    lassign $pn p side y cls
+    set x [expr {$side eq "L" ? 0.07 : $wc - 0.07}]
+    rcpin $p $x $y $cls
+    lappend CELLS($name,pins) [list $p $side [g [expr {$y - $RC(y1)}]]]
+  }
+  array set CELLS [list $name,W $wc $name,H [g $RC(hc)] $name,y1 $RC(y1) $name,yvp $RC(yvp)]
+  return [finish_cell $name $wc $RC(hc)]
+}
+# ---- ckbuf: A -> INV -> CKN -> INV (fingers no wider than 0.84) -> CK
+proc draw_ckbuf {} {
+  global RC
+  set nf [nfing ckbuf XN2 XP2 0.84 0.84]
+  set s1 [list {VGND VPWR} {XN1 XP1} {CKN CKN}]
+  set s2 [inv_slots XN2 XP2 $nf CK]
+  rc_geom ckbuf [list $s1 $s2]; set RC(cell) ckbuf
+  set a [isle 0.30 $s1]
+  set b [isle [expr {[dict get $a x1] + 0.27}] $s2]
+  set y1 $RC(y1); set y3 $RC(y3)
+  gcon [dict get $a cx,0] [dict get $a cx,0] [lindex [dict get $a g,1] 1]
+  gcon [dict get $b cx,0] [dict get $b cx,0] [lindex [dict get $b g,[expr {2*$nf-1}]] 1]
+  R li [expr {[dict get $a cx,2] - 0.085}] [expr {$y1 - 0.085}] [expr {[dict get $b cx,0] + 0.085}] [expr {$y1 + 0.085}]
+  # A: met1 pad on the contact, line to the left edge
+  mcon [dict get $a cx,0] $y1 x; m1h 0 [dict get $a cx,0] $y1
+  # CKN: li pin on stage 1's output
+  lay::pin CKN li [expr {[dict get $a cx,2] - 0.07}] [expr {$y1 - 0.07}] [expr {[dict get $a cx,2] + 0.07}] [expr {$y1 + 0.07}] [pidx ckbuf CKN] output signal
+  set xe [dict get $b x1]
+  set wc [expr {$xe + 0.27 + 0.25 + 0.30}]
+  set ds {}; for {set i 2} {$i <= 2*$nf} {incr i 4} { lappend ds [dict get $b cx,$i] }
+  foreach x $ds { C mcon $x $y3 }
+  R m1 [expr {[lindex $ds 0] - 0.16}] [expr {$y3 - 0.13}] $wc [expr {$y3 + 0.13}]
+  return [cell_done ckbuf $xe [list [list A L $y1 input] [list CK R $y3 output]]]
+}
+# ---- drvdly: the delay element dly, its inverters in a row (the driver in fingers no wider than 0.84)
+proc draw_drvdly {} {
+  global RC TOPO
+  set nst [expr {[llength $TOPO(dly)]/4}]
+  set sl {}
+  for {set k 1} {$k < $nst} {incr k} { lappend sl [list {VGND VPWR} [list XN$k XP$k] [list D$k D$k]] }
+  set nf [nfing dly XN$nst XP$nst 0.84 0.84]
+  lappend sl [inv_slots XN$nst XP$nst $nf Y]
+  rc_geom dly $sl; set RC(cell) drvdly
+  set y1 $RC(y1); set y3 $RC(y3)
+  set x 0.30; set is {}
+  foreach s $sl { set r [isle $x $s]; lappend is $r; set x [expr {[dict get $r x1] + 0.27}] }
+  set k 0
+  foreach r $is s $sl {
+    gcon [dict get $r cx,0] [dict get $r cx,0] [lindex [dict get $r g,[expr {[llength $s] - 2}]] 1]
+    if {$k > 0} {
+      set p [lindex $is [expr {$k-1}]]
+      R li [expr {[dict get $p cx,2] - 0.085}] [expr {$y1 - 0.085}] [expr {[dict get $r cx,0] + 0.085}] [expr {$y1 + 0.085}]
+    }
+    incr k
+  }
+  set a [lindex $is 0]; set b [lindex $is end]
+  mcon [dict get $a cx,0] $y1 x; m1h 0 [dict get $a cx,0] $y1
+  set xe [dict get $b x1]
+  set wc [expr {$xe + 0.27 + 0.25 + 0.30}]
+  set ds {}; for {set i 2} {$i <= 2*$nf} {incr i 4} { lappend ds [dict get $b cx,$i] }
+  foreach x $ds { C mcon $x $y3 }
+  R m1 [expr {[lindex $ds 0] - 0.16}] [expr {$y3 - 0.13}] $wc [expr {$y3 + 0.13}]
+  return [cell_done drvdly $xe [list [list A L $y1 input] [list Y R $y3 output]]]
+}
+# ---- pagate: NAND2 (N: PACN | PA | n1 | CK | VGND; P: VPWR | PA | PACN | CK | VPWR) + INV.
+# PA's contact over the NAND's left column, CK's over its right one; PACN: N left contact -> li in the
+# N row -> li up the middle column (between the two gate contacts) -> P middle contact; met1 from there
+# (y1+0.8) over to the inverter's gate contact. CK leaves down into the N row (y1-0.4) to the right edge.
+proc draw_pagate {} {
+  global RC RCQ
+  set nf [nfing pagate XIN XIP 0.84 0.84]
+  set s1 [list {PACN VPWR} {XN1 XP1} {~ PACN} {XN2 XP2} {VGND VPWR}]
+  set s2 [inv_slots XIN XIP $nf PAC]
+  rc_geom pagate [list $s1 $s2]; set RC(cell) pagate
+  set y1 $RC(y1); set y3 $RC(y3); set yne [expr {$y1 - $RCQ}]; set yph [expr {$y1 + 2*$RCQ}]
+  set a [isle 0.30 $s1]
+  set b [isle [expr {[dict get $a x1] + 0.27}] $s2]
+  set c0 [dict get $a cx,0]; set c1 [dict get $a cx,2]; set c2 [dict get $a cx,4]; set ci [dict get $b cx,0]
+  gcon $c0 $c0 [lindex [dict get $a g,1] 1]
+  gcon $c2 [lindex [dict get $a g,3] 0] $c2
+  gcon $ci $ci [lindex [dict get $b g,[expr {2*$nf-1}]] 1]
+  # PACN on li: N left contact -> N row -> middle column up to the P middle contact
+  lassign [dict get $a ctc,0,0] nlo nhi
+  R li [expr {$c0 - 0.085}] [expr {$nhi - 0.085}] [expr {$c1 + 0.085}] [expr {$nhi + 0.085}]
+  lassign [dict get $a ct,1,2] pla plb
+  R li [expr {$c1 - 0.085}] [expr {$nhi - 0.085}] [expr {$c1 + 0.085}] [expr {max($pla, $yph + 0.085)}]
+  # PACN met1: P middle contact (y1+0.8) -> over to the inverter's gate contact
+  if {$yph + 0.085 > $plb + 1e-9} { error "pagate: the PACN mcon at $yph is off the P contact's li" }
+  mcon $c1 $yph x; mcon $ci $y1 x
+  m1h $c1 $ci $yph; m1v $ci $y1 $yph
+  # PA: left edge at y1; CK: down to y1-0.4 and out to the right edge
+  mcon $c0 $y1 x; m1h 0 $c0 $y1
+  mcon $c2 $y1 x; m1v $c2 $y1 $yne
+  set xe [dict get $b x1]
+  set wc [expr {$xe + 0.27 + 0.25 + 0.30}]
+  m1h $c2 $wc $yne
+  set ds {}; for {set i 2} {$i <= 2*$nf} {incr i 4} { lappend ds [dict get $b cx,$i] }
+  foreach x $ds { C mcon $x $y3 }
+  R m1 [expr {[lindex $ds 0] - 0.16}] [expr {$y3 - 0.13}] $wc [expr {$y3 + 0.13}]
+  return [cell_done pagate $xe [list [list PA L $y1 input] [list CK R $yne input] [list PAC R $y3 output]]]
+}
+# ---- halfclk: NOR2 (N: VGND | A | PCKN | B | VGND; P: VPWR | A | pn | B | PCKN) + INV.
+# PCKN: N middle contact -> li up the middle column -> li in the P row to the P right contact; met1 from
+# the N middle contact (y1-0.4) to the inverter's gate contact and out to the left edge. B leaves up
+# (y1+0.8) to the left edge.
+proc draw_halfclk {} {
+  global RC RCQ
+  set nf [nfing halfclk XIN XIP 0.84 0.84]
+  set s1 [list {VGND VPWR} {XN1 XP1} {PCKN ~} {XN2 XP2} {VGND PCKN}]
+  set s2 [inv_slots XIN XIP $nf PCK]
+  rc_geom halfclk [list $s1 $s2]; set RC(cell) halfclk
+  set y1 $RC(y1); set y3 $RC(y3); set yne [expr {$y1 - $RCQ}]; set yph [expr {$y1 + 2*$RCQ}]
+  set a [isle 0.30 $s1]
+  set b [isle [expr {[dict get $a x1] + 0.27}] $s2]
+  set c0 [dict get $a cx,0]; set c1 [dict get $a cx,2]; set c2 [dict get $a cx,4]; set ci [dict get $b cx,0]
+  gcon $c0 $c0 [lindex [dict get $a g,1] 1]
+  gcon $c2 [lindex [dict get $a g,3] 0] $c2
+  gcon $ci $ci [lindex [dict get $b g,[expr {2*$nf-1}]] 1]
+  # PCKN on li: N middle contact up the middle column, over to the P right contact
+  lassign [dict get $a ct,0,2] nla nlb
+  lassign [dict get $a ctc,1,4] pc0 pc1
+  R li [expr {$c1 - 0.085}] [min $nla [expr {$yne - 0.085}]] [expr {$c1 + 0.085}] [expr {$pc0 + 0.085}]
+  R li [expr {$c1 - 0.085}] [expr {$pc0 - 0.085}] [expr {$c2 + 0.085}] [expr {$pc0 + 0.085}]
+  # PCKN met1 at y1-0.4: left edge -> N middle contact -> inverter's gate contact
+  mcon $c1 $yne x; mcon $ci $y1 x
+  m1h 0 $ci $yne; m1v $ci $yne $y1
+  # A: left edge at y1; B: up to y1+0.8 and out to the left edge
+  mcon $c0 $y1 x; m1h 0 $c0 $y1
+  mcon $c2 $y1 x; m1v $c2 $y1 $yph; m1h 0 $c2 $yph
+  set xe [dict get $b x1]
+  set wc [expr {$xe + 0.27 + 0.25 + 0.30}]
+  set ds {}; for {set i 2} {$i <= 2*$nf} {incr i 4} { lappend ds [dict get $b cx,$i] }
+  foreach x $ds { C mcon $x $y3 }
+  R m1 [expr {[lindex $ds 0] - 0.16}] [expr {$y3 - 0.13}] $wc [expr {$y3 + 0.13}]
+  return [cell_done halfclk $xe [list [list A L $y1 input] [list B L $yph input] [list PCKN L $yne output] [list PCK R $y3 output]]]
+}
+# ---- gblpre: NAND3 (N: PREN | CK | n1 | PCKNA | n2 | PCKNB | VGND; P: VPWR | CK | PREN | PCKNA | VPWR |
+# PCKNB | PREN). CK's contact over the left column, PCKNB's over the right one, PCKNA's beside its gate
+# in the widened third column. PREN: N left contact -> li -> second column up to the P contact; met1 bar
+# at y3 over the two P PREN contacts to the right edge. PCKNA and PCKNB leave down into the N row
+# (y1-0.4, y1-0.8) to the left edge.
+proc draw_gblpre {} {
+  global RC RCQ
+  set s1 [list {PREN VPWR} {XN1 XP1} {~ PREN} {XN2 XP2} {~ VPWR} {XN3 XP3} {VGND PREN}]
+  rc_geom gblpre [list $s1]; set RC(cell) gblpre
+  set y1 $RC(y1); set y3 $RC(y3); set yne [expr {$y1 - $RCQ}]; set yne2 [expr {$y1 - 2*$RCQ}]
+  set a [isle 0.30 $s1 {slot,4 0.50}]
+  set c0 [dict get $a cx,0]; set c1 [dict get $a cx,2]; set c3 [dict get $a cx,6]
+  set g2r [lindex [dict get $a g,3] 1]
+  set xa [expr {$g2r + 0.115}]
+  gcon $c0 $c0 [lindex [dict get $a g,1] 1]
+  gcon $xa $xa $xa
+  gcon $c3 [lindex [dict get $a g,5] 0] $c3
+  if {[lindex [dict get $a g,5] 0] - ($xa + 0.165) < 0.21 - 1e-9} { error "gblpre: PCKNA's contact too close to the PCKNB gate" }
+  # PREN on li
+  lassign [dict get $a ctc,0,0] nlo nhi
+  R li [expr {$c0 - 0.085}] [expr {$nhi - 0.085}] [expr {$c1 + 0.085}] [expr {$nhi + 0.085}]
+  lassign [dict get $a ct,1,2] pla plb
+  R li [expr {$c1 - 0.085}] [expr {$nhi - 0.085}] [expr {$c1 + 0.085}] [max $pla [expr {$y3 + 0.085}]]
+  lassign [dict get $a ct,1,6] qla qlb
+  R li [expr {$c3 - 0.085}] [min $qla [expr {$y3 - 0.085}]] [expr {$c3 + 0.085}] $qla
+  set xe [dict get $a x1]
+  set wc [expr {$xe + 0.27 + 0.25 + 0.30}]
+  foreach x [list $c1 $c3] { C mcon $x $y3 }
+  R m1 [expr {$c1 - 0.16}] [expr {$y3 - 0.13}] $wc [expr {$y3 + 0.13}]
+  # inputs
+  mcon $c0 $y1 x; m1h 0 $c0 $y1
+  mcon $xa $y1 x; m1v $xa $y1 $yne; m1h 0 $xa $yne
+  mcon $c3 $y1 x; m1v $c3 $y1 $yne2; m1h 0 $c3 $yne2
+  return [cell_done gblpre $xe [list [list CK L $y1 input] [list PCKNA L $yne input] [list PCKNB L $yne2 input] [list PREN R $y3 output]]]
+}
+
 
 # ================================================================== the column
 set P 0.35                                 ;# track grid pitch (pins on x = gx0 + k*P, gx0 set below)
@@ -1005,28 +1284,11 @@ cellname rename (UNNAMED) rowdrv
 load rowdrv
 drc off
 set nrow [draw_rowdrv]
-cellname create ckbuf; load ckbuf; drc off
-set nck [draw_invrow ckbuf ckbuf {{XP1 XN1 1} {XP2 XN2 auto}} {A CKN CK} {out1pin 1}]
-cellname create drvdly; load drvdly; drc off
-set ndl [draw_invrow drvdly dly {{XP1 XN1 1} {XP2 XN2 1} {XP3 XN3 1} {XP4 XN4 1} {XP5 XN5 1} {XP6 XN6 2}} {A - Y} {}]
-if {$nrow || $nck || $ndl} { puts "ERROR: leaf cell DRC (rowdrv $nrow ckbuf $nck drvdly $ndl)" }
+set ncell [dict create rowdrv $nrow]
+foreach c {ckbuf drvdly pagate halfclk gblpre} {
+  cellname create $c; load $c; drc off
+  dict set ncell $c [draw_$c]
+}
+dict for {c n} $ncell { if {$n} { puts "ERROR: leaf cell DRC ($c $n)" } }
 if {[info exists env(DRVCOL_STAGE)] && $env(DRVCOL_STAGE) eq "cells"} { quit -noprompt }
-load_pgeom
-set COLPINS [colpins]
-cellname create drvcol; load drvcol; drc off
-set XD [build_drvcol]
-lay::box 0 0 $XD $DG(H)
-property FIXED_BBOX [lmap v [box values] {expr {$v/2}}]
-set ncol "-"
-if {!([info exists env(DRVCOL_NODRC)] && $env(DRVCOL_NODRC))} { drc on; set ncol [lay::drc_count] }
-puts "CELL drvcol W [g $XD] H $DG(H) DRC $ncol WORDS $NW STRIP $PG(src)"
-save drvcol
-gds write drvcol.gds
-write_schematic $outd/drvcol.sp
-set f [open $outd/drvcol.geom.tcl w]
-puts $f "# drvcol geometry (layout/drvcol.tcl, $NW words): um, column frame (origin lower left)"
-foreach k {XD H Ys Hs P words} { puts $f [list set dgeom($k) $DG($k)] }
-foreach k [lsort [array names DG]] { if {$k ni {XD H Ys Hs P words}} { puts $f [list set dgeom($k) $DG($k)] } }
-foreach c {rowdrv ckbuf drvdly} { puts $f [list set dgeom(cell,$c,W) [expr {$c eq "rowdrv" ? $RG(W) : $IV($c,W)}]] }
-close $f
 quit -noprompt

@@ -36,13 +36,13 @@ set SPEC {
    figure fmax_read bench read cond {{ss 110 1.62}} kind min
    brief_limit 250 limit 250 unit MHz
    reason {}
-   note {fmax_read = 1 / (2 * max(t_eval, t_pre)) at 50 % duty: t_eval = clock rise to read data settled (90 %) at the output latch; t_pre = clock fall to LBL and GBL back at 90 % VDD.}}
+   note {fmax_read = 1 / (2 * max(t_eval, t_pre)) at 50 % duty: t_eval = clock rise to read data settled (90 %) at the output (the GBL's precharge pulse at the start of the evaluation is inside it); t_pre = clock fall to the discharged LBL back at 90 % VDD (the GBL holds the read data through the precharge phase).}}
 
   {id tlbl brief {LBL evaluation at most 600 ps;}
    figure t_lbl bench read cond {{* * *}} kind max
    brief_limit 600 limit 600 unit ps
    reason {}
-   note {Internal read clock at the LBL precharge device (50 %) to LBL at 50 %: the row driver and the read-select rise are inside the figure, the macro's clock buffer is not (it is in clock-to-read-data). Worst data pattern (one cell conducting, 15 leaking), conditional keeper design.}}
+   note {Internal read clock of the access (the clocked PA line of the word's group, 50 %: it clocks the row driver and, through the LBL half's precharge clock, releases the precharge) to LBL at 50 %: the row driver and the read-select rise are inside the figure, the macro's clock buffer and PA gate are not (they are in clock-to-read-data). Worst data pattern (one cell conducting, 15 leaking), conditional keeper design.}}
 
   {id tcq brief {clock to read data at most 1.6 ns;}
    figure t_clk2q bench read cond {{* * *}} kind max
@@ -100,5 +100,5 @@ set DESIGN_RULES {
   {id ckp_race brief {} figure tk_ratio bench read cond {{* * *}} kind min
    brief_limit - limit 1.0 unit ratio
    reason {The conditional keeper PK2 may turn on only after the worst-case LBL evaluation (paper, section 3: T_keeper at or after T_MAX; design point 1.25). Below 1 PK2 fights the discharging LBL: the race the keeper delay element exists to avoid. In this design a minimum PK2 against the 0.64 um read stack moves t_lbl by only a few ps, so the LBL-delay row alone would not see a halved delay element; this rule does.}
-   note {tk_ratio = t_keeper / t_lbl at the same corner: CK (50 %) to the PK2 gate of the LBL that stays high (50 %, falling) over CK (50 %) to LBL (50 %), port 0, worst pattern (bench/read.tcl).}}
+   note {tk_ratio = t_keeper / t_lbl at the same corner: the clocked PA line (50 %) to the PK2 gate of an LBL of the clocked half that stays high (50 %, falling) over the clocked PA line (50 %) to LBL (50 %), port 0, worst pattern (bench/read.tcl).}}
 }
