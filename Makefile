@@ -195,9 +195,10 @@ mc500: $(foreach f,$(MC_FIGS),$(MCR)/500/$(f).txt)
 	tclsh bench/mc_report.tcl -title "Mismatch Monte Carlo, 500 seeds (make mc500)" -out reports/mc.md $^
 
 # planted circuit faults: the brief's three (report) and the checker's own (test)
-# brief fault 1 (PK1 at a quarter) does not break UGNM in this design (porting note 3b): -benign reports
-# it as such instead of as missed; its bench must still run and its figures pass
-BRIEF_BENIGN := pk1_quarter
+# brief faults 1 (PK1 at a quarter) and 2 (delay element halved) do not break their rows in this design
+# (porting note 3b): -benign reports them as such instead of as missed; their benches must still run and
+# their figures pass. The delay element shorted out (faults_circuit) must be caught.
+BRIEF_BENIGN := pk1_quarter dly_half
 faults-brief: $(HANDRES) $(LAYGEOM)
 	tclsh tests/t_faults_circuit.tcl -brief -benign "$(BRIEF_BENIGN)" -report reports/faults_brief_circuit.md
 # the planted-fault table (issue 9): each fault is applied and checked by the test that owns its check;

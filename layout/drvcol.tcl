@@ -75,6 +75,13 @@ file mkdir $outd
 if {![file readable $outd/rf_bitcell_2r1w.geom.tcl]} { error "$outd/rf_bitcell_2r1w.geom.tcl missing: run layout/rf_bitcell_2r1w.tcl first" }
 source $outd/rf_bitcell_2r1w.geom.tcl
 set H $geom(H)
+# paint; while RREC is set, every met1 rectangle is also recorded in RSH with the net being drawn (RNET):
+# the strip cells' met1 is what the strip router must avoid (or may join, for the cell's own pins)
+set RREC 0; set RNET ""; set RSH {}
+proc R {layer x1 y1 x2 y2} {
+  lay::R $layer $x1 $y1 $x2 $y2
+  if {$::RREC && $layer eq "m1"} { lappend ::RSH [list [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}] $::RNET] }
+}
 proc max {args} { return [tcl::mathfunc::max {*}$args] }
 proc min {args} { return [tcl::mathfunc::min {*}$args] }
 proc fail {msg} { puts "ERROR: $msg"; error $msg }
@@ -402,6 +409,7 @@ proc rc_geom {set islands} {
     }
   }
   set RC(set) $set; set RC(used) {}
+  set ::RREC 1; set ::RSH {}; set ::RNET ?
   set RC(wn) $wn; set RC(wp) $wp
   set RC(yN1) [expr {0.40 + $wn}]
   set RC(y1) [expr {$RC(yN1) + 0.275}]
@@ -413,6 +421,9 @@ proc rc_geom {set islands} {
   # a met1 line at y1 + 2*RCQ must stay 0.14 from the VPWR rail
   if {$RC(y1) + 2*$RCQ + 0.07 + 0.14 > $RC(yvp) - 0.15 + 1e-9} { set RC(yP1) [expr {$RC(y1) + 2*$RCQ + 0.11}]; set RC(yvp) [expr {$RC(yP1) + 0.25}]; set RC(hc) [expr {$RC(yP1) + 0.40}] }
 }
+# cell width from the right end of its last island: the taps and a 0.30 margin, rounded up to the router's
+# column pitch (cells sit between slot boundaries, so that their edge pins meet the router's slots end-on)
+proc rc_wc {xe} { global P; return [g [expr {ceil(($xe + 0.27 + 0.25 + 0.30)/$P - 1e-6)*$P}]] }
 proc inv_slots {nd pd nf out} {
   # an nf-finger inverter island: S g D g S ... (S = VGND/VPWR, D = out)
   set sl [list {VGND VPWR}]
@@ -567,10 +578,13 @@ proc cell_done {name xend pins} {
   tapc nsc $xt [expr {$RC(yP0) + 0.26}] 0.125 0.21
   R li [expr {$xt-0.085}] [expr {$RC(yP0) + 0.26 - 0.165}] [expr {$xt+0.085}] [expr {$RC(yvp) + 0.085}]
   C mcon $xt $RC(yvp)
-  set wc [g [expr {$xt + 0.125 + 0.30}]]
+  set wc [rc_wc $xend]
   R nwell 0 [expr {$RC(yP0) - 0.18}] $wc $RC(hc)
-  R m1 0 0 $wc 0.30
-  R m1 0 [expr {$RC(yvp) - 0.15}] $wc [expr {$RC(yvp) + 0.15}]
+  set ::RNET VGND; R m1 0 0 $wc 0.30
+  set ::RNET VPWR; R m1 0 [expr {$RC(yvp) - 0.15}] $wc [expr {$RC(yvp) + 0.15}]
+  set ::RREC 0
+  foreach sh $::RSH { if {[lindex $sh 4] eq "?"} { error "$name: a met1 shape without a net ($sh)" } }
+  set CELLS($name,m1) $::RSH
   rcpin VPWR [expr {$wc - 0.13}] $RC(yvp) inout
   rcpin VGND [expr {$wc - 0.13}] $RC(yvg) inout
   set CELLS($name,pins) {}
@@ -580,7 +594,7 @@ proc cell_done {name xend pins} {
     rcpin $p $x $y $cls
     lappend CELLS($name,pins) [list $p $side [g [expr {$y - $RC(y1)}]]]
   }
-  array set CELLS [list $name,W $wc $name,H [g $RC(hc)] $name,y1 $RC(y1) $name,yvp $RC(yvp)]
+  array set CELLS [list $name,W $wc $name,H [g $RC(hc)] $name,y1 $RC(y1) $name,yvp $RC(yvp) $name,hc $RC(hc) $name,yP0 $RC(yP0)]
   return [finish_cell $name $wc $RC(hc)]
 }
 # ---- ckbuf: A -> INV -> CKN -> INV (fingers no wider than 0.84) -> CK
@@ -597,14 +611,14 @@ proc draw_ckbuf {} {
   gcon [dict get $b cx,0] [dict get $b cx,0] [lindex [dict get $b g,[expr {2*$nf-1}]] 1]
   R li [expr {[dict get $a cx,2] - 0.085}] [expr {$y1 - 0.085}] [expr {[dict get $b cx,0] + 0.085}] [expr {$y1 + 0.085}]
   # A: met1 pad on the contact, line to the left edge
-  mcon [dict get $a cx,0] $y1 x; m1h 0 [dict get $a cx,0] $y1
+  set ::RNET A; mcon [dict get $a cx,0] $y1 x; m1h 0 [dict get $a cx,0] $y1
   # CKN: li pin on stage 1's output
   lay::pin CKN li [expr {[dict get $a cx,2] - 0.07}] [expr {$y1 - 0.07}] [expr {[dict get $a cx,2] + 0.07}] [expr {$y1 + 0.07}] [pidx ckbuf CKN] output signal
   set xe [dict get $b x1]
-  set wc [expr {$xe + 0.27 + 0.25 + 0.30}]
+  set wc [rc_wc $xe]
   set ds {}; for {set i 2} {$i <= 2*$nf} {incr i 4} { lappend ds [dict get $b cx,$i] }
   foreach x $ds { C mcon $x $y3 }
-  R m1 [expr {[lindex $ds 0] - 0.16}] [expr {$y3 - 0.13}] $wc [expr {$y3 + 0.13}]
+  set ::RNET CK; R m1 [expr {[lindex $ds 0] - 0.16}] [expr {$y3 - 0.13}] $wc [expr {$y3 + 0.13}]
   return [cell_done ckbuf $xe [list [list A L $y1 input] [list CK R $y3 output]]]
 }
 # ---- drvdly: the delay element dly, its inverters in a row (the driver in fingers no wider than 0.84)
@@ -629,12 +643,12 @@ proc draw_drvdly {} {
     incr k
   }
   set a [lindex $is 0]; set b [lindex $is end]
-  mcon [dict get $a cx,0] $y1 x; m1h 0 [dict get $a cx,0] $y1
+  set ::RNET A; mcon [dict get $a cx,0] $y1 x; m1h 0 [dict get $a cx,0] $y1
   set xe [dict get $b x1]
-  set wc [expr {$xe + 0.27 + 0.25 + 0.30}]
+  set wc [rc_wc $xe]
   set ds {}; for {set i 2} {$i <= 2*$nf} {incr i 4} { lappend ds [dict get $b cx,$i] }
   foreach x $ds { C mcon $x $y3 }
-  R m1 [expr {[lindex $ds 0] - 0.16}] [expr {$y3 - 0.13}] $wc [expr {$y3 + 0.13}]
+  set ::RNET Y; R m1 [expr {[lindex $ds 0] - 0.16}] [expr {$y3 - 0.13}] $wc [expr {$y3 + 0.13}]
   return [cell_done drvdly $xe [list [list A L $y1 input] [list Y R $y3 output]]]
 }
 # ---- pagate: NAND2 (N: PACN | PA | n1 | CK | VGND; P: VPWR | PA | PACN | CK | VPWR) + INV.
@@ -661,17 +675,17 @@ proc draw_pagate {} {
   R li [expr {$c1 - 0.085}] [expr {$nhi - 0.085}] [expr {$c1 + 0.085}] [expr {max($pla, $yph + 0.085)}]
   # PACN met1: P middle contact (y1+0.8) -> over to the inverter's gate contact
   if {$yph + 0.085 > $plb + 1e-9} { error "pagate: the PACN mcon at $yph is off the P contact's li" }
-  mcon $c1 $yph x; mcon $ci $y1 x
+  set ::RNET PACN; mcon $c1 $yph x; mcon $ci $y1 x
   m1h $c1 $ci $yph; m1v $ci $y1 $yph
   # PA: left edge at y1; CK: down to y1-0.4 and out to the right edge
-  mcon $c0 $y1 x; m1h 0 $c0 $y1
-  mcon $c2 $y1 x; m1v $c2 $y1 $yne
+  set ::RNET PA; mcon $c0 $y1 x; m1h 0 $c0 $y1
+  set ::RNET CK; mcon $c2 $y1 x; m1v $c2 $y1 $yne
   set xe [dict get $b x1]
-  set wc [expr {$xe + 0.27 + 0.25 + 0.30}]
+  set wc [rc_wc $xe]
   m1h $c2 $wc $yne
   set ds {}; for {set i 2} {$i <= 2*$nf} {incr i 4} { lappend ds [dict get $b cx,$i] }
   foreach x $ds { C mcon $x $y3 }
-  R m1 [expr {[lindex $ds 0] - 0.16}] [expr {$y3 - 0.13}] $wc [expr {$y3 + 0.13}]
+  set ::RNET PAC; R m1 [expr {[lindex $ds 0] - 0.16}] [expr {$y3 - 0.13}] $wc [expr {$y3 + 0.13}]
   return [cell_done pagate $xe [list [list PA L $y1 input] [list CK R $yne input] [list PAC R $y3 output]]]
 }
 # ---- halfclk: NOR2 (N: VGND | A | PCKN | B | VGND; P: VPWR | A | pn | B | PCKN) + INV.
@@ -697,16 +711,16 @@ proc draw_halfclk {} {
   R li [expr {$c1 - 0.085}] [min $nla [expr {$yne - 0.085}]] [expr {$c1 + 0.085}] [expr {$pc0 + 0.085}]
   R li [expr {$c1 - 0.085}] [expr {$pc0 - 0.085}] [expr {$c2 + 0.085}] [expr {$pc0 + 0.085}]
   # PCKN met1 at y1-0.4: left edge -> N middle contact -> inverter's gate contact
-  mcon $c1 $yne x; mcon $ci $y1 x
+  set ::RNET PCKN; mcon $c1 $yne x; mcon $ci $y1 x
   m1h 0 $ci $yne; m1v $ci $yne $y1
   # A: left edge at y1; B: up to y1+0.8 and out to the left edge
-  mcon $c0 $y1 x; m1h 0 $c0 $y1
-  mcon $c2 $y1 x; m1v $c2 $y1 $yph; m1h 0 $c2 $yph
+  set ::RNET A; mcon $c0 $y1 x; m1h 0 $c0 $y1
+  set ::RNET B; mcon $c2 $y1 x; m1v $c2 $y1 $yph; m1h 0 $c2 $yph
   set xe [dict get $b x1]
-  set wc [expr {$xe + 0.27 + 0.25 + 0.30}]
+  set wc [rc_wc $xe]
   set ds {}; for {set i 2} {$i <= 2*$nf} {incr i 4} { lappend ds [dict get $b cx,$i] }
   foreach x $ds { C mcon $x $y3 }
-  R m1 [expr {[lindex $ds 0] - 0.16}] [expr {$y3 - 0.13}] $wc [expr {$y3 + 0.13}]
+  set ::RNET PCK; R m1 [expr {[lindex $ds 0] - 0.16}] [expr {$y3 - 0.13}] $wc [expr {$y3 + 0.13}]
   return [cell_done halfclk $xe [list [list A L $y1 input] [list B L $yph input] [list PCKN L $yne output] [list PCK R $y3 output]]]
 }
 # ---- gblpre: NAND3 (N: PREN | CK | n1 | PCKNA | n2 | PCKNB | VGND; P: VPWR | CK | PREN | PCKNA | VPWR |
@@ -735,13 +749,13 @@ proc draw_gblpre {} {
   lassign [dict get $a ct,1,6] qla qlb
   R li [expr {$c3 - 0.085}] [min $qla [expr {$y3 - 0.085}]] [expr {$c3 + 0.085}] $qla
   set xe [dict get $a x1]
-  set wc [expr {$xe + 0.27 + 0.25 + 0.30}]
+  set wc [rc_wc $xe]
   foreach x [list $c1 $c3] { C mcon $x $y3 }
-  R m1 [expr {$c1 - 0.16}] [expr {$y3 - 0.13}] $wc [expr {$y3 + 0.13}]
+  set ::RNET PREN; R m1 [expr {$c1 - 0.16}] [expr {$y3 - 0.13}] $wc [expr {$y3 + 0.13}]
   # inputs
-  mcon $c0 $y1 x; m1h 0 $c0 $y1
-  mcon $xa $y1 x; m1v $xa $y1 $yne; m1h 0 $xa $yne
-  mcon $c3 $y1 x; m1v $c3 $y1 $yne2; m1h 0 $c3 $yne2
+  set ::RNET CK; mcon $c0 $y1 x; m1h 0 $c0 $y1
+  set ::RNET PCKNA; mcon $xa $y1 x; m1v $xa $y1 $yne; m1h 0 $xa $yne
+  set ::RNET PCKNB; mcon $c3 $y1 x; m1v $c3 $y1 $yne2; m1h 0 $c3 $yne2
   return [cell_done gblpre $xe [list [list CK L $y1 input] [list PCKNA L $yne input] [list PCKNB L $yne2 input] [list PREN R $y3 output]]]
 }
 
@@ -749,25 +763,29 @@ proc draw_gblpre {} {
 # ================================================================== the column
 set P 0.35                                 ;# track grid pitch (pins on x = gx0 + k*P, gx0 set below)
 set gx0 0.20
-set STRIPNETS {CK0 CKB0 CKD0 CK1 CKB1 CKD1}
+# the strip nets: met1 stubs at x = XD to the periphery strip's lines (colstrip), per read port
+set STRIPNETS {PREN0 PCK0A PCK0B CKD0A CKD0B PREN1 PCK1A PCK1B CKD1A CKD1B}
 # ---- strip geometry from the periphery (or a placeholder)
 proc load_pgeom {} {
   global outd env STRIPNETS PG
   set f [expr {[info exists env(DRVCOL_PGEOM)] ? $env(DRVCOL_PGEOM) : "$outd/periph.geom.tcl"}]
   array set pgeom {}
   if {[file readable $f]} { source $f }
-  if {[info exists pgeom(colstrip,H)]} {
+  set miss {}
+  foreach n $STRIPNETS { if {![info exists pgeom(colstrip,$n)]} { lappend miss $n } }
+  if {[info exists pgeom(colstrip,H)] && ![llength $miss]} {
     set PG(src) $f
     set PG(H) $pgeom(colstrip,H)
     foreach n $STRIPNETS {
-      if {![info exists pgeom(colstrip,$n)]} { error "$f: pgeom(colstrip,$n) missing" }
       set PG($n) [lindex $pgeom(colstrip,$n) 0]
       set PG($n,w) 0.20
       foreach k [list colstrip,$n,w colstrip,clkw colstrip,w] { if {[info exists pgeom($k)]} { set PG($n,w) $pgeom($k); break } }
     }
   } else {
+    # placeholder strip until the periphery has the new lines: Hs = 28, lines 1.0 .. 10.0 um up
+    if {[info exists pgeom(colstrip,H)]} { puts "WARNING: $f has no colstrip line for [join $miss {, }]: placeholder strip" }
     set PG(src) placeholder
-    set PG(H) 30.0
+    set PG(H) 28.0
     set i 0
     foreach n $STRIPNETS { set PG($n) [expr {1.0 + $i}]; set PG($n,w) 0.20; incr i }
   }
@@ -786,107 +804,93 @@ proc hline {layer x1 x2 y w} { R $layer [min $x1 $x2] [expr {$y - $w/2.0}] [max 
 proc vline {layer x y1 y2 w} { R $layer [expr {$x - $w/2.0}] [min $y1 $y2] [expr {$x + $w/2.0}] [max $y1 $y2] }
 proc gridpt {x} { global P gx0; return [expr {abs(($x - $gx0)/$P - round(($x - $gx0)/$P)) < 1e-6}] }
 proc gceil {x} { global P gx0; return [expr {$gx0 + ceil(($x - $gx0)/$P - 1e-6)*$P}] }
+proc inlist {l x} { foreach v $l { if {abs($v - $x) < 1e-6} { return 1 } }; return 0 }
+
+# ---- the track columns of a region, left to right: {name lower upper} = the net of the column's met2
+# track in the lower array (words NH..NW-1) and in the upper array (words 0..NH-1), "" where it has none.
+# Read region (32 words): PAC3 PAC2 PA3 PA2 (lower only; the PAC3 and PAC2 columns carry PAC1 and PAC0
+# in the upper array), PA0 PA1 (through), PB0..7. Write region: WCK (through) PA2 PA3 (lower only) PA0
+# PA1 (through) PB0..7. 16 words: PAC1 PA1 | PA0 | PB (PAC0 above in PAC1's column); WCK PA1 PA0 PB.
+proc region_cols {r} {
+  global NW
+  set NPA [expr {$NW/8}]; set half [expr {$NW/2}]
+  set up {}; set lo {}
+  for {set g 0} {$g < $NPA} {incr g} { if {$g*8 < $half} { lappend up $g } else { lappend lo $g } }
+  set pb {}; for {set i 0} {$i < 8} {incr i} { lappend pb [list PB$i PB$i PB$i] }
+  if {$r eq "B"} {
+    set c [list {WCK WCK WCK}]
+    foreach g $lo { lappend c [list PA$g PA$g ""] }
+    foreach g $up { lappend c [list PA$g PA$g PA$g] }
+    return [concat $c $pb]
+  }
+  set c {}
+  set ups $up
+  foreach g [lsort -integer -decreasing $lo] {
+    set u ""
+    if {[llength $ups]} { set u PAC[lindex $ups end]; set ups [lrange $ups 0 end-1] }
+    lappend c [list PAC$g PAC$g $u]
+  }
+  if {[llength $ups]} { error "read region: more upper PA groups than free columns" }
+  foreach g [lsort -integer -decreasing $lo] { lappend c [list PA$g PA$g ""] }
+  foreach g $up { lappend c [list PA$g PA$g PA$g] }
+  return [concat $c $pb]
+}
+# stub height class of a column (adjacent columns of two regions take their stubs at different heights)
+proc lev {n} { return [expr {[string match PA?* $n] && ![string match PAC* $n] ? 1 : ([string match PB* $n] ? 2 : 3)}] }
 
 proc build_drvcol {} {
-  global NW H Ys Hs P gx0 RG IV PG STRIPNETS geom TX TAPS RY DG outd netd
+  global NW H Ys Hs P gx0 RG PG STRIPNETS geom TX TAPS RY DG outd netd COL COLS ST OX XDv
   set half [expr {$NW/2}]
-  set NPA [expr {$NW/8}]
   set Ys [expr {$half*$H}]
   set Hs $PG(H)
   set ytop [expr {$Ys + $Hs + $half*$H}]
-  # lower-only PA lines: the octants of the lower array (words half..NW-1)
-  set palow {}; set paup {}
-  for {set k 0} {$k < $NPA} {incr k} { if {$k*8 >= $half} { lappend palow PA$k } else { lappend paup PA$k } }
   # ---------------------------------------------------------------- regions and tracks
-  array set PFX {A R1 B W C R0}; array set CKN {A CK1 B WCK C CK0}; array set OUT {A RS1 B WWL C RS0}
-  set sigs [concat CK $palow $paup PB0 PB1 PB2 PB3 PB4 PB5 PB6 PB7]
+  array set PFX {A R1 B W C R0}; array set OUTN {A RS1 B WWL C RS0}
   # A's output jogs at its left edge (x = ox_A - 0.125, 0.07 inside the column), left of its pads; the
   # grid origin puts A's VGND stack on the grid at the smallest ox_A
   set ox_min 0.195
   set gx0 [expr {fmod($ox_min + $RG(xvg), $P)}]
   set tmin $gx0
-  proc lev {n} { return [expr {[string match PA* $n] ? 1 : ([string match PB* $n] ? 2 : 3)}] }
   set rl {A B C}
   for {set ri 0} {$ri < 3} {incr ri} {
     set r [lindex $rl $ri]
     foreach k [array names TX $r,*] { unset TX($k) }
-    # cell origin: smallest ox >= ox_min with the VGND stack on the grid
     set ox [expr {[gceil [expr {$ox_min + $RG(xvg)}]] - $RG(xvg)}]
     set OX($r) $ox
     set ST($r,VGND) [expr {$ox + $RG(xvg)}]; set ST($r,VPWR) [expr {$ox + $RG(xvp)}]
     if {![gridpt $ST($r,VPWR)]} { error "VPWR stack off the grid" }
     if {$r eq "A"} { set XJ(A) [expr {$ox - 0.125}]; set tmin [max $tmin [expr {$XJ(A) + 0.37}]] }
     set x [gceil [max $tmin [expr {$ox + 0.08}]]]
-    set pts {}
-    while {[llength $pts] < [llength $sigs]} {
-      if {abs($x - $ST($r,VGND)) > 1e-6 && abs($x - $ST($r,VPWR)) > 1e-6} { lappend pts $x }
+    set COLS($r) [region_cols $r]
+    foreach c $COLS($r) {
+      while {abs($x - $ST($r,VGND)) < 1e-6 || abs($x - $ST($r,VPWR)) < 1e-6} { set x [expr {$x + $P}] }
+      set TX($r,[lindex $c 0]) $x
       set x [expr {$x + $P}]
     }
-    # landing pair: the first lower-only PA column next to the CK column, both 0.63 from the stacks. A
-    # clock's met3 line comes up over the CK column (which has no bottom pin), steps over in the strip
-    # and lands (via2/via1) in the PA column, free there; then the others in order
-    set free $pts
-    foreach p $free {
-      set q [expr {$p + $P}]
-      if {![inlist $free $q]} continue
-      set okk 1
-      foreach x [list $p $q] { if {abs($x - $ST($r,VGND)) < 0.63 || abs($x - $ST($r,VPWR)) < 0.63} { set okk 0 } }
-      if {$okk && [llength $palow]} {
-        set TX($r,[lindex $palow 0]) $p; set TX($r,CK) $q
-        set free [lmap v $free {if {abs($v - $p) < 1e-6 || abs($v - $q) < 1e-6} continue; set v}]
-        break
-      }
+    set first [lindex $COLS($r) 0 0]; set lastn [lindex $COLS($r) end 0]
+    # B after A, C after B: the boundary tracks one grid step apart only when they take their stubs at
+    # different heights (else one step more)
+    if {$r ne "A" && [lev $first] == [lev $LASTN([lindex $rl [expr {$ri-1}]])] && ![info exists bumped($r)]} {
+      set bumped($r) 1; set tmin [expr {$tmin + $P}]; incr ri -1; continue
     }
-    foreach n $sigs {
-      if {[info exists TX($r,$n)]} continue
-      set TX($r,$n) [lindex $free 0]; set free [lrange $free 1 end]
-    }
-    foreach n $sigs { set TAPS($r,$n) {} }
-    set used [lmap n $sigs {set TX($r,$n)}]
-    # B after A, C after B: tracks one grid step apart across the boundary only when the two boundary
-    # tracks take their stubs at different heights (else one step more)
-    if {$r ne "A"} {
-      set nf [lindex $sigs [lsearch -exact $used [min {*}$used]]]
-      if {[lev $nf] == [lev $LASTN([lindex $rl [expr {$ri-1}]])] && ![info exists bumped($r)]} {
-        set bumped($r) 1; set tmin [expr {$tmin + $P}]; incr ri -1; continue
-      }
-    }
-    set last [max {*}$used]
-    set LASTN($r) [lindex $sigs [lsearch -exact $used $last]]
-    set gr [expr {$last + 0.16}]
-    # next region
-    set ox_min [expr {$ox + $RG(xw1) + 0.34 - $RG(xn0)}]
-    # next region's pads 0.14 from this one's last via pad; its tracks from the next grid point
-    set ox_min [max $ox_min [expr {$last + 0.215}]]
+    set last $TX($r,$lastn)
+    set LASTN($r) $lastn; set LAST($r) $last
+    set ox_min [max [expr {$ox + $RG(xw1) + 0.34 - $RG(xn0)}] [expr {$last + 0.215}]]
     set tmin [expr {$last + $P - 0.01}]
-    set LAST($r) $last
+    # the column of each net in each half
+    foreach c $COLS($r) {
+      lassign $c nm lo up
+      if {$lo ne ""} { set COL($r,lo,$lo) $nm }
+      if {$up ne ""} { set COL($r,up,$up) $nm }
+    }
   }
   set XJ(B) [expr {$OX(B) + $RG(xrs2) + 0.25}]
   if {$XJ(B) + 0.21 > $OX(C) + $RG(xrs1) - 1e-9} { error "no room for B's output jog" }
-  # ---------------------------------------------------------------- output zone
+  # ---------------------------------------------------------------- output zone, strip width
   set xc [max [expr {$LAST(C) + 0.37}] [expr {$ST(C,VPWR) + 0.44}] [expr {$OX(C) + $RG(xrs2) + 0.3}]]
-  # RCLK landings: each region's landing pair (lower-only PA column, CK column)
-  set land {}; array unset RX
-  foreach r {A B C} {
-    set n [lindex $palow 0]
-    if {$n ne "" && [info exists TX($r,$n)] && abs($TX($r,CK) - $TX($r,$n) - $P) < 1e-6} {
-      set ok3 1
-      foreach rr {A B C} { foreach k {VGND VPWR} { if {abs($TX($r,$n) - $ST($rr,$k)) < 0.63 || abs($TX($r,CK) - $ST($rr,$k)) < 0.63} { set ok3 0 } } }
-      if {$ok3} { lappend land $TX($r,$n); set RX($TX($r,$n)) $TX($r,CK) }
-    }
-  }
-  if {[llength $land] < 3} { error "only [llength $land] columns for the three RCLK landings" }
-  # extra free strip columns (spines) when region C's columns and the zone's two do not suffice
-  set nspine_need 5
-  set cand [list $ST(C,VGND) $ST(C,VPWR)]
-  foreach n $palow { if {![inlist $land $TX(C,$n)]} { lappend cand $TX(C,$n) } }
-  set nextra [max 0 [expr {$nspine_need - [llength $cand] - 2}]]
-  set zx {}
-  for {set i 0} {$i < $nextra} {incr i} { lappend zx $xc; set xc [expr {$xc + $P}] }
   set xab [expr {$xc + 0.43}]
-  # (0.44: the zone's met2 stays 0.14 from the strip cells' VGND met2 rail on the columns' left edge,
-  # 0.165 wide around x = XD)
-  set XD [expr {ceil(($xab + 0.44)/0.01 - 1e-6)*0.01}]
+  set XD [strip_plan [expr {$xab + 0.44}]]
+  set XDv $XD
   # row-frame heights of the three output lines
   set ylo [min [expr {$RG(g1) - 0.13 - 0.14 - 0.07}] [expr {$geom(y_rs1) + 0.06}]]
   if {abs($geom(y_rs1) - $ylo) > 0.06 + 1e-9} { error "A's output line ($ylo) too far from RS1 ($geom(y_rs1))" }
@@ -895,19 +899,24 @@ proc build_drvcol {} {
   set ymid [g [expr {($ymid_lo + $ymid_hi)/2.0}]]
   set yrs $RG(yrs)
   # ---------------------------------------------------------------- rows
+  foreach k [array names TAPS] { unset TAPS($k) }
   for {set w 0} {$w < $NW} {incr w} {
     lassign [rowpos $w] RY(yb) RY(m)
+    set hf [expr {$w < $half ? "up" : "lo"}]
     set orient [expr {$RY(m) ? "v" : "0"}]
     set yo [expr {$RY(m) ? $RY(yb) + $H : $RY(yb)}]
-    set pa PA[expr {$w >> 3}]; set pb PB[expr {$w & 7}]
+    set gr [expr {$w >> 3}]
     foreach r {A B C} {
       getcell rowdrv $orient child 0 0 parent [g $OX($r)]um [g $yo]um
-      foreach {in tn} [list PA $pa PB $pb CK CK] {
+      # a read row's clock input is its group's clock-gated PA line, a write row's the write clock
+      set ckn [expr {$r eq "B" ? "WCK" : "PAC$gr"}]
+      foreach {in n} [list PA PA$gr PB PB[expr {$w & 7}] CK $ckn] {
+        set cn $COL($r,$hf,$n)
         set xp [expr {$OX($r) + $RG(x$in)}]; set yy [Yr $RG(y$in)]
-        set xt $TX($r,$tn)
+        set xt $TX($r,$cn)
         hline m1 $xp $xt $yy 0.26
         via1 $xt $yy x y
-        lappend TAPS($r,$tn) $yy
+        lappend TAPS($r,$cn,$hf) $yy
       }
       # RS bar extension (0.14) from the cell's bar: C right to the zone, B right to its jog, A left to its jog
       if {$r eq "A"} { hline m1 [expr {$XJ(A) - 0.07}] [expr {$OX(A) + $RG(xrs1) + 0.1}] [Yr $yrs] 0.14 } \
@@ -937,20 +946,39 @@ proc build_drvcol {} {
     }
   }
   # ---------------------------------------------------------------- strip
-  build_strip [array get OX] [array get ST] [array get LAST] $palow $paup $xc $xab $XD $zx $land [array get RX]
+  build_strip [array get PFX] $XD
   # ---------------------------------------------------------------- tracks (met2) and bottom pins
+  # a track runs over its taps (0.16 past the outermost); a net that continues in the strip runs to the
+  # strip router's first / last row; a through net (the same net above and below) runs across
   foreach r {A B C} {
-    foreach n $sigs {
-      set ys $TAPS($r,$n)
-      set pinned [string match PA* $n]
-      if {[string match PB* $n]} { set pinned 1 }
-      set y0 [expr {$pinned ? 0.0 : [min {*}$ys] - 0.16}]
-      set y1 [expr {[max {*}$ys] + 0.16}]
-      vline m2 $TX($r,$n) $y0 $y1 0.14
+    foreach c $COLS($r) {
+      lassign $c nm lo up
+      set x $TX($r,$nm)
+      set pinned [expr {[regexp {^P[AB]\d} $lo]}]
+      foreach hf {lo up} {
+        set n [expr {$hf eq "lo" ? $lo : $up}]
+        if {$n eq ""} continue
+        set ys [expr {[info exists TAPS($r,$nm,$hf)] ? $TAPS($r,$nm,$hf) : {}}]
+        if {$hf eq "lo"} {
+          set y0 [expr {$pinned ? 0.0 : [min {*}$ys] - 0.16}]
+          if {$lo eq $up} {
+            set y1 [expr {[max {*}$TAPS($r,$nm,up)] + 0.16}]
+          } elseif {[strip_enters $r $lo lo]} {
+            set y1 $::SR(ylo)
+          } else {
+            set y1 [expr {[max {*}$ys] + 0.16}]
+          }
+        } else {
+          if {$lo eq $up} continue
+          set y1 [expr {[max {*}$ys] + 0.16}]
+          set y0 [expr {[strip_enters $r $up up] ? $::SR(yhi) : [min {*}$ys] - 0.16}]
+        }
+        vline m2 $x $y0 $y1 0.14
+      }
       if {$pinned} {
-        set pn $PFX($r)_$n
-        lay::pin $pn m2 [expr {$TX($r,$n) - 0.07}] 0 [expr {$TX($r,$n) + 0.07}] 0.14 [portidx $pn] input signal
-        set DG(pin,$pn) [g $TX($r,$n)]
+        set pn $PFX($r)_$lo
+        lay::pin $pn m2 [expr {$x - 0.07}] 0 [expr {$x + 0.07}] 0.14 [portidx $pn] input signal
+        set DG(pin,$pn) [g $x]
       }
     }
   }
@@ -971,290 +999,525 @@ proc build_drvcol {} {
     ylo [g $ylo] ymid [g $ymid] yrs [g $yrs] pgeom_src $PG(src)]
   foreach r {A B C} {
     set DG(ox,$r) [g $OX($r)]; set DG(port,$r) $PFX($r)
-    foreach n $sigs { set DG(track,$PFX($r)_$n) [g $TX($r,$n)] }
+    foreach c $COLS($r) {
+      lassign $c nm lo up
+      set DG(track,$PFX($r)_$nm) [g $TX($r,$nm)]
+      if {$up ne "" && $up ne $lo} { set DG(track,$PFX($r)_$up) [g $TX($r,$nm)] }
+    }
   }
   foreach k {xPA yPA xPB yPB xCK yCK xvg xvp} { set DG(rowdrv,$k) [g $RG($k)] }
   return $XD
 }
+# does net n of region r's half hf continue into the strip (to the strip router)?
+proc strip_enters {r n hf} {
+  if {$r eq "B"} { return [expr {$n eq "WCK"}] }
+  return [expr {[string match PA* $n]}]
+}
+# ================================================================== the strip section
+# Between the arrays (y = Ys .. Ys + Hs) drvcol holds the clocking of the ports (netlist/drivers.sp):
+# per read port its clock buffer (ckbuf), the clock-gated PA lines (pagate, one per PA group), the two
+# LBL-half precharge clocks (halfclk), the GBL precharge-pulse gate (gblpre) and the two delay elements
+# (drvdly); the write port's clock buffer. The cells sit in horizontal bands (strip_bands), port 1's on
+# the left (near region A's PA/PAC tracks), port 0's on the right (region C), under the met2 tracks that
+# cross the strip; every cell is placed with its left edge on a slot boundary of the router grid and its
+# pin rows on router rows. Everything between them is wired by a grid router (sr_*):
+#   met1 on rows y = Ys + SRY0 + j*RCQ (0.40 apart), met2 on the track columns x = gx0 + k*P, via1 at
+#   their crossings. A slot (row j, column k) of met1 covers x_k +- P/2 and is drawn as a 0.14 line (0.26
+#   at a via or where it joins a pin); a met2 slot covers y_j +- RCQ/2. Slots of two nets on one row /
+#   column keep a free slot between them; two vias keep one free column or row between them in both
+#   directions. Every fixed shape (cells' met1, rails and their via stacks, the supply bars, the tracks
+#   crossing the strip, the track ends, the clock landings, the stubs) marks the slots it overlaps as its
+#   net's and blocks the slots within 0.14 of it (a slot that only touches a shape end-on is its net's).
+#   Nets are routed one connection at a time (Dijkstra from the net's tree to the next pin).
+# Fixed parts: the tracks that cross the strip (PB, the through PA lines, WCK) run straight across; the
+# PA/PAC tracks that end in the strip (lower-only PA lines up to it, lower PAC lines down from it, upper
+# PAC lines up from it) stop at the router's first / last row, where the router meets them; RCLK0/RCLK1/
+# WCLK come up from their bottom pins on met3 (over a pinless column of their region: a lower PAC line or
+# WCK) to a via2 landing at the height of their clock buffer's input; each strip net has a met1 stub from
+# x_stub0 (right of every cell, left of the spine columns) to x = XD at the periphery's height, which the
+# router reaches on a row that overlaps it; every cell's VGND/VPWR rail reaches a met3 strap of its net
+# (via1 + via2 stack, the rail extended over the gap when no strap of the net crosses the cell); two
+# met1 bars (VGND at the strip bottom, VPWR at its top) tie the straps of each net.
+set SRY0 1.10                   ;# first router row above the strip bottom (0.14 clear of the VGND bar's via stacks)
 
-# ---- strip: clock buffers and delay elements, stacked in y between the arrays, under the tracks.
-# Each cell's pins leave on met1 inside the cell's own band: ckbuf A to the left (its RCLK landing:
-# met3 line from the bottom pin -> via2 -> via1 in a met2 column that is free in the strip), ckbuf CK
-# and drvdly A to the port's CK track; CKB0/CKB1/CKD0/CKD1/CK1 to met2 "spines" in free columns at the
-# right (region C's stack and lower-only PA columns, the output zone), which run to the periphery's
-# line heights and end in the met1 stubs to x = XD; CK0 leaves its own track (region C) directly.
-proc m1box {lst x1 y1 x2 y2 net} { upvar $lst L; lappend L [list [min $x1 $x2] [min $y1 $y2] [max $x1 $x2] [max $y1 $y2] $net] }
-proc m1conflicts {shapes} {
-  # pairs of met1 boxes of different nets closer than 0.14 (Manhattan)
-  set bad {}
-  set n [llength $shapes]
-  for {set i 0} {$i < $n} {incr i} {
-    lassign [lindex $shapes $i] a1 b1 a2 b2 na
-    for {set j [expr {$i+1}]} {$j < $n} {incr j} {
-      lassign [lindex $shapes $j] c1 d1 c2 d2 nb
-      if {$na eq $nb} continue
-      set dx [max [expr {$c1 - $a2}] [expr {$a1 - $c2}]]; set dy [max [expr {$d1 - $b2}] [expr {$b1 - $d2}]]
-      if {$dx < 0.14 - 1e-6 && $dy < 0.14 - 1e-6} { lappend bad [list $na $nb] }
-    }
+# ---- the cell bands: {row of y1 (0 = first router row), orientation, cells left to right}; a cell is
+# an instance name or "+N" (N free slots). Port 1 (region A) on the left, port 0 (region C) on the right.
+proc strip_bands {} {
+  global NW
+  set NPA [expr {$NW/8}]
+  set g [expr {$NPA/2}]     ;# first lower PA group
+  if {$NPA == 4} {
+    return [list \
+      [list 3  0 [list XPGR1_2 XPGR1_3 +1 XPGR0_2 XPGR0_3]] \
+      [list 13 0 [list XHC1B XCKB1 +1 XHC0B XCKB0]] \
+      [list 22 0 [list XDLY1B XGP1 +1 XDLY0B XGP0]] \
+      [list 33 0 [list XDLY1A XCKBW +1 XDLY0A]] \
+      [list 42 0 [list XHC1A +4 XHC0A]] \
+      [list 52 0 [list XPGR1_0 XPGR1_1 +1 XPGR0_0 XPGR0_1]]]
   }
-  return $bad
+  return [list \
+    [list 3  0 [list XPGR1_1 XHC1B +1 XPGR0_1 XHC0B]] \
+    [list 13 0 [list XDLY1B XCKB1 +1 XDLY0B XCKB0]] \
+    [list 22 0 [list XDLY1A XGP1 +1 XDLY0A XGP0]] \
+    [list 33 0 [list XCKBW]] \
+    [list 42 0 [list XPGR1_0 XHC1A +1 XPGR0_0 XHC0A]]]
 }
-proc cx {cxo off} { lassign $cxo x0 x1 fl; return [expr {$fl ? $x1 - $off : $x0 + $off}] }
-proc inlist {l x} { foreach v $l { if {abs($v - $x) < 1e-6} { return 1 } }; return 0 }
-proc permutations {l} {
-  if {[llength $l] <= 1} { return [list $l] }
-  set r {}
-  foreach x $l { foreach p [permutations [lsearch -all -inline -exact -not $l $x]] { lappend r [concat [list $x] $p] } }
-  return $r
+# channel rows kept free between two bands (router rows between the upper rail of one band and the lower
+# rail of the next), and the rows kept free below the first band / above the last one
+set STRIPCH {2 2 2 2 2 2 2}
+set ENDROWS 4
+set NSPINE 4                    ;# router columns between the cells and x = XD (the stubs run over them)
+
+# strip instances: the macro schematic's instances that are not row drivers; cell, pin -> net
+proc strip_insts {} {
+  global SINST SUBOF PINS
+  array unset SINST
+  set names {}
+  foreach l [col_instances] {
+    set w [split $l]
+    set sub [lindex $w end]
+    if {$sub eq "rowdrv"} continue
+    set inst [lindex $w 0]
+    set cell [expr {$sub eq "dly" ? "drvdly" : $sub}]
+    set SINST($inst,cell) $cell
+    set m [dict create]
+    foreach pn $PINS($sub) net [lrange $w 1 end-1] { dict set m $pn $net }
+    set SINST($inst,nets) $m
+    lappend names $inst
+  }
+  return $names
 }
-proc build_strip {oxl stl lastl palow paup xc xab XD zx land rxl} {
-  global TX TAPS IV PG STRIPNETS Ys Hs DG P RG
-  array set OX $oxl; array set ST $stl; array set RX $rxl
-  foreach n $STRIPNETS { set YS($n) [expr {$Ys + $PG($n)}]; set WS($n) $PG($n,w) }
-  foreach n $STRIPNETS {
-    if {$PG($n) < 0.6 || $PG($n) > $Hs - 0.6} { error "strip line $n at $PG($n) is closer than 0.6 um to the strip edge" }
-  }
-  # spine columns: region C's stacks, its lower-only PA columns not used as landings, extra zone columns,
-  # the zone's two columns
-  set spc [concat $zx [list $ST(C,VGND) $ST(C,VPWR)]]
-  foreach n $palow { if {![inlist $land $TX(C,$n)]} { lappend spc $TX(C,$n) } }
-  lappend spc $xc $xab
-  set spc [lsort -real $spc]
-  set spn {CKB0 CKD0 CK1 CKB1 CKD1}
-  if {[llength $spc] < [llength $spn]} { error "strip: [llength $spc] free columns for [llength $spn] spines" }
-  # cells: name kind port
-  set cells {{ckbW ckbuf W} {ckb1 ckbuf 1} {dly1 drvdly 1} {ckb0 ckbuf 0} {dly0 drvdly 0}}
-  array set CKT [list 0 $TX(C,CK) 1 $TX(A,CK) W $TX(B,CK)]
-  # landings: the rightmost one serves WCLK, whose ckbuf may be mirrored in X (its A pin then on the
-  # right, towards the landing; its CKN, WCKB, has no line)
-  set land [lsort -real $land]
-  array set LND [list 1 [lindex $land 0] 0 [lindex $land 1] W [lindex $land 2]]
-  array set FL {0 0 1 0 W 0}
-  # margins: the rows' top-edge shapes reach 0.33 into the strip, nwells stay 1.27 apart
-  set ylo [expr {$Ys + 0.7}]; set yhi [expr {$Ys + $Hs - 1.65}]
-  set tot 0.0
-  foreach c $cells { set tot [expr {$tot + $IV([lindex $c 1],H)}] }
-  set slack [expr {$yhi - $ylo - $tot}]
-  if {$slack < 4*0.5} { error "strip: Hs = $Hs too small for the five cells stacked ([format %.2f $tot] um + gaps)" }
-  set gapu [expr {$slack / 4.0}]
-  # usable straps for the cells' rails (not spine columns)
-  set straps {}
-  foreach r {A B C} { foreach n {VGND VPWR} { if {![inlist $spc $ST($r,$n)]} { lappend straps [list $ST($r,$n) $n] } } }
-  # horizontal room for the cells: left of the spine columns and 0.6 from the column edge x = XD (the
-  # strip cells' taps and wells on the periphery's left edge)
-  set xcmax [expr {min([min {*}$spc] - 0.3, $XD - 0.6)}]
-  foreach p {0 1} {
-    set w $IV(drvdly,W)
-    set DX($p) [lsort -unique -real [list [max 0.25 [min [expr {$CKT($p) + 0.35}] [expr {$xcmax - $w}]]] 0.25]]
-    if {[lindex $DX($p) 0] + $w > $xcmax + 1e-6} { error "strip: no room for drvdly ($w um) left of x = $xcmax" }
-  }
-  foreach p {0 1 W} {
-    if {$LND($p) + 0.35 + $IV(ckbuf,W) > $xcmax + 1e-6} {
-      if {$p eq "W" && $LND($p) - 0.35 - $IV(ckbuf,W) >= 0.1} { set FL(W) 1; continue }
-      error "strip: ckbuf $p right of its landing ($LND($p)) would pass x = $xcmax"
+# cell extents relative to its pin-reference row y1 (orientation 0/h: y1; v/180: mirrored)
+proc cell_below {c o} { global CELLS; return [expr {$o in {v 180} ? $CELLS($c,hc) - $CELLS($c,y1) : $CELLS($c,y1)}] }
+proc cell_above {c o} { global CELLS; return [expr {$o in {v 180} ? $CELLS($c,y1) : $CELLS($c,hc) - $CELLS($c,y1)}] }
+# placement: PL(inst) = {cell orient x y} (lower left of the cell's box); returns {xright ytop}
+proc strip_place {} {
+  global PL SINST CELLS Ys Hs SRY0 RCQ P gx0 STRIPCH SRB
+  array unset PL
+  set insts [strip_insts]
+  set bands [strip_bands]
+  set used {}
+  set ytop_prev ""
+  set xr 0
+  set bi 0
+  foreach b $bands {
+    lassign $b row0 o cells
+    set below 0; set above 0
+    foreach c $cells { if {![string match +* $c]} { set below [max $below [cell_below $SINST($c,cell) $o]]; set above [max $above [cell_above $SINST($c,cell) $o]] } }
+    # the band's y1 row: its lowest bottom at least 0.84 above the strip bottom (VGND bar), or the
+    # previous band's top + the channel
+    set ch [lindex $STRIPCH $bi]
+    if {$ytop_prev eq ""} { set ymin [expr {$Ys + 0.84 + $below}] } else { set ymin [expr {$ytop_prev + 0.27 + $ch*$RCQ + 0.27 + $below - $RCQ + 0.001}] }
+    set row [expr {max($row0, int(ceil(($ymin - $Ys - $SRY0)/$RCQ - 1e-6)))}]
+    set y1 [expr {$Ys + $SRY0 + $row*$RCQ}]
+    set SRB($bi) [list $row $o]
+    set k 1
+    foreach c $cells {
+      if {[regexp {^\+(\d+)$} $c -> n]} { incr k $n; continue }
+      set cell $SINST($c,cell)
+      set x [expr {$gx0 + ($k - 0.5)*$P}]
+      set yb [expr {$y1 - [cell_below $cell $o]}]
+      set PL($c) [list $cell $o $x $yb]
+      lappend used $c
+      set k [expr {$k + int(round($CELLS($cell,W)/$P))}]
+      set xr [max $xr [expr {$x + $CELLS($cell,W)}]]
     }
+    set ytop_prev [expr {$y1 + $above}]
+    foreach c $cells {
+      if {[string match +* $c]} continue
+      set cell $SINST($c,cell)
+      set yb [lindex $PL($c) 3]
+      set nw [expr {$o in {v 180} ? $yb + $CELLS($cell,hc) - $CELLS($cell,yP0) + 0.18 : $yb + $CELLS($cell,hc)}]
+      set SRB(nwtop) [expr {$bi == 0 ? $nw : [max $SRB(nwtop) $nw]}]
+    }
+    incr bi
   }
-  set dxs {}; foreach a $DX(0) { foreach b $DX(1) { lappend dxs [list $a $b] } }
-  set best ""
-  set assigns [list [lrange $spc end-4 end] [lrange $spc 0 4]]
-  foreach sp [permutations [lrange $spc end-4 end]] { lappend assigns $sp }
-  set xsmin [min {*}$spc $CKT(0)]
-  foreach order [permutations $cells] {
-   foreach dxp $dxs {
-    # ---- shapes that do not depend on the spine assignment
-    set shapes {}; set draw {}; set pend {}
-    set y $ylo
-    foreach c $order {
-      lassign $c nm kind port
-      set h $IV($kind,H)
-      set yb [g $y]; set y [expr {$y + $h + $gapu}]
-      set fl [expr {$kind eq "ckbuf" && $FL($port)}]
-      if {$kind eq "ckbuf"} {
-        set xcell [expr {$fl ? $LND($port) - 0.35 - $IV(ckbuf,W) : $LND($port) + 0.35}]
-      } else { set xcell [lindex $dxp $port] }
-      set x1 [expr {$xcell + $IV($kind,W)}]
-      # cell x offset -> column x (mirrored cells count from the right end)
-      set cxo [list $xcell $x1 $fl]
-      m1box shapes $xcell $yb $x1 [expr {$yb + 0.30}] VGND
-      m1box shapes $xcell [expr {$yb + $IV($kind,yvp) - 0.15}] $x1 [expr {$yb + $IV($kind,yvp) + 0.15}] VPWR
-      set E [list nm $nm kind $kind port $port x $xcell y $yb x1 $x1 fl $fl]
-      if {$kind eq "ckbuf"} {
-        lassign $IV(ckbuf,A) ax ay; set ax [cx $cxo $ax]; set ay [expr {$yb + $ay}]
-        set L $LND($port)
-        m1box shapes [min [expr {$L - 0.16}] [expr {$ax - 0.13}]] [expr {$ay - 0.13}] [max [expr {$L + 0.16}] [expr {$ax + 0.13}]] [expr {$ay + 0.13}] RCLK$port
-        m1box shapes [expr {$ax - 0.13}] [expr {$ay - 0.16}] [expr {$ax + 0.13}] [expr {$ay + 0.16}] RCLK$port
-        lassign $IV(ckbuf,CKN) nx ny; set nx [cx $cxo $nx]; set ny [expr {$yb + $ny}]
-        set cknet [expr {$port eq "W" ? "WCKB" : "CKB$port"}]
-        set cknn [expr {$port eq "W" ? "WCK" : "CK$port"}]
-        m1box shapes [expr {$nx - 0.13}] [expr {$ny - 0.16}] [expr {$nx + 0.13}] [expr {$ny + 0.16}] $cknet
-        if {$port ne "W"} { lappend pend [list CKB$port $nx $ny 0.13] }
-        lassign $IV(ckbuf,CK) kx0 ky kx1; set kx0 [cx $cxo $kx0]; set kx1 [cx $cxo $kx1]; set ky [expr {$yb + $ky}]
-        if {$kx0 > $kx1} { lassign [list $kx1 $kx0] kx0 kx1 }
-        m1box shapes [min [expr {$kx0 - 0.16}] [expr {$CKT($port) - 0.16}]] [expr {$ky - 0.13}] [max [expr {$kx1 + 0.16}] [expr {$CKT($port) + 0.16}]] [expr {$ky + 0.13}] $cknn
-        if {$port eq "1"} { lappend pend [list CK1 $kx1 $ky 0.16] }
-        lappend E A [list $ax $ay] CKN [list $nx $ny] CK [list $kx0 $ky $kx1]
-      } else {
-        lassign $IV(drvdly,A) ax ay; set ax [expr {$xcell + $ax}]; set ay [expr {$yb + $ay}]
-        m1box shapes [expr {$ax - 0.13}] [expr {$ay - 0.16}] [expr {$ax + 0.13}] [expr {$ay + 0.16}] CK$port
-        m1box shapes [expr {min($ax, $CKT($port)) - 0.16}] [expr {$ay - 0.13}] [expr {max($ax, $CKT($port)) + 0.16}] [expr {$ay + 0.13}] CK$port
-        lassign $IV(drvdly,Y) yx0 yy yx1; set yx0 [expr {$xcell + $yx0}]; set yy [expr {$yb + $yy}]
-        m1box shapes [expr {$yx0 - 0.16}] [expr {$yy - 0.13}] [expr {$yx0 + 0.16}] [expr {$yy + 0.13}] CKD$port
-        lappend pend [list CKD$port $yx0 $yy 0.16]
-        lappend E A [list $ax $ay] Y [list $yx0 $yy]
-      }
-      # rail extensions to the nearest usable strap of each net
-      foreach n {VGND VPWR} yr [list [expr {$yb + 0.15}] [expr {$yb + $IV($kind,yvp)}]] {
-        set xs {}
-        foreach st $straps { lassign $st sx sn; if {$sn eq $n && $sx >= $xcell + 0.2 && $sx <= $x1 - 0.2} { lappend xs $sx } }
-        if {![llength $xs]} {
-          set bestd 1e9
-          foreach st $straps { lassign $st sx sn; if {$sn ne $n} continue
-            set d [expr {$sx < $xcell ? $xcell - $sx : $sx - $x1}]
-            if {$d < $bestd} { set bestd $d; set xs [list $sx] } }
-          m1box shapes [min $xcell [expr {[lindex $xs 0] - 0.2}]] [expr {$yr - 0.15}] [max $x1 [expr {[lindex $xs 0] + 0.2}]] [expr {$yr + 0.15}] $n
+  foreach i $insts { if {$i ni $used} { error "strip: instance $i not placed (strip_bands)" } }
+  foreach i $used { if {$i ni $insts} { error "strip: strip_bands places $i, which the schematic does not have" } }
+  return [list $xr $ytop_prev]
+}
+# x of the strip's right part: cells, then the spine columns and the stubs; returns XD (at least xmin)
+proc strip_plan {xmin} {
+  global SR P gx0 NSPINE Ys Hs STRIPCH RCQ SRB
+  lassign [strip_place] xr ytop
+  # the last band: its top (nwell) 1.6 below the upper array's rows, which reach 0.33 into the strip
+  # the last band: its top rail 0.14 from the VPWR bar, its nwell 1.27 from the upper array's (0.33 into
+  # the strip)
+  set need [expr {max($ytop + 0.84, $SRB(nwtop) + 1.6) - $Ys}]
+  if {$need > $Hs + 1e-6} { error "strip: Hs = $Hs too small for the driver column's strip section: it needs Hs >= [format %.2f $need] um" }
+  set SR(hsneed) $need
+  # stubs from a slot boundary 0.35 right of the cells
+  set ks [expr {int(ceil(($xr + 0.35 - $gx0)/$P + 0.5 - 1e-6))}]
+  set SR(xstub0) [expr {$gx0 + ($ks - 0.5)*$P}]
+  set SR(kspine) $ks
+  set XD [max $xmin [expr {$gx0 + ($ks + $NSPINE - 1)*$P + 0.45}]]
+  return [expr {ceil($XD/0.01 - 1e-6)*0.01}]
+}
+
+# ---------------------------------------------------------------- the router
+set VIACOST 3
+proc sr_get {a key} { upvar #0 $a A; return [expr {[info exists A($key)] ? $A($key) : ""}] }
+proc sr_x {k} { global SR P; return [expr {$SR(x0) + $k*$P}] }
+proc sr_y {j} { global SR RCQ; return [expr {$SR(y0) + $j*$RCQ}] }
+# a fixed shape: layer m1|m2, box, net, pin id (inst/pin, or "" when no router terminal)
+proc sr_shape {layer x1 y1 x2 y2 net {pid ""}} { global SRSH; lappend SRSH($layer) [list $x1 $y1 $x2 $y2 $net $pid] }
+# slot status from the fixed shapes: "" free, "s NET" its net's, "#" blocked; terminals' slot lists
+proc sr_mark {} {
+  global SR SRSH M1 M2 SRPIN P RCQ ORIG
+  array unset M1; array unset M2; array unset SRPIN; array unset ORIG
+  foreach layer {m1 m2} {
+    if {$layer eq "m1"} { set hx [expr {$P/2.0}]; set hy 0.13 } else { set hx 0.13; set hy [expr {$RCQ/2.0}] }
+    if {![info exists SRSH($layer)]} continue
+    foreach sh $SRSH($layer) {
+      lassign $sh x1 y1 x2 y2 net pid
+      set k1 [expr {int(ceil(($x1 - 0.14 - $hx - $SR(x0))/$P - 1e-6))}]; set k2 [expr {int(floor(($x2 + 0.14 + $hx - $SR(x0))/$P + 1e-6))}]
+      set j1 [expr {int(ceil(($y1 - 0.14 - $hy - $SR(y0))/$RCQ - 1e-6))}]; set j2 [expr {int(floor(($y2 + 0.14 + $hy - $SR(y0))/$RCQ + 1e-6))}]
+      for {set j [max 0 $j1]} {$j <= min($j2, $SR(nj)-1)} {incr j} {
+        set yc [sr_y $j]
+        set dy [max [expr {$yc - $hy - $y2}] [expr {$y1 - $yc - $hy}]]
+        for {set k [max 0 $k1]} {$k <= min($k2, $SR(nk)-1)} {incr k} {
+          set xc [sr_x $k]
+          set dx [max [expr {$xc - $hx - $x2}] [expr {$x1 - $xc - $hx}]]
+          if {$dx < -1e-6 && $dy < -1e-6} { set kind 1 } \
+          elseif {(abs($dx) <= 1e-6 && $dy < -1e-6) || (abs($dy) <= 1e-6 && $dx < -1e-6)} { set kind 1 } \
+          elseif {$dx < 0.14 - 1e-6 && $dy < 0.14 - 1e-6} { set kind 0 } \
+          else continue
+          set key [expr {$layer eq "m1" ? "$j,$k" : "$k,$j"}]
+          lappend SRK($layer,$key) [list $net $kind]
+          if {$kind && $pid ne ""} { lappend SRP($pid) [expr {$layer eq "m1" ? [list 1 $j $k] : [list 2 $k $j]}] }
         }
-        lappend E rail$n [list $yr $xs]
       }
-      lappend draw $E
-    }
-    set bad [m1conflicts $shapes]
-    if {[llength $bad]} { if {![info exists firstbad]} { set firstbad $bad }; continue }
-    # base shapes reaching the spine region (the only ones a spine line or a stub can meet)
-    set near {}
-    foreach b $shapes { if {[lindex $b 2] > $xsmin - 0.5} { lappend near $b } }
-    # ---- spine assignments: pin lines out to the spines, stubs from the spines to x = XD
-    foreach spx $assigns {
-      array unset SPX; foreach n $spn x $spx { set SPX($n) $x }
-      set SPX(CK0) $CKT(0)
-      set var {}
-      foreach pl $pend {
-        lassign $pl n xp yp hx
-        m1box var [min [expr {$xp - $hx}] [expr {$SPX($n) - 0.16}]] [expr {$yp - 0.13}] [max [expr {$xp + $hx}] [expr {$SPX($n) + 0.16}]] [expr {$yp + 0.13}] $n
-      }
-      foreach n $STRIPNETS {
-        m1box var [expr {$SPX($n) - 0.16}] [expr {$YS($n) - max(0.13, $WS($n)/2.0)}] $XD [expr {$YS($n) + max(0.13, $WS($n)/2.0)}] $n
-      }
-      if {[llength [m1conflicts [concat $near $var]]]} { if {![info exists firstbad]} { set firstbad "spines" }; continue }
-      set all [concat $shapes $var]
-      # supply bars (met1, full width over the straps) tie the six straps: two free heights
-      set spr {}
-      foreach pl $pend { lassign $pl n xp yp; lappend spr [list $SPX($n) $yp $YS($n)] }
-      set sx0 [expr {[min {*}[lmap v $straps {lindex $v 0}] {*}[list $ST(C,VGND) $ST(C,VPWR)]] - 0.2}]
-      set sx1 [expr {[max $ST(C,VGND) $ST(C,VPWR) {*}[lmap v $straps {lindex $v 0}]] + 0.2}]
-      set bars {}
-      for {set yy [expr {$Ys + $Hs - 0.6}]} {$yy > $Ys + 0.6 && [llength $bars] < 2} {set yy [expr {$yy - 0.05}]} {
-        set okk 1
-        # (the bar's via stacks have 0.37 tall met2 pads, as the cells' rail stacks: keep clear of the bands)
-        foreach E $draw { array unset e; array set e $E
-          if {$yy > $e(y) - 0.55 && $yy < $e(y) + $IV($e(kind),H) + 0.55} { set okk 0 } }
-        if {!$okk} continue
-        foreach sp $spr { lassign $sp x a b; if {$yy > [min $a $b] - 0.5 && $yy < [max $a $b] + 0.5} {
-          foreach r {A B C} { foreach n {VGND VPWR} { if {abs($ST($r,$n) - $x) < 0.5} { set okk 0 } } } } }
-        if {!$okk} continue
-        if {[llength $bars] && abs($yy - [lindex $bars 0]) < 0.45} continue
-        set t $all
-        m1box t $sx0 [expr {$yy - 0.15}] $sx1 [expr {$yy + 0.15}] BAR
-        if {[llength [m1conflicts $t]]} continue
-        lappend bars $yy
-        m1box all $sx0 [expr {$yy - 0.15}] $sx1 [expr {$yy + 0.15}] BAR[llength $bars]
-      }
-      if {[llength $bars] < 2} { if {![info exists firstbad]} { set firstbad {supply bars} }; continue }
-      set best [list $order $spx $draw $bars $sx0 $sx1]; break
-    }
-    if {$best ne ""} break
-   }
-   if {$best ne ""} break
-  }
-  if {$best eq ""} { error "strip: no conflict-free placement (e.g. [lrange $firstbad 0 5])" }
-  lassign $best order spx draw bars bx0 bx1
-  array unset SPX; foreach n $spn x $spx { set SPX($n) $x }; set SPX(CK0) $CKT(0)
-  # ---- draw
-  foreach E $draw {
-    array unset e; array set e $E
-    if {$e(fl)} { getcell $e(kind) h child 0 0 parent [g $e(x1)]um [g $e(y)]um } \
-    else { getcell $e(kind) 0 child 0 0 parent [g $e(x)]um [g $e(y)]um }
-    set port $e(port)
-    foreach n {VGND VPWR} {
-      lassign $e(rail$n) yr xs
-      foreach sx $xs {
-        hline m1 [min $sx $e(x)] [max $sx $e(x1)] $yr 0.30
-        via1 $sx $yr x y; via2 $sx $yr y
-      }
-    }
-    if {$e(kind) eq "ckbuf"} {
-      lassign $e(A) ax ay
-      hline m1 $LND($port) $ax $ay 0.26
-      via1 $LND($port) $ay x y
-      C v2 $LND($port) $ay 0.28; box4 m2 $LND($port) $ay 0.14 0.185
-      set rn [expr {$port eq "W" ? "WCLK" : "RCLK$port"}]
-      # the met3 line up the CK column (no bottom pin there), a step over to the landing column
-      set xr $RX($LND($port))
-      vline m3 $xr 0 [expr {$ay + 0.165}] 0.30
-      R m3 [expr {min($xr, $LND($port)) - 0.165}] [expr {$ay - 0.165}] [expr {max($xr, $LND($port)) + 0.165}] [expr {$ay + 0.165}]
-      lay::pin $rn m3 [expr {$xr - 0.15}] 0 [expr {$xr + 0.15}] 0.30 [portidx $rn] input clock
-      set DG(pin,$rn) [g $xr]; set DG(land,$rn) [list [g $LND($port)] [g $ay]]
-      lassign $e(CK) kx0 ky kx1
-      set xs [list $kx0 $kx1 $CKT($port)]
-      if {$port eq "1"} { lappend xs $SPX(CK1) }
-      hline m1 [min {*}$xs] [max {*}$xs] $ky 0.26
-      via1 $CKT($port) $ky x y
-      foreach r {A B C} { if {abs($TX($r,CK) - $CKT($port)) < 1e-6} { lappend TAPS($r,CK) $ky } }
-      if {$port eq "1"} { via1 $SPX(CK1) $ky x y; set SPY(CK1) $ky }
-      if {$port ne "W"} {
-        lassign $e(CKN) nx ny
-        hline m1 $nx $SPX(CKB$port) $ny 0.26
-        via1 $SPX(CKB$port) $ny x y; set SPY(CKB$port) $ny
-      }
-    } else {
-      lassign $e(A) ax ay
-      hline m1 $ax $CKT($port) $ay 0.26
-      via1 $CKT($port) $ay x y
-      foreach r {A B C} { if {abs($TX($r,CK) - $CKT($port)) < 1e-6} { lappend TAPS($r,CK) $ay } }
-      lassign $e(Y) yx0 yy
-      hline m1 $yx0 $SPX(CKD$port) $yy 0.26
-      via1 $SPX(CKD$port) $yy x y; set SPY(CKD$port) $yy
     }
   }
-  # supply bars: VPWR at the upper height, VGND at the lower one; via stacks on every strap
-  foreach yy $bars n {VPWR VGND} {
+  foreach key [array names SRK] {
+    lassign [split $key ,] layer a b
+    set nets [lsort -unique [lmap e $SRK($key) {lindex $e 0}]]
+    set near [llength [lsearch -all -index 1 $SRK($key) 0]]
+    set st [expr {[llength $nets] == 1 && !$near ? "s [lindex $nets 0]" : "#"}]
+    if {$layer eq "m1"} { set M1($a,$b) $st } else { set M2($a,$b) $st }
+    set ORIG($layer,$a,$b) $st
+  }
+  foreach pid [array names SRP] {
+    set SRPIN($pid) {}
+    foreach nd [lsort -unique $SRP($pid)] {
+      lassign $nd L a b
+      set st [expr {$L == 1 ? [sr_get M1 $a,$b] : [sr_get M2 $a,$b]}]
+      if {[string match "s *" $st]} { lappend SRPIN($pid) $nd }
+    }
+  }
+}
+# may net claim slot (L a b)? L 1: a = row, b = column (met1); L 2: a = column, b = row (met2)
+proc sr_ok {L a b net} {
+  global SR
+  if {$L == 1} { set j $a; set k $b } else { set k $a; set j $b }
+  if {$k < 0 || $k >= $SR(nk) || $j < 0 || $j >= $SR(nj)} { return 0 }
+  if {$L == 1} { set st [sr_get M1 $j,$k]; set n1 [sr_get M1 $j,[expr {$k-1}]]; set n2 [sr_get M1 $j,[expr {$k+1}]] } \
+  else         { set st [sr_get M2 $k,$j]; set n1 [sr_get M2 $k,[expr {$j-1}]]; set n2 [sr_get M2 $k,[expr {$j+1}]] }
+  if {$st ne "" && $st ne "s $net" && $st ne "r $net"} { return 0 }
+  foreach nb [list $n1 $n2] { if {[string index $nb 0] eq "r" && $nb ne "r $net"} { return 0 } }
+  return 1
+}
+proc sr_viaok {k j net} {
+  global VIA
+  if {![sr_ok 1 $j $k $net] || ![sr_ok 2 $k $j $net]} { return 0 }
+  foreach dk {-1 0 1} {
+    foreach dj {-1 0 1} {
+      if {($dk || $dj) && [info exists VIA([expr {$k+$dk}],[expr {$j+$dj}])]} { return 0 }
+    }
+  }
+  return 1
+}
+# shortest path (Dijkstra, bucket queue) from any of srcs to any of tgts; returns the node list
+proc sr_path {net srcs tgts} {
+  global VIACOST
+  foreach t $tgts { set T($t) 1 }
+  set maxc 0
+  foreach s $srcs {
+    lassign $s L a b
+    if {[sr_ok $L $a $b $net]} { set dist($s) 0; lappend B(0) $s }
+  }
+  for {set c 0} {$c <= $maxc} {incr c} {
+    if {![info exists B($c)]} continue
+    for {set i 0} {$i < [llength $B($c)]} {incr i} {
+      set nd [lindex $B($c) $i]
+      if {$dist($nd) < $c} continue
+      if {[info exists T($nd)]} {
+        set p [list $nd]
+        while {[info exists prev($nd)]} { set nd $prev($nd); lappend p $nd }
+        return $p
+      }
+      lassign $nd L a b
+      set nbs {}
+      if {$L == 1} {
+        foreach d {-1 1} { set b2 [expr {$b+$d}]; if {[sr_ok 1 $a $b2 $net]} { lappend nbs [list 1 $a $b2] 1 } }
+        if {[sr_viaok $b $a $net]} { lappend nbs [list 2 $b $a] $VIACOST }
+      } else {
+        foreach d {-1 1} { set b2 [expr {$b+$d}]; if {[sr_ok 2 $a $b2 $net]} { lappend nbs [list 2 $a $b2] 1 } }
+        if {[sr_viaok $a $b $net]} { lappend nbs [list 1 $b $a] $VIACOST }
+      }
+      foreach {n2 w} $nbs {
+        set nc [expr {$c + $w}]
+        if {![info exists dist($n2)] || $nc < $dist($n2)} {
+          set dist($n2) $nc; set prev($n2) $nd; lappend B($nc) $n2
+          if {$nc > $maxc} { set maxc $nc }
+        }
+      }
+    }
+    unset B($c)
+  }
+  return {}
+}
+proc sr_claim {net path} {
+  global M1 M2 VIA
+  set pl ""
+  foreach nd $path {
+    lassign $nd L a b
+    if {$L == 1} { set M1($a,$b) "r $net" } else { set M2($a,$b) "r $net" }
+    if {$pl ne "" && $pl != $L} { if {$L == 1} { set VIA($b,$a) $net } else { set VIA($a,$b) $net } }
+    set pl $L
+  }
+}
+# route a net: its terminals (slot lists) joined one at a time to the growing tree
+proc sr_route {net terms} {
+  global SRTREE
+  set tree [lindex $terms 0]
+  if {![llength $tree]} { error "strip router: $net: its first terminal has no free slot" }
+  set i 1
+  foreach t [lrange $terms 1 end] {
+    if {![llength $t]} { error "strip router: $net: terminal $i has no free slot" }
+    set p [sr_path $net $tree $t]
+    if {![llength $p]} { return "no path to terminal $i" }
+    sr_claim $net $p
+    set tree [concat $tree $p $t]
+    incr i
+  }
+  set SRTREE($net) $tree
+  return ""
+}
+# draw the routed slots: met1 0.14 (0.26 at a via or on a terminal), met2 0.14 (0.26), via1
+proc sr_draw {} {
+  global M1 M2 VIA ORIG P RCQ
+  foreach key [array names M1] {
+    if {[string index $M1($key) 0] ne "r"} continue
+    lassign [split $key ,] j k
+    set fat [expr {[info exists VIA($k,$j)] || [string match "s *" [sr_get ORIG m1,$j,$k]]}]
+    set h [expr {$fat ? 0.13 : 0.07}]
+    R m1 [expr {[sr_x $k] - $P/2.0}] [expr {[sr_y $j] - $h}] [expr {[sr_x $k] + $P/2.0}] [expr {[sr_y $j] + $h}]
+  }
+  foreach key [array names M2] {
+    if {[string index $M2($key) 0] ne "r"} continue
+    lassign [split $key ,] k j
+    set fat [expr {[info exists VIA($k,$j)] || [string match "s *" [sr_get ORIG m2,$k,$j]]}]
+    set w [expr {$fat ? 0.13 : 0.07}]
+    R m2 [expr {[sr_x $k] - $w}] [expr {[sr_y $j] - $RCQ/2.0}] [expr {[sr_x $k] + $w}] [expr {[sr_y $j] + $RCQ/2.0}]
+  }
+  foreach key [array names VIA] {
+    lassign [split $key ,] k j
+    C v1 [sr_x $k] [sr_y $j] 0.26
+  }
+}
+
+# ---------------------------------------------------------------- the strip: place, fix, route, draw
+proc xf {o x y W Hc cx cy} {
+  switch -- $o {
+    0   { return [list [expr {$x + $cx}] [expr {$y + $cy}]] }
+    h   { return [list [expr {$x + $W - $cx}] [expr {$y + $cy}]] }
+    v   { return [list [expr {$x + $cx}] [expr {$y + $Hc - $cy}]] }
+    180 { return [list [expr {$x + $W - $cx}] [expr {$y + $Hc - $cy}]] }
+  }
+}
+# a via stack met1 -> met3 on a strap (the strap's met3 is drawn with the straps)
+proc railstack {x y net} {
+  via1 $x $y x y; via2 $x $y y
+  sr_shape m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}] $net
+}
+proc build_strip {pfxl XD} {
+  global PL SINST CELLS Ys Hs SRY0 RCQ P gx0 SR ST TX COLS STRIPNETS PG DG SRSH VIA M1 M2 SRPIN NW
+  array set PFX $pfxl
+  array unset SRSH; array unset VIA
+  set SR(x0) $gx0; set SR(nk) [expr {int(floor(($XD - 0.30 - $gx0)/$P + 1e-6)) + 1}]
+  set SR(y0) [expr {$Ys + $SRY0}]; set SR(nj) [expr {int(floor(($Hs - 2*$SRY0)/$RCQ + 1e-6)) + 1}]
+  # the PA/PAC tracks that end in the strip reach ENDROWS rows into it (past the first band's rail stacks)
+  set SR(ylo) [sr_y $::ENDROWS]; set SR(yhi) [sr_y [expr {$SR(nj) - 1 - $::ENDROWS}]]
+  set straps {}
+  foreach r {A B C} { foreach n {VGND VPWR} { lappend straps [list $ST($r,$n) $n] } }
+  # ---- cells, their met1 (with the instance's nets) and their rails on the straps
+  foreach inst [lsort [array names PL]] {
+    lassign $PL($inst) cell o x y
+    set W $CELLS($cell,W); set Hc $CELLS($cell,hc)
+    lassign [xf $o $x $y $W $Hc 0 0] ax ay
+    getcell $cell $o child 0 0 parent [g $ax]um [g $ay]um
+    set DG(cell,$inst) [list $cell [g $x] [g $y] $o]
+    set nets $SINST($inst,nets)
+    foreach sh $CELLS($cell,m1) {
+      lassign $sh x1 y1 x2 y2 n
+      lassign [xf $o $x $y $W $Hc $x1 $y1] u1 v1
+      lassign [xf $o $x $y $W $Hc $x2 $y2] u2 v2
+      if {[dict exists $nets $n]} { set net [dict get $nets $n]; set pid [expr {$n in {VPWR VGND} ? "" : "$inst/$n"}] } \
+      else { set net "$inst/$n"; set pid "" }
+      sr_shape m1 [min $u1 $u2] [min $v1 $v2] [max $u1 $u2] [max $v1 $v2] $net $pid
+    }
+    foreach n {VGND VPWR} cy [list 0.15 $CELLS($cell,yvp)] {
+      set yr [lindex [xf $o $x $y $W $Hc 0 $cy] 1]
+      set in {}; set best ""; set bd 1e9
+      foreach s $straps {
+        lassign $s sx sn
+        if {$sn ne $n} continue
+        if {$sx >= $x + 0.30 && $sx <= $x + $W - 0.30} { lappend in $sx; continue }
+        set d [expr {$sx < $x ? $x - $sx : $sx - $x - $W}]
+        if {$d < $bd} { set bd $d; set best $sx }
+      }
+      if {![llength $in]} {
+        set x1 [min $x [expr {$best - 0.20}]]; set x2 [max [expr {$x + $W}] [expr {$best + 0.20}]]
+        hline m1 $x1 $x2 $yr 0.30
+        sr_shape m1 $x1 [expr {$yr - 0.15}] $x2 [expr {$yr + 0.15}] $n
+        set in [list $best]
+      }
+      foreach sx $in { railstack $sx $yr $n }
+    }
+  }
+  # ---- supply bars: VGND near the strip bottom, VPWR near its top, over all straps of their net
+  set bx0 [expr {[min {*}[lmap s $straps {lindex $s 0}]] - 0.20}]; set bx1 [expr {[max {*}[lmap s $straps {lindex $s 0}]] + 0.20}]
+  foreach n {VGND VPWR} yy [list [expr {$Ys + 0.55}] [expr {$Ys + $Hs - 0.55}]] {
     hline m1 $bx0 $bx1 $yy 0.30
-    foreach r {A B C} { via1 $ST($r,$n) $yy x y; via2 $ST($r,$n) $yy y }
+    sr_shape m1 $bx0 [expr {$yy - 0.15}] $bx1 [expr {$yy + 0.15}] $n
+    foreach s $straps { lassign $s sx sn; if {$sn eq $n} { railstack $sx $yy $n } }
     set DG(bar,$n) [g $yy]
   }
-  # spines and stubs
-  foreach n $STRIPNETS {
-    set yk $YS($n)
-    if {$n eq "CK0"} {
-      via1 $SPX(CK0) $yk x y
-      lappend TAPS(C,CK) $yk
-    } else {
-      vline m2 $SPX($n) $SPY($n) $yk 0.14
-      via1 $SPX($n) $yk x y
+  # ---- the tracks in the strip (drawn with the tracks): through, or ending at the first / last row
+  array set PN {A 1 C 0}
+  foreach r {A B C} {
+    foreach c $COLS($r) {
+      lassign $c nm lo up
+      set x $TX($r,$nm)
+      foreach hf {lo up} {
+        set n [expr {$hf eq "lo" ? $lo : $up}]
+        if {$n eq ""} continue
+        set net [expr {[string match PAC* $n] ? "PAC$PN($r)_[string range $n 3 end]" : ($n eq "WCK" ? "WCK" : "$PFX($r)_$n")}]
+        set pid [expr {[string match PB* $n] ? "" : "trk/$net"}]
+        if {$lo eq $up} {
+          if {$hf eq "up"} continue
+          sr_shape m2 [expr {$x - 0.07}] $Ys [expr {$x + 0.07}] [expr {$Ys + $Hs}] $net $pid
+        } elseif {[strip_enters $r $n $hf]} {
+          if {$hf eq "lo"} { sr_shape m2 [expr {$x - 0.07}] $Ys [expr {$x + 0.07}] $SR(ylo) $net $pid } \
+          else { sr_shape m2 [expr {$x - 0.07}] $SR(yhi) [expr {$x + 0.07}] [expr {$Ys + $Hs}] $net $pid }
+        }
+      }
     }
-    hline m1 $SPX($n) $XD $yk $WS($n)
-    lay::pin $n m1 [expr {$XD - 0.14}] [expr {$yk - $WS($n)/2.0}] $XD [expr {$yk + $WS($n)/2.0}] [portidx $n] output clock
-    set DG(stub,$n) [list [g $yk] [g $PG($n)] $WS($n)]
-    set DG(spine,$n) [g $SPX($n)]
   }
-  set DG(strip,order) [lmap c $order {lindex $c 0}]
-  foreach E $draw { array unset e; array set e $E; set DG(cell,$e(nm)) [list $e(kind) [g $e(x)] [g $e(y)]] }
+  # ---- port clocks: met3 from the bottom pin (a pinless column of the region) to a via2 landing at the
+  # row of the clock buffer's input
+  foreach {ck r inst} {RCLK1 A XCKB1 WCLK B XCKBW RCLK0 C XCKB0} {
+    set xr ""
+    foreach c $COLS($r) {
+      lassign $c nm lo up
+      if {!($r eq "B" ? $lo eq "WCK" : [string match PAC* $lo])} continue
+      set ok 1
+      foreach s $straps { if {abs([lindex $s 0] - $TX($r,$nm)) < 0.63} { set ok 0 } }
+      if {$ok} { set xr $TX($r,$nm); break }
+    }
+    if {$xr eq ""} { error "no pinless column in region $r for $ck (0.63 from the straps)" }
+    lassign $PL($inst) cell o x y
+    set ya [lindex [xf $o $x $y $CELLS($cell,W) $CELLS($cell,hc) 0 $CELLS($cell,y1)] 1]
+    # the landing column: the pin's own when its met2 is free in the strip (a PAC column), else (WCK,
+    # which crosses the strip) the next column to the right whose met2 is free there, reached by a
+    # met3 step at the landing height
+    set xl $xr
+    if {$r eq "B"} {
+      set xl ""
+      foreach c $COLS($r) { lassign $c nm lo up; if {$up eq "" && $TX($r,$nm) > $xr} { set xl $TX($r,$nm); break } }
+      if {$xl eq ""} { error "no landing column for $ck" }
+      foreach s $straps { if {abs([lindex $s 0] - $xl) < 0.63 || ([lindex $s 0] > $xr && [lindex $s 0] < $xl)} { error "$ck: its met3 step to x = $xl meets a strap" } }
+    }
+    vline m3 $xr 0 [expr {$ya + 0.165}] 0.30
+    if {$xl != $xr} { R m3 [expr {$xr - 0.15}] [expr {$ya - 0.165}] [expr {$xl + 0.165}] [expr {$ya + 0.165}] }
+    via2 $xl $ya y
+    sr_shape m2 [expr {$xl - 0.14}] [expr {$ya - 0.185}] [expr {$xl + 0.14}] [expr {$ya + 0.185}] $ck land/$ck
+    lay::pin $ck m3 [expr {$xr - 0.15}] 0 [expr {$xr + 0.15}] 0.30 [portidx $ck] input clock
+    set DG(pin,$ck) [g $xr]; set DG(land,$ck) [list [g $xl] [g $ya]]
+  }
+  # ---- stubs: met1 at the periphery's heights from x_stub0 to x = XD
+  set ys {}
+  foreach n $STRIPNETS {
+    set yk [expr {$Ys + $PG($n)}]; set wk $PG($n,w)
+    if {$PG($n) < 1.0 || $PG($n) > $Hs - 1.0} { error "strip line $n at $PG($n) is closer than 1.0 um to the strip edge" }
+    foreach o $ys { if {abs($o - $yk) < 0.40 - 1e-6} { error "strip lines closer than 0.40 um (at [format %.3f [expr {$o - $Ys}]] and $PG($n))" } }
+    lappend ys $yk
+    hline m1 $SR(xstub0) $XD $yk $wk
+    sr_shape m1 $SR(xstub0) [expr {$yk - $wk/2.0}] $XD [expr {$yk + $wk/2.0}] $n stub/$n
+    lay::pin $n m1 [expr {$XD - 0.14}] [expr {$yk - $wk/2.0}] $XD [expr {$yk + $wk/2.0}] [portidx $n] output clock
+    set DG(stub,$n) [list [g $yk] [g $PG($n)] $wk]
+  }
+  # ---- route
+  sr_mark
+  array unset TERMS
+  # terminals: the driving pin first (cell outputs, the landings, the tracks of the PA inputs)
+  set drv {ckbuf CK pagate PAC halfclk {PCK PCKN} gblpre PREN drvdly Y}
+  foreach pid [lsort [array names SRPIN]] {
+    if {[regexp {^(trk|end|land|stub)/(.*)$} $pid -> kind net]} {
+      set first [expr {$kind eq "land" || ($kind eq "trk" && ([string match *_PA* $net]))}]
+    } else {
+      lassign [split $pid /] inst pin
+      set net [dict get $SINST($inst,nets) $pin]
+      set first [expr {$pin in [dict get $drv $SINST($inst,cell)]}]
+    }
+    if {$first} { set TERMS($net) [linsert [expr {[info exists TERMS($net)] ? $TERMS($net) : {}}] 0 $SRPIN($pid)] } \
+    else { lappend TERMS($net) $SRPIN($pid) }
+    lappend TNAME($net) $pid
+  }
+  # short nets first
+  set order {}
+  foreach net [array names TERMS] {
+    if {[llength $TERMS($net)] < 2} continue
+    set xs {}; set js {}
+    foreach t $TERMS($net) { foreach nd [lrange $t 0 0] { lassign $nd L a b; lappend xs [expr {$L == 1 ? $b : $a}]; lappend js [expr {$L == 1 ? $a : $b}] } }
+    lappend order [list $net [expr {[max {*}$xs] - [min {*}$xs] + [max {*}$js] - [min {*}$js]}]]
+  }
+  set fails {}
+  foreach e [lsort -integer -index 1 $order] {
+    set net [lindex $e 0]
+    set r [sr_route $net $TERMS($net)]
+    if {$r ne ""} { lappend fails "$net ($r; [join $TNAME($net) { }])" }
+  }
+  sr_draw
+  set DG(strip,xstub0) [g $SR(xstub0)]; set DG(strip,hsneed) [g $SR(hsneed)]
+  if {[llength $fails]} {
+    set msg "strip router: [llength $fails] net(s) not routed: [join $fails {; }]"
+    # (DRVCOL_KEEP=1: go on and write the unfinished layout, to look at it)
+    if {[info exists ::env(DRVCOL_KEEP)] && $::env(DRVCOL_KEEP)} { puts "ERROR: $msg" } else { error $msg }
+  }
 }
 
 # ---- the column's pins (subckt order) and schematic
 proc colpins {} {
-  global NW
+  global NW STRIPNETS
   set pins {RCLK0 RCLK1 WCLK}
   foreach p {R0 R1 W} { for {set i 0} {$i < $NW/8} {incr i} { lappend pins ${p}_PA$i }; for {set i 0} {$i < 8} {incr i} { lappend pins ${p}_PB$i } }
   foreach g {RS0 RS1 WWL} { for {set w 0} {$w < $NW} {incr w} { lappend pins ${g}_$w } }
-  return [concat $pins {CK0 CKB0 CKD0 CK1 CKB1 CKD1 VPWR VGND}]
+  return [concat $pins $STRIPNETS {VPWR VGND}]
 }
 proc portidx {n} { global COLPINS; set i [lsearch -exact $COLPINS $n]; if {$i < 0} { error "no column pin $n" }; return [expr {$i+1}] }
+# the instances of the macro schematic that are not bit columns (bench/gen_macro.tcl's rules): clock
+# buffers, clock-gated PA lines, LBL-half clocks and delay elements, GBL precharge gates, row drivers
 proc col_instances {} {
   global NW
-  set L [list "XCKB0 RCLK0 CK0 CKB0 VPWR VGND ckbuf" "XCKB1 RCLK1 CK1 CKB1 VPWR VGND ckbuf" "XCKBW WCLK WCK WCKB VPWR VGND ckbuf" \
-              "XDLY0 CK0 CKD0 VPWR VGND dly" "XDLY1 CK1 CKD1 VPWR VGND dly"]
-  foreach {p ck rl} {R0 CK0 RS0 R1 CK1 RS1 W WCK WWL} {
-    for {set w 0} {$w < $NW} {incr w} { lappend L "XRD${p}_$w ${p}_PA[expr {$w >> 3}] ${p}_PB[expr {$w & 7}] $ck ${rl}_$w VPWR VGND rowdrv" }
+  set NPA [expr {$NW/8}]
+  set L [list "XCKB0 RCLK0 CK0 CKB0 VPWR VGND ckbuf" "XCKB1 RCLK1 CK1 CKB1 VPWR VGND ckbuf" "XCKBW WCLK WCK WCKB VPWR VGND ckbuf"]
+  foreach {p ck pc} {R0 CK0 PAC0 R1 CK1 PAC1} {
+    for {set i 0} {$i < $NPA} {incr i} { lappend L "XPG${p}_$i ${p}_PA$i $ck ${pc}_$i VPWR VGND pagate" }
+  }
+  foreach p {0 1} {
+    foreach h {A B} k {0 1} {
+      set g0 [expr {$k*$NPA/2}]; set g1 [expr {($k+1)*$NPA/2 - 1}]
+      lappend L "XHC$p$h PAC${p}_$g0 PAC${p}_$g1 PCK$p$h PCKN$p$h VPWR VGND halfclk" "XDLY$p$h PCK$p$h CKD$p$h VPWR VGND dly"
+    }
+    lappend L "XGP$p CK$p PCKN${p}A PCKN${p}B PREN$p VPWR VGND gblpre"
+  }
+  foreach {p pc rl} {R0 PAC0 RS0 R1 PAC1 RS1 W WCK WWL} {
+    for {set w 0} {$w < $NW} {incr w} {
+      set ck [expr {$p eq "W" ? $pc : "${pc}_[expr {$w >> 3}]"}]
+      lappend L "XRD${p}_$w ${p}_PA[expr {$w >> 3}] ${p}_PB[expr {$w & 7}] $ck ${rl}_$w VPWR VGND rowdrv"
+    }
   }
   return $L
 }
@@ -1262,10 +1525,10 @@ proc write_schematic {file} {
   global NW netd COLPINS
   set inst [col_instances]
   if {$NW == 32} {
-    # the same instances as the macro schematic
+    # the same instances as the macro schematic (all but the bit columns XCOL)
     set f [open $netd/rf32x8_2r1w.sp]; set t [read $f]; close $f
     set ref {}
-    foreach l [split $t \n] { if {[regexp {^X(CKB|DLY|RD)} $l]} { lappend ref [string trim $l] } }
+    foreach l [split $t \n] { if {[regexp {^X} $l] && ![regexp {^XCOL} $l]} { lappend ref [string trim $l] } }
     if {[lsort $ref] ne [lsort $inst]} { error "drvcol instances differ from $netd/rf32x8_2r1w.sp" }
   }
   set f [open $file w]
@@ -1283,12 +1546,30 @@ drc off
 cellname rename (UNNAMED) rowdrv
 load rowdrv
 drc off
-set nrow [draw_rowdrv]
-set ncell [dict create rowdrv $nrow]
+set ncell [dict create rowdrv [draw_rowdrv]]
 foreach c {ckbuf drvdly pagate halfclk gblpre} {
   cellname create $c; load $c; drc off
   dict set ncell $c [draw_$c]
 }
 dict for {c n} $ncell { if {$n} { puts "ERROR: leaf cell DRC ($c $n)" } }
 if {[info exists env(DRVCOL_STAGE)] && $env(DRVCOL_STAGE) eq "cells"} { quit -noprompt }
+load_pgeom
+set COLPINS [colpins]
+cellname create drvcol; load drvcol; drc off
+set XD [build_drvcol]
+lay::box 0 0 $XD $DG(H)
+property FIXED_BBOX [lmap v [box values] {expr {$v/2}}]
+set ncol "-"
+if {!([info exists env(DRVCOL_NODRC)] && $env(DRVCOL_NODRC))} { drc on; set ncol [lay::drc_count] }
+puts "CELL drvcol W [g $XD] H $DG(H) DRC $ncol WORDS $NW STRIP $PG(src) HSNEED $DG(strip,hsneed)"
+save drvcol
+gds write drvcol.gds
+write_schematic $outd/drvcol.sp
+set f [open $outd/drvcol.geom.tcl w]
+puts $f "# drvcol geometry (layout/drvcol.tcl, $NW words): um, column frame (origin lower left)"
+foreach k {XD H Ys Hs P words} { puts $f [list set dgeom($k) $DG($k)] }
+foreach k [lsort [array names DG]] { if {$k ni {XD H Ys Hs P words}} { puts $f [list set dgeom($k) $DG($k)] } }
+puts $f [list set dgeom(cell,rowdrv,W) $RG(W)]
+foreach c {ckbuf drvdly pagate halfclk gblpre} { puts $f [list set dgeom(cell,$c,W) [g $CELLS($c,W)]]; puts $f [list set dgeom(cell,$c,H) $CELLS($c,H)] }
+close $f
 quit -noprompt

@@ -47,6 +47,8 @@ set F {
     {^rsel_long\s+\|(.*)$}                                                                     circuit
   {write pass 6x long (mis-sized)}            {spec row wtrip, ss/110/1.62}                faults_circuit
     {^write_pass_long\s+\|(.*)$}                                                               circuit
+  {keeper clock stuck high (PK2 on from the start of every evaluation)} {spec row tlbl + design rule ckp_race, ss/110/1.62} faults_circuit
+    {^ckd_stuck\s+\|(.*)$}                                                                     circuit
   {LBL1B shorted to GBL0 in the periphery strip} {LVS colstrip}                            layout_strip
     {^ok\s+fault LBL1B shorted to GBL0 by one via1 -> (lvs colstrip FAIL.*)$}                  ok
   {bitcell met1 spacing cut}                  {DRC rf_bitcell_2r1w, Magic and KLayout}     layout_bitcell

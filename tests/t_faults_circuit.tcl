@@ -5,7 +5,8 @@
 # on a copy of netlist/ in build/faults/<fault>/ (the source is never edited), the bench that holds
 # the row runs on the copy at the row's worst corner, and spec/check.tcl must turn that row red.
 #
-#   default : the faults that show the checker can fail (mis-sized key devices); all must be caught
+#   default : the faults that show the checker can fail (mis-sized key devices, the keeper clock stuck
+#             high); all must be caught
 #   -brief  : the brief's three circuit faults (PK1 at a quarter, delay element halved, write pass at
 #             minimum width); each is caught when any row that holds it turns red: its spec row at the
 #             row's worst corner, the design rule ckp_race (delay element), the 30-seed Monte Carlo
@@ -31,6 +32,7 @@ if {$opt(-brief)} {
   set faults {
     rsel_long      {tclsh signoff/faults/rsel_long.tcl}      read    {ss 110 1.62} tlbl  t_lbl
     write_pass_long {tclsh signoff/faults/write_pass_long.tcl} bitcell {ss 110 1.62} wtrip wtrip_frac
+    ckd_stuck      {tclsh signoff/faults/ckd_stuck.tcl}      read    {ss 110 1.62} {tlbl ckp_race} {t_lbl tk_ratio}
   }
 }
 # faults that the short Monte Carlo (30 fixed seeds, make mc's corner) must also hold: name -> {figure corner}
