@@ -421,9 +421,9 @@ proc rc_geom {set islands} {
   # a met1 line at y1 + 2*RCQ must stay 0.14 from the VPWR rail
   if {$RC(y1) + 2*$RCQ + 0.07 + 0.14 > $RC(yvp) - 0.15 + 1e-9} { set RC(yP1) [expr {$RC(y1) + 2*$RCQ + 0.11}]; set RC(yvp) [expr {$RC(yP1) + 0.25}]; set RC(hc) [expr {$RC(yP1) + 0.40}] }
 }
-# cell width from the right end of its last island: the taps and a 0.30 margin, rounded up to the router's
+# cell width from the right end of its last island: the taps and a 0.20 margin, rounded up to the router's
 # column pitch (cells sit between slot boundaries, so that their edge pins meet the router's slots end-on)
-proc rc_wc {xe} { global P; return [g [expr {ceil(($xe + 0.27 + 0.25 + 0.30)/$P - 1e-6)*$P}]] }
+proc rc_wc {xe} { global P; return [g [expr {ceil(($xe + 0.27 + 0.25 + 0.20)/$P - 1e-6)*$P}]] }
 proc inv_slots {nd pd nf out} {
   # an nf-finger inverter island: S g D g S ... (S = VGND/VPWR, D = out)
   set sl [list {VGND VPWR}]
@@ -554,8 +554,9 @@ proc gcon {x xa xb} {
   R poly [min $xa [expr {$x - 0.165}]] [expr {$RC(y1) - 0.135}] [max $xb [expr {$x + 0.165}]] [expr {$RC(y1) + 0.135}]
   pcon $x $RC(y1) x
 }
-# met1 lines (0.14): horizontal ones end exactly at x1/x2, vertical ones half a width past y1/y2 (square corners)
-proc m1h {x1 x2 y {w 0.14}} { R m1 [min $x1 $x2] [expr {$y - $w/2.0}] [max $x1 $x2] [expr {$y + $w/2.0}] }
+# met1 lines: horizontal ones (pin rows) 0.26 tall like the router's row slots, ending exactly at x1/x2;
+# vertical ones 0.14 wide, half a width past y1/y2 (square corners)
+proc m1h {x1 x2 y {w 0.26}} { R m1 [min $x1 $x2] [expr {$y - $w/2.0}] [max $x1 $x2] [expr {$y + $w/2.0}] }
 proc m1v {x y1 y2 {w 0.14}} { R m1 [expr {$x - $w/2.0}] [expr {[min $y1 $y2] - $w/2.0}] [expr {$x + $w/2.0}] [expr {[max $y1 $y2] + $w/2.0}] }
 proc rcpin {name x y cls} {
   global RC
@@ -600,11 +601,11 @@ proc cell_done {name xend pins} {
 # ---- ckbuf: A -> INV -> CKN -> INV (fingers no wider than 0.84) -> CK
 proc draw_ckbuf {} {
   global RC
-  set nf [nfing ckbuf XN2 XP2 0.84 0.84]
+  set nf [nfing ckbuf XN2 XP2 0.63 1.26]
   set s1 [list {VGND VPWR} {XN1 XP1} {CKN CKN}]
   set s2 [inv_slots XN2 XP2 $nf CK]
   rc_geom ckbuf [list $s1 $s2]; set RC(cell) ckbuf
-  set a [isle 0.30 $s1]
+  set a [isle 0.20 $s1]
   set b [isle [expr {[dict get $a x1] + 0.27}] $s2]
   set y1 $RC(y1); set y3 $RC(y3)
   gcon [dict get $a cx,0] [dict get $a cx,0] [lindex [dict get $a g,1] 1]
@@ -631,7 +632,7 @@ proc draw_drvdly {} {
   lappend sl [inv_slots XN$nst XP$nst $nf Y]
   rc_geom dly $sl; set RC(cell) drvdly
   set y1 $RC(y1); set y3 $RC(y3)
-  set x 0.30; set is {}
+  set x 0.20; set is {}
   foreach s $sl { set r [isle $x $s]; lappend is $r; set x [expr {[dict get $r x1] + 0.27}] }
   set k 0
   foreach r $is s $sl {
@@ -643,13 +644,13 @@ proc draw_drvdly {} {
     incr k
   }
   set a [lindex $is 0]; set b [lindex $is end]
-  set ::RNET A; mcon [dict get $a cx,0] $y1 x; m1h 0 [dict get $a cx,0] $y1
+  set ::RNET A; mcon [dict get $a cx,0] $y1 x; m1v [dict get $a cx,0] $y1 $y3; m1h 0 [dict get $a cx,0] $y3
   set xe [dict get $b x1]
   set wc [rc_wc $xe]
   set ds {}; for {set i 2} {$i <= 2*$nf} {incr i 4} { lappend ds [dict get $b cx,$i] }
   foreach x $ds { C mcon $x $y3 }
   set ::RNET Y; R m1 [expr {[lindex $ds 0] - 0.16}] [expr {$y3 - 0.13}] $wc [expr {$y3 + 0.13}]
-  return [cell_done drvdly $xe [list [list A L $y1 input] [list Y R $y3 output]]]
+  return [cell_done drvdly $xe [list [list A L $y3 input] [list Y R $y3 output]]]
 }
 # ---- pagate: NAND2 (N: PACN | PA | n1 | CK | VGND; P: VPWR | PA | PACN | CK | VPWR) + INV.
 # PA's contact over the NAND's left column, CK's over its right one; PACN: N left contact -> li in the
@@ -657,12 +658,12 @@ proc draw_drvdly {} {
 # (y1+0.8) over to the inverter's gate contact. CK leaves down into the N row (y1-0.4) to the right edge.
 proc draw_pagate {} {
   global RC RCQ
-  set nf [nfing pagate XIN XIP 0.84 0.84]
+  set nf [nfing pagate XIN XIP 0.63 1.26]
   set s1 [list {PACN VPWR} {XN1 XP1} {~ PACN} {XN2 XP2} {VGND VPWR}]
   set s2 [inv_slots XIN XIP $nf PAC]
   rc_geom pagate [list $s1 $s2]; set RC(cell) pagate
   set y1 $RC(y1); set y3 $RC(y3); set yne [expr {$y1 - $RCQ}]; set yph [expr {$y1 + 2*$RCQ}]
-  set a [isle 0.30 $s1]
+  set a [isle 0.20 $s1]
   set b [isle [expr {[dict get $a x1] + 0.27}] $s2]
   set c0 [dict get $a cx,0]; set c1 [dict get $a cx,2]; set c2 [dict get $a cx,4]; set ci [dict get $b cx,0]
   gcon $c0 $c0 [lindex [dict get $a g,1] 1]
@@ -699,7 +700,7 @@ proc draw_halfclk {} {
   set s2 [inv_slots XIN XIP $nf PCK]
   rc_geom halfclk [list $s1 $s2]; set RC(cell) halfclk
   set y1 $RC(y1); set y3 $RC(y3); set yne [expr {$y1 - $RCQ}]; set yph [expr {$y1 + 2*$RCQ}]
-  set a [isle 0.30 $s1]
+  set a [isle 0.20 $s1]
   set b [isle [expr {[dict get $a x1] + 0.27}] $s2]
   set c0 [dict get $a cx,0]; set c1 [dict get $a cx,2]; set c2 [dict get $a cx,4]; set ci [dict get $b cx,0]
   gcon $c0 $c0 [lindex [dict get $a g,1] 1]
@@ -714,14 +715,14 @@ proc draw_halfclk {} {
   set ::RNET PCKN; mcon $c1 $yne x; mcon $ci $y1 x
   m1h 0 $ci $yne; m1v $ci $yne $y1
   # A: left edge at y1; B: up to y1+0.8 and out to the left edge
-  set ::RNET A; mcon $c0 $y1 x; m1h 0 $c0 $y1
+  set ::RNET A; mcon $c0 $y1 x; m1v $c0 $y1 $y3; m1h 0 $c0 $y3
   set ::RNET B; mcon $c2 $y1 x; m1v $c2 $y1 $yph; m1h 0 $c2 $yph
   set xe [dict get $b x1]
   set wc [rc_wc $xe]
   set ds {}; for {set i 2} {$i <= 2*$nf} {incr i 4} { lappend ds [dict get $b cx,$i] }
   foreach x $ds { C mcon $x $y3 }
   set ::RNET PCK; R m1 [expr {[lindex $ds 0] - 0.16}] [expr {$y3 - 0.13}] $wc [expr {$y3 + 0.13}]
-  return [cell_done halfclk $xe [list [list A L $y1 input] [list B L $yph input] [list PCKN L $yne output] [list PCK R $y3 output]]]
+  return [cell_done halfclk $xe [list [list A L $y3 input] [list B L $yph input] [list PCKN L $yne output] [list PCK R $y3 output]]]
 }
 # ---- gblpre: NAND3 (N: PREN | CK | n1 | PCKNA | n2 | PCKNB | VGND; P: VPWR | CK | PREN | PCKNA | VPWR |
 # PCKNB | PREN). CK's contact over the left column, PCKNB's over the right one, PCKNA's beside its gate
@@ -733,7 +734,7 @@ proc draw_gblpre {} {
   set s1 [list {PREN VPWR} {XN1 XP1} {~ PREN} {XN2 XP2} {~ VPWR} {XN3 XP3} {VGND PREN}]
   rc_geom gblpre [list $s1]; set RC(cell) gblpre
   set y1 $RC(y1); set y3 $RC(y3); set yne [expr {$y1 - $RCQ}]; set yne2 [expr {$y1 - 2*$RCQ}]
-  set a [isle 0.30 $s1 {slot,4 0.50}]
+  set a [isle 0.20 $s1 {slot,4 0.50}]
   set c0 [dict get $a cx,0]; set c1 [dict get $a cx,2]; set c3 [dict get $a cx,6]
   set g2r [lindex [dict get $a g,3] 1]
   set xa [expr {$g2r + 0.115}]
@@ -827,7 +828,7 @@ proc region_cols {r} {
   set ups $up
   foreach g [lsort -integer -decreasing $lo] {
     set u ""
-    if {[llength $ups]} { set u PAC[lindex $ups end]; set ups [lrange $ups 0 end-1] }
+    if {[llength $ups]} { set u PAC[lindex $ups 0]; set ups [lrange $ups 1 end] }
     lappend c [list PAC$g PAC$g $u]
   }
   if {[llength $ups]} { error "read region: more upper PA groups than free columns" }
@@ -861,11 +862,53 @@ proc build_drvcol {} {
     if {![gridpt $ST($r,VPWR)]} { error "VPWR stack off the grid" }
     if {$r eq "A"} { set XJ(A) [expr {$ox - 0.125}]; set tmin [max $tmin [expr {$XJ(A) + 0.37}]] }
     set x [gceil [max $tmin [expr {$ox + 0.08}]]]
-    set COLS($r) [region_cols $r]
-    foreach c $COLS($r) {
-      while {abs($x - $ST($r,VGND)) < 1e-6 || abs($x - $ST($r,VPWR)) < 1e-6} { set x [expr {$x + $P}] }
-      set TX($r,[lindex $c 0]) $x
+    # grid positions of the region's tracks (the stack columns skipped); the columns that are free in
+    # the strip (lower-only lines) spread among the through tracks, the strip router's vertical lanes
+    set cols [region_cols $r]
+    set pos {}
+    while {[llength $pos] < [llength $cols]} {
+      if {abs($x - $ST($r,VGND)) > 1e-6 && abs($x - $ST($r,VPWR)) > 1e-6} { lappend pos $x }
       set x [expr {$x + $P}]
+    }
+    set freec {}; set thru {}
+    foreach c $cols { lassign $c nm lo up; if {$lo ne $up} { lappend freec $c } else { lappend thru $c } }
+    if {$r ne "B"} {
+      # read region: a PA group's pagate sits with its left edge at its PA line and its PAC output bar
+      # (the right half of the cell) over its PAC column: the far lower group's PA line first, the first
+      # upper group's next to it, the PAC columns 7 and 8 tracks further, the other PA lines 11 and 12
+      set want [dict create]
+      set NPA [expr {$NW/8}]
+      set g3 [expr {$NPA - 1}]; set g2 [expr {$NPA/2}]
+      dict set want PA$g3 0; dict set want PA0 1; dict set want PAC$g3 7
+      if {$NPA == 4} { dict set want PAC$g2 8; dict set want PA$g2 11; dict set want PA1 12 }
+      set order [lrepeat [llength $cols] ""]
+      foreach c $cols { lassign $c nm; if {[dict exists $want $nm]} { lset order [dict get $want $nm] $c } }
+      set rest {}
+      foreach c $cols { if {![dict exists $want [lindex $c 0]]} { lappend rest $c } }
+      set cols {}
+      foreach c $order { if {$c eq ""} { set c [lindex $rest 0]; set rest [lrange $rest 1 end] }; lappend cols $c }
+      set freec {}; set thru $cols
+    }
+    set taken {}; set anchors [list $ST($r,VGND) $ST($r,VPWR) [expr {[lindex $pos 0] - $P}] [expr {[lindex $pos end] + $P}]]
+    foreach c $freec {
+      lassign $c nm lo up
+      set best ""; set bd -1
+      foreach xx $pos {
+        if {[inlist $taken $xx]} continue
+        set d 1e9; foreach a $anchors { set d [min $d [expr {abs($xx - $a)}]] }
+        # the write region's first lower-only column is the landing of WCLK, just right of WCK
+        if {$r eq "B" && $nm eq [lindex $freec 0 0]} { set d [expr {abs($xx - [lindex $pos 1]) < 1e-6 ? 1e9 : -1}] }
+        if {$d > $bd + 1e-6} { set bd $d; set best $xx }
+      }
+      set TX($r,$nm) $best; lappend taken $best; lappend anchors $best
+    }
+    set COLS($r) {}
+    set ti 0
+    foreach xx $pos {
+      set c ""
+      foreach f $freec { if {abs($TX($r,[lindex $f 0]) - $xx) < 1e-6} { set c $f } }
+      if {$c eq ""} { set c [lindex $thru $ti]; incr ti; set TX($r,[lindex $c 0]) $xx }
+      lappend COLS($r) $c
     }
     set first [lindex $COLS($r) 0 0]; set lastn [lindex $COLS($r) end 0]
     # B after A, C after B: the boundary tracks one grid step apart only when they take their stubs at
@@ -1044,29 +1087,26 @@ set SRY0 1.10                   ;# first router row above the strip bottom (0.14
 # an instance name or "+N" (N free slots). Port 1 (region A) on the left, port 0 (region C) on the right.
 proc strip_bands {} {
   global NW
-  set NPA [expr {$NW/8}]
-  set g [expr {$NPA/2}]     ;# first lower PA group
-  if {$NPA == 4} {
+  if {$NW == 32} {
     return [list \
-      [list 3  0 [list XPGR1_2 XPGR1_3 +1 XPGR0_2 XPGR0_3]] \
-      [list 13 0 [list XHC1B XCKB1 +1 XHC0B XCKB0]] \
-      [list 22 0 [list XDLY1B XGP1 +1 XDLY0B XGP0]] \
-      [list 33 0 [list XDLY1A XCKBW +1 XDLY0A]] \
-      [list 42 0 [list XHC1A +4 XHC0A]] \
-      [list 52 0 [list XPGR1_0 XPGR1_1 +1 XPGR0_0 XPGR0_1]]]
+      [list 0 0 [list XPGR1_3 +1 XPGR1_2 +1 XPGR0_3 +1 XPGR0_2]] \
+      [list 0 0 [list XHC1B XDLY1B +1 XHC0B XDLY0B]] \
+      [list 0 0 [list XCKB1 +1 XGP1 +1 XCKBW +1 XCKB0 +1 XGP0]] \
+      [list 0 0 [list XHC1A XDLY1A +1 XHC0A XDLY0A]] \
+      [list 0 0 [list XPGR1_0 +1 XPGR1_1 +1 XPGR0_0 +1 XPGR0_1]]]
   }
   return [list \
-    [list 3  0 [list XPGR1_1 XHC1B +1 XPGR0_1 XHC0B]] \
-    [list 13 0 [list XDLY1B XCKB1 +1 XDLY0B XCKB0]] \
-    [list 22 0 [list XDLY1A XGP1 +1 XDLY0A XGP0]] \
-    [list 33 0 [list XCKBW]] \
-    [list 42 0 [list XPGR1_0 XHC1A +1 XPGR0_0 XHC0A]]]
+    [list 0 0 [list XPGR1_1 +1 XPGR0_1]] \
+    [list 0 0 [list XHC1B XDLY1B +1 XHC0B XDLY0B]] \
+    [list 0 0 [list XCKB1 +1 XGP1 +1 XCKBW +1 XCKB0 +1 XGP0]] \
+    [list 0 0 [list XHC1A XDLY1A +1 XHC0A XDLY0A]] \
+    [list 0 0 [list XPGR1_0 +1 XPGR0_0]]]
 }
 # channel rows kept free between two bands (router rows between the upper rail of one band and the lower
 # rail of the next), and the rows kept free below the first band / above the last one
-set STRIPCH {2 2 2 2 2 2 2}
+set STRIPCH {3 3 3 3 3 3 3}
 set ENDROWS 4
-set NSPINE 4                    ;# router columns between the cells and x = XD (the stubs run over them)
+set NSPINE 3                    ;# router columns between the cells and x = XD (the stubs run over them)
 
 # strip instances: the macro schematic's instances that are not row drivers; cell, pin -> net
 proc strip_insts {} {
@@ -1111,18 +1151,31 @@ proc strip_place {} {
     set row [expr {max($row0, int(ceil(($ymin - $Ys - $SRY0)/$RCQ - 1e-6)))}]
     set y1 [expr {$Ys + $SRY0 + $row*$RCQ}]
     set SRB($bi) [list $row $o]
-    set k 1
+    set k 1; set gap 0; set kend 1
     foreach c $cells {
-      if {[regexp {^\+(\d+)$} $c -> n]} { incr k $n; continue }
+      if {[regexp {^\+(\d+)$} $c -> n]} { incr k $n; set gap 1; continue }
       set cell $SINST($c,cell)
+      # a pagate's left edge at its PA line (its PA pin meets the track end-on)
+      if {0 && [regexp {^XPG(R[01])_(\d+)$} $c -> pp gg]} {
+        set r [expr {$pp eq "R1" ? "A" : "C"}]
+        set cn [expr {[info exists ::COL($r,lo,PA$gg)] ? $::COL($r,lo,PA$gg) : $::COL($r,up,PA$gg)}]
+        set k [max $k [expr {int(round(($::TX($r,$cn) - $gx0)/$P))}]]
+      }
+      # a gap holds at least one column that is free in the strip (not a through track)
+      if {$gap} { while {![gap_free $kend $k]} { incr k } }
+      set gap 0
       set x [expr {$gx0 + ($k - 0.5)*$P}]
       set yb [expr {$y1 - [cell_below $cell $o]}]
       set PL($c) [list $cell $o $x $yb]
       lappend used $c
-      set k [expr {$k + int(round($CELLS($cell,W)/$P))}]
+      set k [expr {$k + int(round($CELLS($cell,W)/$P))}]; set kend $k
       set xr [max $xr [expr {$x + $CELLS($cell,W)}]]
     }
     set ytop_prev [expr {$y1 + $above}]
+    # one nwell over the band (the cells' P halves and the gaps between them: nwells closer than 1.27
+    # merge), from 0.145 above y1 (where every strip cell's nwell starts) to the tallest cell's top
+    set nx1 [lindex $PL([lindex [lsearch -all -inline -not -glob $cells +*] 0]) 2]; set nx2 [expr {$::gx0 + ($k - 0.5)*$P}]
+    set SRB($bi,nw) [expr {$o in {v 180} ? [list $nx1 [expr {$y1 - $above}] $nx2 [expr {$y1 - 0.145}]] : [list $nx1 [expr {$y1 + 0.145}] $nx2 [expr {$y1 + $above}]]}]
     foreach c $cells {
       if {[string match +* $c]} continue
       set cell $SINST($c,cell)
@@ -1136,6 +1189,16 @@ proc strip_place {} {
   foreach i $used { if {$i ni $insts} { error "strip: strip_bands places $i, which the schematic does not have" } }
   return [list $xr $ytop_prev]
 }
+# is one of the router columns ka .. kb-1 (the slots between two cells' edges) free of through tracks?
+proc gap_free {ka kb} {
+  global COLS TX gx0 P
+  for {set i $ka} {$i < $kb} {incr i} {
+    set x [expr {$gx0 + $i*$P}]; set thru 0
+    foreach r {A B C} { foreach c $COLS($r) { lassign $c nm lo up; if {$lo eq $up && abs($TX($r,$nm) - $x) < 1e-6} { set thru 1 } } }
+    if {!$thru} { return 1 }
+  }
+  return 0
+}
 # x of the strip's right part: cells, then the spine columns and the stubs; returns XD (at least xmin)
 proc strip_plan {xmin} {
   global SR P gx0 NSPINE Ys Hs STRIPCH RCQ SRB
@@ -1146,8 +1209,9 @@ proc strip_plan {xmin} {
   set need [expr {max($ytop + 0.84, $SRB(nwtop) + 1.6) - $Ys}]
   if {$need > $Hs + 1e-6} { error "strip: Hs = $Hs too small for the driver column's strip section: it needs Hs >= [format %.2f $need] um" }
   set SR(hsneed) $need
-  # stubs from a slot boundary 0.35 right of the cells
-  set ks [expr {int(ceil(($xr + 0.35 - $gx0)/$P + 0.5 - 1e-6))}]
+  # stubs from a slot boundary 0.70 right of the cells (the slot that meets a stub end-on is drawn to
+  # the stub's height)
+  set ks [expr {int(ceil(($xr + 0.70 - $gx0)/$P + 0.5 - 1e-6))}]
   set SR(xstub0) [expr {$gx0 + ($ks - 0.5)*$P}]
   set SR(kspine) $ks
   set XD [max $xmin [expr {$gx0 + ($ks + $NSPINE - 1)*$P + 0.45}]]
@@ -1156,6 +1220,8 @@ proc strip_plan {xmin} {
 
 # ---------------------------------------------------------------- the router
 set VIACOST 3
+set SRROUNDS 12
+set JOGCOST 2
 proc sr_get {a key} { upvar #0 $a A; return [expr {[info exists A($key)] ? $A($key) : ""}] }
 proc sr_x {k} { global SR P; return [expr {$SR(x0) + $k*$P}] }
 proc sr_y {j} { global SR RCQ; return [expr {$SR(y0) + $j*$RCQ}] }
@@ -1163,8 +1229,8 @@ proc sr_y {j} { global SR RCQ; return [expr {$SR(y0) + $j*$RCQ}] }
 proc sr_shape {layer x1 y1 x2 y2 net {pid ""}} { global SRSH; lappend SRSH($layer) [list $x1 $y1 $x2 $y2 $net $pid] }
 # slot status from the fixed shapes: "" free, "s NET" its net's, "#" blocked; terminals' slot lists
 proc sr_mark {} {
-  global SR SRSH M1 M2 SRPIN P RCQ ORIG
-  array unset M1; array unset M2; array unset SRPIN; array unset ORIG
+  global SR SRSH M1 M2 SRPIN P RCQ ORIG SRF
+  array unset M1; array unset M2; array unset SRPIN; array unset ORIG; array unset SRF; array unset ::SRSTUB
   foreach layer {m1 m2} {
     if {$layer eq "m1"} { set hx [expr {$P/2.0}]; set hy 0.13 } else { set hx 0.13; set hy [expr {$RCQ/2.0}] }
     if {![info exists SRSH($layer)]} continue
@@ -1178,13 +1244,23 @@ proc sr_mark {} {
         for {set k [max 0 $k1]} {$k <= min($k2, $SR(nk)-1)} {incr k} {
           set xc [sr_x $k]
           set dx [max [expr {$xc - $hx - $x2}] [expr {$x1 - $xc - $hx}]]
+          set key [expr {$layer eq "m1" ? "$j,$k" : "$k,$j"}]
           if {$dx < -1e-6 && $dy < -1e-6} { set kind 1 } \
           elseif {(abs($dx) <= 1e-6 && $dy < -1e-6) || (abs($dy) <= 1e-6 && $dx < -1e-6)} { set kind 1 } \
-          elseif {$dx < 0.14 - 1e-6 && $dy < 0.14 - 1e-6} { set kind 0 } \
-          else continue
-          set key [expr {$layer eq "m1" ? "$j,$k" : "$k,$j"}]
+          elseif {$dx < 0.14 - 1e-6 && $dy < 0.14 - 1e-6} {
+            # end-on within 0.14 (overlapping by at least 0.14 across): the slot may join the shape with a
+            # filler over the gap; any other case is a spacing conflict
+            set kind 0
+            set bx1 [expr {$xc - $hx}]; set bx2 [expr {$xc + $hx}]; set by1 [expr {$yc - $hy}]; set by2 [expr {$yc + $hy}]
+            if {$dx > 0 && $dy < -1e-6 && [min $by2 $y2] - [max $by1 $y1] >= 0.14 - 1e-6} {
+              set kind 2; lappend SRF($layer,$key) [list $net [expr {$x2 < $bx1 ? $x2 : $bx2}] [max $by1 $y1] [expr {$x2 < $bx1 ? $bx1 : $x1}] [min $by2 $y2]]
+            } elseif {$dy > 0 && $dx < -1e-6 && [min $bx2 $x2] - [max $bx1 $x1] >= 0.14 - 1e-6} {
+              set kind 2; lappend SRF($layer,$key) [list $net [max $bx1 $x1] [expr {$y2 < $by1 ? $y2 : $by2}] [min $bx2 $x2] [expr {$y2 < $by1 ? $by1 : $y1}]]
+            }
+          } else continue
           lappend SRK($layer,$key) [list $net $kind]
           if {$kind && $pid ne ""} { lappend SRP($pid) [expr {$layer eq "m1" ? [list 1 $j $k] : [list 2 $k $j]}] }
+          if {$kind == 1 && [string match stub/* $pid]} { set ::SRSTUB($j,$k) [list $x1 $y1 $x2 $y2] }
         }
       }
     }
@@ -1219,7 +1295,7 @@ proc sr_ok {L a b net} {
 }
 proc sr_viaok {k j net} {
   global VIA
-  if {![sr_ok 1 $j $k $net] || ![sr_ok 2 $k $j $net]} { return 0 }
+  if {![sr_ok 1 $j $k $net] || ![sr_ok 2 $k $j $net] || [info exists ::VBAR($k,$j)]} { return 0 }
   foreach dk {-1 0 1} {
     foreach dj {-1 0 1} {
       if {($dk || $dj) && [info exists VIA([expr {$k+$dk}],[expr {$j+$dj}])]} { return 0 }
@@ -1250,6 +1326,12 @@ proc sr_path {net srcs tgts} {
       set nbs {}
       if {$L == 1} {
         foreach d {-1 1} { set b2 [expr {$b+$d}]; if {[sr_ok 1 $a $b2 $net]} { lappend nbs [list 1 $a $b2] 1 } }
+        # a met1 jog to the next row (0.14 wide on the column line)
+        # (only between slots that, with their neighbours on the row, are clear of every fixed shape:
+        # the jog's sides face nothing but 0.26 row slots)
+        if {[sr_jogfree $a $b]} {
+          foreach d {-1 1} { set a2 [expr {$a+$d}]; if {[sr_jogfree $a2 $b] && [sr_ok 1 $a2 $b $net]} { lappend nbs [list 1 $a2 $b] $::JOGCOST } }
+        }
         if {[sr_viaok $b $a $net]} { lappend nbs [list 2 $b $a] $VIACOST }
       } else {
         foreach d {-1 1} { set b2 [expr {$b+$d}]; if {[sr_ok 2 $a $b2 $net]} { lappend nbs [list 2 $a $b2] 1 } }
@@ -1267,14 +1349,22 @@ proc sr_path {net srcs tgts} {
   }
   return {}
 }
+proc sr_jogfree {j k} {
+  foreach kk [list [expr {$k-1}] $k [expr {$k+1}]] { if {[sr_get ORIG m1,$j,$kk] ne ""} { return 0 } }
+  return 1
+}
 proc sr_claim {net path} {
-  global M1 M2 VIA
-  set pl ""
+  global M1 M2 VIA JOG
+  set pn ""
   foreach nd $path {
     lassign $nd L a b
     if {$L == 1} { set M1($a,$b) "r $net" } else { set M2($a,$b) "r $net" }
-    if {$pl ne "" && $pl != $L} { if {$L == 1} { set VIA($b,$a) $net } else { set VIA($a,$b) $net } }
-    set pl $L
+    if {$pn ne ""} {
+      lassign $pn pL pa pb
+      if {$pL != $L} { if {$L == 1} { set VIA($b,$a) $net } else { set VIA($a,$b) $net } } \
+      elseif {$L == 1 && $pa != $a} { set JOG([min $a $pa],$b) $net }
+    }
+    set pn $nd
   }
 }
 # route a net: its terminals (slot lists) joined one at a time to the growing tree
@@ -1286,7 +1376,26 @@ proc sr_route {net terms} {
   foreach t [lrange $terms 1 end] {
     if {![llength $t]} { error "strip router: $net: terminal $i has no free slot" }
     set p [sr_path $net $tree $t]
-    if {![llength $p]} { return "no path to terminal $i" }
+    # the vias of one path are not checked against each other while searching: bar a via that meets
+    # another of the same path and search again
+    for {set tries 0} {[llength $p] && $tries < 20} {incr tries} {
+      set vs {}; set pn ""
+      foreach nd $p { if {$pn ne "" && [lindex $nd 0] != [lindex $pn 0]} { lassign $nd L a b; lappend vs [expr {$L == 1 ? [list $b $a] : [list $a $b]}] }; set pn $nd }
+      set bad ""
+      foreach v1 $vs { foreach v2 $vs { if {$v1 ne $v2 && abs([lindex $v1 0] - [lindex $v2 0]) <= 1 && abs([lindex $v1 1] - [lindex $v2 1]) <= 1} { set bad $v1 } } }
+      if {$bad eq ""} break
+      set ::VBAR([join $bad ,]) 1
+      set p [sr_path $net $tree $t]
+    }
+    array unset ::VBAR
+    if {![llength $p]} {
+      if {[info exists ::env(DRVCOL_DEBUG)]} {
+        puts "DEBUG $net terminal $i: [llength $t] slots:"
+        foreach nd [lrange $t 0 5] { lassign $nd L a b; puts "   $nd [expr {$L == 1 ? "x=[format %.3f [sr_x $b]] y=[format %.3f [sr_y $a]] st=[sr_get M1 $a,$b] m2=[sr_get M2 $b,$a] via=[sr_viaok $b $a $net]" : "x=[format %.3f [sr_x $a]] y=[format %.3f [sr_y $b]] st=[sr_get M2 $a,$b]"}]" }
+        puts "   tree: [llength $tree] nodes, e.g. [lrange $tree 0 3]"
+      }
+      return "no path to terminal $i"
+    }
     sr_claim $net $p
     set tree [concat $tree $p $t]
     incr i
@@ -1296,24 +1405,42 @@ proc sr_route {net terms} {
 }
 # draw the routed slots: met1 0.14 (0.26 at a via or on a terminal), met2 0.14 (0.26), via1
 proc sr_draw {} {
-  global M1 M2 VIA ORIG P RCQ
+  global M1 M2 VIA ORIG P RCQ JOG SRF
   foreach key [array names M1] {
     if {[string index $M1($key) 0] ne "r"} continue
     lassign [split $key ,] j k
-    set fat [expr {[info exists VIA($k,$j)] || [string match "s *" [sr_get ORIG m1,$j,$k]]}]
-    set h [expr {$fat ? 0.13 : 0.07}]
-    R m1 [expr {[sr_x $k] - $P/2.0}] [expr {[sr_y $j] - $h}] [expr {[sr_x $k] + $P/2.0}] [expr {[sr_y $j] + $h}]
+    # every row slot 0.26 tall (the pins' and the via pads' height: no steps along a row), reaching over
+    # a stub off the row
+    set xa [expr {[sr_x $k] - $P/2.0}]; set xb [expr {[sr_x $k] + $P/2.0}]
+    set ya [expr {[sr_y $j] - 0.13}]; set yb [expr {[sr_y $j] + 0.13}]
+    R m1 $xa $ya $xb $yb
+    if {[info exists ::SRSTUB($j,$k)]} {
+      lassign $::SRSTUB($j,$k) sx1 sy1 sx2 sy2
+      # (over the whole slot when it only touches the stub's end: no neck at the join)
+      if {[min $xb $sx2] > [max $xa $sx1] + 1e-6} { R m1 [max $xa $sx1] [min $ya $sy1] [min $xb $sx2] [max $yb $sy2] } \
+      else { R m1 $xa [min $ya $sy1] $xb [max $yb $sy2] }
+    }
   }
   foreach key [array names M2] {
     if {[string index $M2($key) 0] ne "r"} continue
     lassign [split $key ,] k j
-    set fat [expr {[info exists VIA($k,$j)] || [string match "s *" [sr_get ORIG m2,$k,$j]]}]
-    set w [expr {$fat ? 0.13 : 0.07}]
+    set w [expr {[info exists VIA($k,$j)] ? 0.13 : 0.07}]
     R m2 [expr {[sr_x $k] - $w}] [expr {[sr_y $j] - $RCQ/2.0}] [expr {[sr_x $k] + $w}] [expr {[sr_y $j] + $RCQ/2.0}]
   }
   foreach key [array names VIA] {
     lassign [split $key ,] k j
     C v1 [sr_x $k] [sr_y $j] 0.26
+  }
+  foreach key [array names JOG] {
+    lassign [split $key ,] j k
+    R m1 [expr {[sr_x $k] - 0.07}] [sr_y $j] [expr {[sr_x $k] + 0.07}] [sr_y [expr {$j+1}]]
+  }
+  # fillers: a routed slot that ends within 0.14 of its own net's shape joins it
+  foreach key [array names SRF] {
+    lassign [split $key ,] layer a b
+    set st [expr {$layer eq "m1" ? [sr_get M1 $a,$b] : [sr_get M2 $a,$b]}]
+    if {[string index $st 0] ne "r"} continue
+    foreach f $SRF($key) { lassign $f n x1 y1 x2 y2; if {"r $n" eq $st} { R $layer $x1 $y1 $x2 $y2 } }
   }
 }
 
@@ -1334,14 +1461,15 @@ proc railstack {x y net} {
 proc build_strip {pfxl XD} {
   global PL SINST CELLS Ys Hs SRY0 RCQ P gx0 SR ST TX COLS STRIPNETS PG DG SRSH VIA M1 M2 SRPIN NW
   array set PFX $pfxl
-  array unset SRSH; array unset VIA
+  array unset SRSH; array unset VIA; array unset ::JOG
   set SR(x0) $gx0; set SR(nk) [expr {int(floor(($XD - 0.30 - $gx0)/$P + 1e-6)) + 1}]
   set SR(y0) [expr {$Ys + $SRY0}]; set SR(nj) [expr {int(floor(($Hs - 2*$SRY0)/$RCQ + 1e-6)) + 1}]
   # the PA/PAC tracks that end in the strip reach ENDROWS rows into it (past the first band's rail stacks)
   set SR(ylo) [sr_y $::ENDROWS]; set SR(yhi) [sr_y [expr {$SR(nj) - 1 - $::ENDROWS}]]
   set straps {}
   foreach r {A B C} { foreach n {VGND VPWR} { lappend straps [list $ST($r,$n) $n] } }
-  # ---- cells, their met1 (with the instance's nets) and their rails on the straps
+  # ---- cells and their met1 (with the instance's nets)
+  set cm1 {}
   foreach inst [lsort [array names PL]] {
     lassign $PL($inst) cell o x y
     set W $CELLS($cell,W); set Hc $CELLS($cell,hc)
@@ -1356,26 +1484,71 @@ proc build_strip {pfxl XD} {
       if {[dict exists $nets $n]} { set net [dict get $nets $n]; set pid [expr {$n in {VPWR VGND} ? "" : "$inst/$n"}] } \
       else { set net "$inst/$n"; set pid "" }
       sr_shape m1 [min $u1 $u2] [min $v1 $v2] [max $u1 $u2] [max $v1 $v2] $net $pid
-    }
-    foreach n {VGND VPWR} cy [list 0.15 $CELLS($cell,yvp)] {
-      set yr [lindex [xf $o $x $y $W $Hc 0 $cy] 1]
-      set in {}; set best ""; set bd 1e9
-      foreach s $straps {
-        lassign $s sx sn
-        if {$sn ne $n} continue
-        if {$sx >= $x + 0.30 && $sx <= $x + $W - 0.30} { lappend in $sx; continue }
-        set d [expr {$sx < $x ? $x - $sx : $sx - $x - $W}]
-        if {$d < $bd} { set bd $d; set best $sx }
-      }
-      if {![llength $in]} {
-        set x1 [min $x [expr {$best - 0.20}]]; set x2 [max [expr {$x + $W}] [expr {$best + 0.20}]]
-        hline m1 $x1 $x2 $yr 0.30
-        sr_shape m1 $x1 [expr {$yr - 0.15}] $x2 [expr {$yr + 0.15}] $n
-        set in [list $best]
-      }
-      foreach sx $in { railstack $sx $yr $n }
+      lappend cm1 [list [min $u1 $u2] [min $v1 $v2] [max $u1 $u2] [max $v1 $v2] $net $pid $inst]
     }
   }
+  # ---- rails: every cell's VGND/VPWR rail on a met3 strap of its net: a strap that crosses the cell, else
+  # the nearest one that its rail, extended, reaches without meeting another cell (one via stack per
+  # strap and rail height; stacks on one strap 0.80 apart at least), else a bridge over the gap to the
+  # next cell of the band whose rail of that net has one
+  array unset STK
+  set pend {}
+  foreach inst [lsort [array names PL]] {
+    lassign $PL($inst) cell o x y
+    set W $CELLS($cell,W); set Hc $CELLS($cell,hc)
+    foreach n {VGND VPWR} cy [list 0.15 $CELLS($cell,yvp)] {
+      set yr [lindex [xf $o $x $y $W $Hc 0 $cy] 1]
+      set cands {}
+      foreach st $straps {
+        lassign $st sx sn
+        if {$sn ne $n} continue
+        set d [expr {$sx >= $x + 0.30 && $sx <= $x + $W - 0.30 ? -1 : ($sx < $x ? $x - $sx : $sx - $x - $W)}]
+        lappend cands [list $sx $d]
+      }
+      set ok 0
+      foreach cd [lsort -real -index 1 $cands] {
+        lassign $cd sx d
+        set clash 0
+        if {[info exists STK($sx)]} { foreach yy $STK($sx) { if {abs($yy - $yr) > 1e-6 && abs($yy - $yr) < 0.80} { set clash 1 } } }
+        if {$clash} continue
+        if {$d >= 0} {
+          set x1 [min $x [expr {$sx - 0.20}]]; set x2 [max [expr {$x + $W}] [expr {$sx + 0.20}]]
+          foreach sh $cm1 {
+            lassign $sh a1 b1 a2 b2 net pid ii
+            if {$ii eq $inst || ($net eq $n && abs($b1 - ($yr - 0.15)) < 1e-6 && abs($b2 - ($yr + 0.15)) < 1e-6)} continue
+            if {[max [expr {$a1 - $x2}] [expr {$x1 - $a2}]] < 0.14 && [max [expr {$b1 - $yr - 0.15}] [expr {$yr - 0.15 - $b2}]] < 0.14} { set clash 1; break }
+          }
+          if {$clash} continue
+          hline m1 $x1 $x2 $yr 0.30
+          sr_shape m1 $x1 [expr {$yr - 0.15}] $x2 [expr {$yr + 0.15}] $n
+        }
+        if {![info exists STK($sx)] || ![inlist $STK($sx) $yr]} { railstack $sx $yr $n; lappend STK($sx) $yr }
+        set ok 1; break
+      }
+      if {!$ok} { lappend pend [list $inst $n $yr] }
+    }
+  }
+  foreach pe $pend {
+    lassign $pe inst n yr
+    lassign $PL($inst) cell o x y
+    set W $CELLS($cell,W)
+    # the neighbour in the band: the nearest cell left or right whose y-range meets this rail
+    set best ""; set bd 1e9
+    foreach j2 [array names PL] {
+      if {$j2 eq $inst} continue
+      lassign $PL($j2) c2 o2 x2 y2
+      if {$yr < $y2 || $yr > $y2 + $CELLS($c2,hc)} continue
+      set d [expr {$x2 >= $x + $W ? $x2 - $x - $W : $x - $x2 - $CELLS($c2,W)}]
+      if {$d >= 0.14 && $d < $bd} { set bd $d; set best $j2 }
+    }
+    if {$best eq ""} { error "strip: no strap and no neighbour for the $n rail of $inst" }
+    lassign $PL($best) c2 o2 x2 y2
+    set y2r [lindex [xf $o2 $x2 $y2 $CELLS($c2,W) $CELLS($c2,hc) 0 [expr {$n eq "VGND" ? 0.15 : $CELLS($c2,yvp)}]] 1]
+    set ga [expr {$x2 >= $x + $W ? $x + $W : $x2 + $CELLS($c2,W)}]; set gb [expr {$x2 >= $x + $W ? $x2 : $x}]
+    R m1 $ga [expr {[min $yr $y2r] - 0.15}] $gb [expr {[max $yr $y2r] + 0.15}]
+    sr_shape m1 $ga [expr {[min $yr $y2r] - 0.15}] $gb [expr {[max $yr $y2r] + 0.15}] $n
+  }
+  foreach key [array names ::SRB *,nw] { R nwell {*}$::SRB($key) }
   # ---- supply bars: VGND near the strip bottom, VPWR near its top, over all straps of their net
   set bx0 [expr {[min {*}[lmap s $straps {lindex $s 0}]] - 0.20}]; set bx1 [expr {[max {*}[lmap s $straps {lindex $s 0}]] + 0.20}]
   foreach n {VGND VPWR} yy [list [expr {$Ys + 0.55}] [expr {$Ys + $Hs - 0.55}]] {
@@ -1430,7 +1603,7 @@ proc build_strip {pfxl XD} {
       foreach s $straps { if {abs([lindex $s 0] - $xl) < 0.63 || ([lindex $s 0] > $xr && [lindex $s 0] < $xl)} { error "$ck: its met3 step to x = $xl meets a strap" } }
     }
     vline m3 $xr 0 [expr {$ya + 0.165}] 0.30
-    if {$xl != $xr} { R m3 [expr {$xr - 0.15}] [expr {$ya - 0.165}] [expr {$xl + 0.165}] [expr {$ya + 0.165}] }
+    if {$xl != $xr} { R m3 [expr {$xr - 0.15}] [expr {$ya - 0.365}] [expr {$xl + 0.165}] [expr {$ya + 0.365}] }
     via2 $xl $ya y
     sr_shape m2 [expr {$xl - 0.14}] [expr {$ya - 0.185}] [expr {$xl + 0.14}] [expr {$ya + 0.185}] $ck land/$ck
     lay::pin $ck m3 [expr {$xr - 0.15}] 0 [expr {$xr + 0.15}] 0.30 [portidx $ck] input clock
@@ -1473,12 +1646,23 @@ proc build_strip {pfxl XD} {
     foreach t $TERMS($net) { foreach nd [lrange $t 0 0] { lassign $nd L a b; lappend xs [expr {$L == 1 ? $b : $a}]; lappend js [expr {$L == 1 ? $a : $b}] } }
     lappend order [list $net [expr {[max {*}$xs] - [min {*}$xs] + [max {*}$js] - [min {*}$js]}]]
   }
-  set fails {}
-  foreach e [lsort -integer -index 1 $order] {
-    set net [lindex $e 0]
-    set r [sr_route $net $TERMS($net)]
-    if {$r ne ""} { lappend fails "$net ($r; [join $TNAME($net) { }])" }
+  # a net that finds no path goes first in the next round (at most SRROUNDS rounds, from scratch)
+  set order [lmap e [lsort -integer -index 1 $order] {lindex $e 0}]
+  for {set round 1} {$round <= $::SRROUNDS} {incr round} {
+    array unset M1; array unset M2; array unset ::VIA; array unset ::JOG
+    foreach key [array names ::ORIG] {
+      lassign [split $key ,] layer a b
+      if {$layer eq "m1"} { set M1($a,$b) $::ORIG($key) } else { set M2($a,$b) $::ORIG($key) }
+    }
+    set fails {}; set fnets {}
+    foreach net $order {
+      set r [sr_route $net $TERMS($net)]
+      if {$r ne ""} { lappend fails "$net ($r; [join $TNAME($net) { }])"; lappend fnets $net }
+    }
+    if {![llength $fnets]} break
+    set order [concat $fnets [lmap n $order {expr {$n in $fnets ? [continue] : $n}}]]
   }
+  set DG(strip,rounds) [min $round $::SRROUNDS]
   sr_draw
   set DG(strip,xstub0) [g $SR(xstub0)]; set DG(strip,hsneed) [g $SR(hsneed)]
   if {[llength $fails]} {

@@ -69,7 +69,7 @@ source $lay/periph.geom.tcl
 source $lay/drvcol.geom.tcl
 # (a) LBL1B's met2 track (X2) via1 onto port 0's GBL met1 in the strip's G0
 lassign $pgeom(colstrip,inst,G0) - - yg0
-set yf [expr {$yg0 + $pgeom(gbl_s,GBLy)}]; set xf $pgeom(strip,X2)
+set yf [expr {$yg0 + [lindex $pgeom(gbl_a,GBL) 1]}]; set xf $pgeom(strip,X2)
 set dsh [fault lvs_lbl_gbl "lay::C v1 $xf $yf 0.26
 lay::R m1 [expr {$xf-0.13}] [expr {$yf-0.13}] [expr {$xf+0.13}] [expr {$yf+0.13}]
 lay::R m2 [expr {$xf-0.13}] [expr {$yf-0.13}] [expr {$xf+0.13}] [expr {$yf+0.13}]" colstrip]

@@ -26,20 +26,26 @@ keeper [3, 4]. That changes how the keepers are sized (section 3).
   4 read and 4 write ports, address decoded in the previous cycle, two-phase domino timing.
 - Here: 32 words = two 16-cell LBLs per bit and read port, merged by one static NAND2. The GBL keeps
   its place as a dynamic stage but is one-way (one NAND output per bit); it isolates the NAND from
-  the output wire and latch and keeps the 64-word growth path unchanged.
+  the output wire and keeps the 64-word growth path unchanged. Since section 3g it also holds the read
+  data: it is precharged by a short pulse at the start of each evaluation and latched by its keepers
+  through the precharge phase, so no separate output latch is needed.
 - 64 words: four 16-cell LBLs per bit and port, two NAND merges, a two-way dynamic GBL. The brief's
   "64-word option with a 4-way GBL" is reached with 8-cell LBLs (eight LBLs, four NAND merges, four-way
   GBL), which also halves C_LBL; the choice is left to the next release and costs one more keeper
   set per 8 words.
 - Two read ports: port 0 senses Q, port 1 senses QB (symmetric loading of the storage nodes, as the
-  paper's cell); port 1's output stage takes the opposite latch node so both ports return Q.
+  paper's cell); port 0's output driver takes GBL and port 1's takes GB, so both ports return Q.
 - One write port, single write bitline WBL per column: a pass nfet on the Q side (WBL -> Q, gate WWL)
   and a matched WWL device in a stack with a WBL-gated nfet on the QB side (pulls QB low when WBL = 1).
   A single nfet pass alone cannot write a 1 at ss/1.62 V (Q cannot rise above about VDD - Vth), so
   the second side is needed; it keeps one write bitline as in the paper's cell. 11 devices per cell.
 - Timing: the controller (`rtl/rf_ctrl.v`) latches predecoded addresses while `clk` is high (precharge
   phase) and raises the read clocks while `clk` is low (evaluate); writes happen in the same low
-  phase. Read data is latched in the macro and valid at the next rising edge.
+  phase. Read data is held in the macro (the GBL's latch) and valid at the next rising edge.
+- Clocking inside the macro (section 3g): a read port's clock reaches its rows only through four
+  clock-gated PA lines (PAC = PA and clock, one per PA group of 8 words); the PAC lines of an LBL half
+  make that half's precharge clock, so only the half that holds the word is precharge-released and
+  its delay element and keeper NANDs run; the other half stays precharged.
 
 ## 3. Keepers, lambda and T_keeper/T_MAX as re-derived [4, 5]
 
@@ -49,37 +55,40 @@ keeper [3, 4]. That changes how the keepers are sized (section 3).
   the stack leakage at FF rises by about a decade per 0.13 V of select noise, so keeper width buys
   little UGNM (0.54 V with one minimum keeper, 0.59 V with two, at ff/110 C/1.98 V). The keeper length
   is set by contention: the shortest length at which a minimum PK1 costs at most 10 % of the read-
-  stack current at SS, L = 0.5 um.
+  stack current at SS and whose drawn device (W = 0.42) has a consistent model, L = 0.55 um (section 3g:
+  sky130's pfet_01v8_hvt model bin at W = 0.42, L = 0.35 and 0.5 is broken at the ss corner).
 - Case 1 (PK1 alone keeps the NAND output below the reference UGN level during T_keeper) does not
   bind: the leakage droop during T_keeper is tens of mV. PK2 is therefore the smallest device the
   UGNM allows, the minimum: its gate pulses on every access for each LBL that stays high, and the
   paper's PK2 = 3 PK1 would cost three times that energy for UGNM the target does not need.
   Re-derived **lambda = W(PK1)/W(PK2) = 0.42/0.42 = 1** (the paper: 0.25/0.75); W(PK0) = 0.84 um.
-- T_MAX (SS, one cell conducting, 15 leaking) is taken from the internal read clock at the LBL. The
-  delay element is five L = 0.25 inverters with standard pfets (the hvt pfet's ss corner is not slower
-  than its tt one, so an hvt chain would not track the LBL path) and a CKD driver (1.68/0.84, L = 0.18)
-  sized for the 16 keeper-NAND inputs and the CKD lines (section 3e). Measured T_keeper/T_MAX
-  (bench/read.tcl, with the CKD wire of section 3f) is **1.55 at ss/110 C/1.62 V** and 1.47..1.86 over
-  the 27 points, lowest at ff/110 C/1.98 V (reports/spec_check.md, rule ckp_race), and 1.78..2.35 on the
-  extracted macro at the short corners (reports/post_layout_macro.md); the hand analysis gives 1.39 at SS
-  for the same six stages. All are above the paper's 1.25: PK2 turns on later than the design point
-  (section 3f).
+- T_MAX (SS, one cell conducting, 15 leaking) is taken from the internal read clock of the access, the
+  clocked PA line (PAC) that starts both the row driver and the LBL half's precharge clock. There is one
+  delay element per read port and LBL half (section 3g): three L = 0.25 inverters with standard pfets (the
+  hvt pfet's ss corner is not slower than its tt one, so an hvt chain would not track the LBL path) and a
+  CKD driver (1.68/0.84, L = 0.18) for the half's 8 keeper-NAND inputs and its CKD line. The hand
+  analysis picks the four stages (T_keeper/T_MAX 1.40 at SS by its model); measured T_keeper/T_MAX
+  (bench/read.tcl) is TBD_TK. T_keeper holds the half's precharge-clock path (PAC -> PCK), which runs beside
+  the row driver (PAC -> RS): even without the delay element PK2 would turn on about when a worst-case LBL
+  crosses its midpoint (section 3b).
 
 ## 3a. Design revisions made by the benches (first cut -> as built)
 
 | item | first cut | as built | why |
 |---|---|---|---|
 | read stack (select, data) | 0.42/0.42 | 0.64/0.64 | LBL evaluation margin at ss/110 C/1.62 V (the LBL wire dominates C_LBL) |
-| GBL | unfooted, wire to the array edge | footed (CK), local: latch beside the NAND merge in the central strip | without the foot the precharge fought the pull-down every cycle (38 fJ per bit); a local GBL removes its wire |
-| output latch | local clock inverter per bit | inverted clock from the clock buffer | energy |
-| keepers | PK0 1.68/0.75, PK2 3 x PK1 | PK1 = PK2 = 0.42/0.5 | contention rule and energy (section 3) |
-| delay element | 12 x L = 0.5, hvt pfets | 5 x L = 0.25, standard pfets, + CKD driver 1.68/0.84 L = 0.18 | tracking over the corners; measured ratio; the driver for the CKD load (section 3e) |
+| GBL | unfooted, wire to the array edge | local, beside the NAND merge in the central strip; precharged by a pulse at the start of the evaluation, feet on the pulse, a hold latch (pfet and nfet keepers on GB) | a local GBL removes its wire; the pulse and the latch remove the output latch and the clock across the strip (section 3g) |
+| output latch | local clock inverter per bit | none: the GBL holds the data (section 3g) | energy: 4 clocked devices per bit and the inverted clock line |
+| keepers | PK0 1.68/0.75, PK2 3 x PK1 | PK1 = PK2 = 0.42/0.55 | contention rule, energy, a consistent model bin (sections 3, 3g) |
+| delay element | 12 x L = 0.5, hvt pfets | one per LBL half: 3 x L = 0.25, standard pfets, + CKD driver 1.68/0.84 L = 0.18 | tracking over the corners; the hand analysis' stage count; only the accessed half's runs (section 3g) |
+| row clocking | the port clock into all 32 row NAND3s | the clock-gated PA line of the row's group into its NAND3 clock input | energy: one line of 8 rows toggles per access (section 3g) |
 | write pass | 0.42 | 0.63 | write-trip margin at ss/110 C/1.62 V (0.246 -> 0.317 VDD) against mismatch |
 | wire plan | every wire at minimum spacing | bitlines spread over the cell width, clocks at double spacing | the floorplan's own plan; extraction will check it |
 
 Floorplan assumed by the wire estimates: words 0-15 above and 16-31 below a central periphery strip
-that holds, per bit, the LBL precharge and keepers of both halves, the NAND merge, the GBL, the latch
-and the output driver; row drivers in a column at the side.
+that holds, per bit, the LBL precharge and keepers of both halves, the NAND merge, the GBL and the
+output driver; row drivers, PA gates, half clocks, GBL pulse gates and delay elements in a column at the
+side.
 
 ## 3b. The brief's planted circuit faults in this design
 
@@ -93,12 +102,17 @@ applies each to a copy of the netlists and runs the checker at the row's worst c
   bind: the LBL droops tens of mV during T_keeper). **Not caught: the fault does not break the row in
   this design.** The test reports it as such (`-benign pk1_quarter`): its bench must run and its
   figures pass; it is never counted as caught.
-- Delay element halved (the five L = 0.25 stages cut to one, the CKD driver kept): T_keeper/T_MAX falls to
-  0.86 at ss/110 C/1.62 V (0.56 before the CKD wire of section 3f was in the bench) and PK2 turns on during
-  the evaluation, but a minimum PK2 against a 0.64 um read stack does not move the LBL delay measurably
-  (403 ps against 407 ps nominal, limit 600 ps). **Caught by the design rule `ckp_race`** (spec/spec.tcl, DESIGN_RULES: T_keeper/T_MAX >= 1 at
-  every corner, the paper's condition that PK2 turns on only after the worst-case evaluation), held by
-  the same checker beside the brief's rows; not by the LBL-delay row.
+- Delay element halved (the three L = 0.25 stages cut to one, the CKD driver kept): since section 3g
+  T_keeper also holds the LBL half's precharge-clock path (PAC -> PCK), which runs beside the row driver
+  (PAC -> RS), so half the element leaves T_keeper/T_MAX at 1.43 at ss/110 C/1.62 V (1.35 at ff/110 C/
+  1.98 V; the element shorted out altogether still gives 1.05-1.4 over the short corners): PK2 still
+  turns on after the worst-case evaluation. **Not caught: the fault does not break the rows (tlbl,
+  ckp_race) in this design**; the test reports it as such (`-benign dly_half`). (Before section 3g it
+  was caught by `ckp_race`, 0.86.) The checker's own fault for this rule is the keeper clock stuck high
+  (`signoff/faults/ckd_stuck.tcl`: each keeper NAND's CKD input on VPWR, PK2 on from the start of every
+  evaluation): **caught by the design rule `ckp_race`** (spec/spec.tcl, DESIGN_RULES: T_keeper/T_MAX >= 1
+  at every corner; PK2's gate never falls after the clock), not by the LBL-delay row (433 ps against
+  411 ps nominal: a minimum PK2 against the 0.64 um read stack).
 - Write pass at minimum width: write trip 0.246 VDD at ss/110 C/1.62 V against 0.317 nominal and the
   0.2 VDD limit: the nominal row passes; **caught by the 30-seed Monte Carlo row** (mean - 3 sigma
   0.175 VDD, 2 of 30 samples below 0.2 VDD at ss/-40 C/1.62 V).
