@@ -3,7 +3,7 @@
 #
 # Standby leakage of the whole 32x8 array and its periphery (schematic level): eight bit columns
 # (rf_col_ckp: 256 cells, LBL precharge and keepers, NAND merges, GBLs with their hold latches, output
-# drivers, write drivers), 96 row drivers and the 12 clock-gated PA lines, three clock buffers, the four
+# drivers, write drivers), 96 row drivers and the 8 clock-gated PA lines, three clock buffers, the four
 # LBL-half precharge clocks and the two GBL pulse gates, four delay elements, each group on its own
 # supply so the current is reported per group. Standby state: clock pins parked low (LBLs precharged,
 # GBL pulses off: each GBL holds the last data), predecoded lines and write data low (controller
@@ -37,10 +37,10 @@ for {set b 0} {$b < 8} {incr b} {
 }
 # final decode: 4 clock-gated PA lines and 32 row drivers per port (read 0, read 1, write), predecoded
 # lines low; the LBL halves' precharge clocks and the GBL pulse gates of the read ports
-foreach {p ck pc} {0 CK0 PAC0 1 CK1 PAC1 w WCKI WPAC} {
+foreach {p ck pc} {0 CK0 PAC0 1 CK1 PAC1 w WCKI -} {
   set rl [expr {$p eq "w" ? "WWL" : "RS$p"}]
-  for {set i 0} {$i < 4} {incr i} { lappend L "XPG${p}_$i PA$p $ck ${pc}_$i VDDROW VGND pagate" }
-  for {set w 0} {$w < 32} {incr w} { lappend L "XRD${p}_$w ${pc}_[expr {$w >> 3}] PB$p ${rl}_$w VDDROW VGND rowdrv" }
+  if {$p ne "w"} { for {set i 0} {$i < 4} {incr i} { lappend L "XPG${p}_$i PA$p $ck ${pc}_$i VDDROW VGND pagate" } }
+  for {set w 0} {$w < 32} {incr w} { lappend L "XRD${p}_$w PA$p PB$p [expr {$p eq "w" ? $ck : "${pc}_[expr {$w >> 3}]"}] ${rl}_$w VDDROW VGND rowdrv" }
   lappend L "VPA$p PA$p 0 0" "VPB$p PB$p 0 0"
   if {$p ne "w"} {
     lappend L "XHC${p}A ${pc}_0 ${pc}_1 PCK${p}A PCKN${p}A VDDCK VGND halfclk" "XHC${p}B ${pc}_2 ${pc}_3 PCK${p}B PCKN${p}B VDDCK VGND halfclk"

@@ -397,10 +397,11 @@ proc rc_dev {set it} {
   return [list $dn $k [expr {$w/double($k)}] $l $m $g $d $s]
 }
 # row geometry of a cell from the widest N and P finger of its islands
-proc rc_geom {set islands} {
+proc rc_geom {set islands {rows {0 0}}} {
   global RC RCQ
   array unset RC
-  set wn 0; set wp 0
+  # rows: minimum N and P row heights (a cell padded to another's rails)
+  lassign $rows wn wp
   foreach sl $islands {
     for {set i 1} {$i < [llength $sl]} {incr i 2} {
       lassign [lindex $sl $i] a b
@@ -604,7 +605,9 @@ proc draw_ckbuf {} {
   set nf [nfing ckbuf XN2 XP2 0.63 1.26]
   set s1 [list {VGND VPWR} {XN1 XP1} {CKN CKN}]
   set s2 [inv_slots XN2 XP2 $nf CK]
-  rc_geom ckbuf [list $s1 $s2]; set RC(cell) ckbuf
+  # rows padded to the gblpre's (NAND3 stacks, 1.68): the two share a band, their rails in line
+  set gw [list [W gblpre XN1] [max [W gblpre XP1] [W gblpre XP2] [W gblpre XP3]]]
+  rc_geom ckbuf [list $s1 $s2] $gw; set RC(cell) ckbuf
   set a [isle 0.20 $s1]
   set b [isle [expr {[dict get $a x1] + 0.27}] $s2]
   set y1 $RC(y1); set y3 $RC(y3)
@@ -1521,6 +1524,7 @@ proc build_strip {pfxl XD} {
           if {$clash} continue
           hline m1 $x1 $x2 $yr 0.30
           sr_shape m1 $x1 [expr {$yr - 0.15}] $x2 [expr {$yr + 0.15}] $n
+          lappend cm1 [list $x1 [expr {$yr - 0.15}] $x2 [expr {$yr + 0.15}] $n "" ext]
         }
         if {![info exists STK($sx)] || ![inlist $STK($sx) $yr]} { railstack $sx $yr $n; lappend STK($sx) $yr }
         set ok 1; break
@@ -1542,11 +1546,19 @@ proc build_strip {pfxl XD} {
       if {$d >= 0.14 && $d < $bd} { set bd $d; set best $j2 }
     }
     if {$best eq ""} { error "strip: no strap and no neighbour for the $n rail of $inst" }
+    # (a bridge is checked against the other cells and rail extensions like an extension)
     lassign $PL($best) c2 o2 x2 y2
     set y2r [lindex [xf $o2 $x2 $y2 $CELLS($c2,W) $CELLS($c2,hc) 0 [expr {$n eq "VGND" ? 0.15 : $CELLS($c2,yvp)}]] 1]
     set ga [expr {$x2 >= $x + $W ? $x + $W : $x2 + $CELLS($c2,W)}]; set gb [expr {$x2 >= $x + $W ? $x2 : $x}]
-    R m1 $ga [expr {[min $yr $y2r] - 0.15}] $gb [expr {[max $yr $y2r] + 0.15}]
-    sr_shape m1 $ga [expr {[min $yr $y2r] - 0.15}] $gb [expr {[max $yr $y2r] + 0.15}] $n
+    set b1 [expr {[min $yr $y2r] - 0.15}]; set b2 [expr {[max $yr $y2r] + 0.15}]
+    foreach sh $cm1 {
+      lassign $sh a1 c1 a2 c2 net pid ii
+      if {$ii eq $inst || $ii eq $best} continue
+      if {[max [expr {$a1 - $gb}] [expr {$ga - $a2}]] < 0.14 && [max [expr {$c1 - $b2}] [expr {$b1 - $c2}]] < 0.14} { error "strip: the $n rail bridge of $inst meets another shape" }
+    }
+    R m1 $ga $b1 $gb $b2
+    sr_shape m1 $ga $b1 $gb $b2 $n
+    lappend cm1 [list $ga $b1 $gb $b2 $n "" ext]
   }
   foreach key [array names ::SRB *,nw] { R nwell {*}$::SRB($key) }
   # ---- supply bars: VGND near the strip bottom, VPWR near its top, over all straps of their net
