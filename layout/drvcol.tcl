@@ -1,37 +1,49 @@
-# layout/drvcol.tcl -- Magic generator of the macro's left driver column `drvcol` (row drivers, clock
-# buffers, delay elements) and its leaf cells rowdrv, ckbuf, drvdly.
+# layout/drvcol.tcl -- Magic generator of the macro's left driver column `drvcol` (row drivers and the
+# read ports' clocking: clock buffers, clock-gated PA lines, LBL-half precharge clocks, GBL precharge-pulse
+# gates, delay elements) and its leaf cells rowdrv, ckbuf, pagate, halfclk, gblpre, drvdly.
 #
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/drvcol.tcl
 #
 # Needs build/layout/rf_bitcell_2r1w.geom.tcl (run layout/rf_bitcell_2r1w.tcl first). Reads
 # build/layout/periph.geom.tcl (pgeom(colstrip,H) = strip height Hs, pgeom(colstrip,NET) = centre y of
-# the strip clock line NET relative to the strip bottom, its width pgeom(colstrip,NET,w),
-# pgeom(colstrip,clkw) or pgeom(colstrip,w), default 0.20) when it holds colstrip entries; otherwise a
-# placeholder strip (Hs = 30, lines at 1.0 .. 6.0 um). Every W/L comes from netlist/drivers.sp.
+# the strip line NET relative to the strip bottom for the ten strip nets below, its width
+# pgeom(colstrip,NET,w), pgeom(colstrip,clkw) or pgeom(colstrip,w), default 0.20) when it holds all ten;
+# otherwise (with a WARNING when it has a colstrip without them) a placeholder strip: Hs = 28, the ten
+# lines at 1.0 .. 10.0 um. The strip section needs Hs >= HSNEED (printed; about 23.5 um): with a lower Hs
+# the generator stops and names that figure. The periphery's lines must lie 0.45 um or more inside the
+# strip and 0.60 um or more apart (each is met on its own router row). Every W/L comes from
+# netlist/drivers.sp, whose subckt topologies the generator checks.
 # Env: RF_WORDS (32 | 16, default 32), RF_LAYOUT_OUT (folder, default build/layout), LBL_NETDIR
 # (netlists, default netlist/), DRVCOL_PGEOM (another periph geom file), DRVCOL_NODRC=1 (skip the
-# generator's own Magic DRC of drvcol; signoff/drc.tcl does it), DRVCOL_STAGE=cells (leaf cells only).
-# Writes rowdrv / ckbuf / drvdly / drvcol .mag/.gds, drvcol.geom.tcl (array dgeom) and drvcol.sp (the
+# generator's own Magic DRC of drvcol; signoff/drc.tcl does it), DRVCOL_STAGE=cells (leaf cells only),
+# DRVCOL_KEEP=1 (write drvcol even when the strip router leaves nets open, to look at it),
+# DRVCOL_DEBUG=1 (print the slots of a terminal the router does not reach).
+# Writes the leaf cells' and drvcol's .mag/.gds, drvcol.geom.tcl (array dgeom) and drvcol.sp (the
 # column's schematic for LVS: subckt drvcol with the pins below, instances exactly as
-# netlist/rf32x8_2r1w.sp -- checked line by line for 32 words), and prints
-#   CELL <name> W <um> H <um> DRC <n>
+# netlist/rf32x8_2r1w.sp without the bit columns XCOL -- checked line by line for 32 words), and prints
+#   CELL <name> W <um> H <um> DRC <n>   (drvcol: ... WORDS <n> STRIP <pgeom source> HSNEED <um>)
 # LVS:  tclsh signoff/lvs.tcl drvcol -sch "build/layout/drvcol.sp netlist/drivers.sp" -subckt drvcol
 #
 # drvcol pins (subckt order): RCLK0 RCLK1 WCLK, R0_PA* R0_PB0..7, R1_PA* R1_PB0..7, W_PA* W_PB0..7 (the
 # macro pins, on the bottom edge y = 0: PA/PB met2, the three clocks met3, all at x = gx0 + k*0.35),
-# RS0_w RS1_w WWL_w (met2 at x = XD, the bitcell's line heights, every word), CK0 CKB0 CKD0 CK1 CKB1
-# CKD1 (met1 stubs ending at x = XD at the strip's line heights and width), VPWR VGND (met3 straps).
+# RS0_w RS1_w WWL_w (met2 at x = XD, the bitcell's line heights, every word), the strip nets PREN0 PCK0A
+# PCK0B CKD0A CKD0B PREN1 PCK1A PCK1B CKD1A CKD1B (met1 stubs ending at x = XD at the periphery's line
+# heights and width), VPWR VGND (met3 straps).
 #
 # drvcol.geom.tcl, array dgeom (um, column frame, origin lower left):
 #   XD, H (column height), Ys, Hs (strip bottom and height), P, gx0 (track grid x = gx0 + k*P), words,
 #   pgeom_src
-#   pin,NAME      x of each bottom-edge pin          track,NAME    x of every met2 track (CK tracks too)
+#   pin,NAME      x of each bottom-edge pin          track,NAME    x of every met2 track (PAC tracks too)
 #   strap,VGND / strap,VPWR   x of the met3 straps (0.33 wide, y -0.365 .. H + 0.365)
-#   stub,NET      {y_abs y_rel_to_Ys width} of the six strip clock stubs (spine,NET: their met2 column)
+#   stub,NET      {y_abs y_rel_to_Ys width} of the ten strip-net stubs (met1 from strip,xstub0 to XD)
 #   out,RS0_w ..  y of every word-line stub at x = XD
-#   land,RCLKn    {x y} where a clock's met3 line lands      bar,VPWR/VGND  y of the strip supply bars
-#   cell,NAME     {cell x y} of the strip cells              ox,A|B|C, port,A|B|C  region origins / ports
-#   rowdrv,xPA ..  pin pads of rowdrv (cell frame)           cell,rowdrv|ckbuf|drvdly,W  widths
+#   land,RCLKn|WCLK  {x y} of a clock's via2 landing     bar,VPWR/VGND  y of the strip supply bars
+#   cell,INST     {cell x y orientation} of every strip instance (lower left of its box)
+#   strip,xstub0 / strip,hsneed / strip,chrows / strip,rounds   start of the stubs, the strip height the
+#                 section needs, router rows per channel between the bands, router rounds
+#   ox,A|B|C, port,A|B|C  region origins / ports         rowdrv,xPA ..  pin pads of rowdrv (cell frame)
+#   cell,CELL,W / cell,CELL,H  leaf cell widths / heights
+#   wire,NET      met1 + met2 the strip router drew for NET (um; strip nets, port clocks, PA/PAC lines)
 #
 # ---- cells
 #   rowdrv   one row driver (NAND3 + inverter), pitched to one bitcell row (H = 2.58): a "chain" with
@@ -40,28 +52,30 @@
 #            contacts, p-tap, and the supply via stacks (mcon/via1/via2) half-shared with the row
 #            mirrored in Y; n-tap beside the narrow P part. Inputs on met1 pads at the left (PA, CK one
 #            column, PB staggered), RS on a met1 bar over the c4 contacts.
-#   ckbuf    two inverters (A -> CKN -> CK), a horizontal standard-cell row (gates vertical, 4 fingers
-#            for the second stage), met1 rails, li inside; A and CKN pins at the gate-contact height
-#            (A's line must leave to the left), CK on a met1 bar inside the P row.
-#   drvdly   the delay element `dly` (6 inverters) in the same style. (Named drvdly, not dly: the
-#            lbl16 slices own build/layout/dly.mag, which has met2 pins; LVS flattens it against dly.)
+#   the strip cells (ckbuf, pagate, halfclk, gblpre, drvdly = the delay element `dly`) are horizontal
+#            standard-cell rows drawn from slot lists (see "strip cells" below); drvdly is named so
+#            because the lbl16 slices own build/layout/dly.mag (LVS flattens it against dly).
 # ---- column (x from 0 to XD, y from 0: lower array, strip, upper array as the lead's floorplan)
 #   regions  A (port 1, RS1), B (write, WWL), C (port 0, RS0) side by side, one rowdrv per row each, with
-#            the region's vertical met2 tracks (CK, PA.., PB0..7) on the 0.35 um grid over the cell; a
-#            row's three inputs per driver are met1 stubs from the cell's pads to the tracks (via1).
+#            the region's vertical met2 tracks on the 0.35 um grid over the cell; a row's three inputs
+#            are met1 stubs from the cell's pads to its tracks (via1): PA and PB to its group's PA line and
+#            its PB line, CK to the clock-gated PA line PACp_g of its group g (read ports) or to WCK
+#            (write port). Read region, lower array: PB0..7, PA0..3 (the upper groups' lines cross to
+#            the upper array, the lower groups' end in the strip at their pagates), PAC2/PAC3 (from the
+#            strip down, PAC3 past the PA2 rows); upper array: PB, PA0/PA1, PAC0/PAC1 in the PAC3/PAC2
+#            columns (14 tracks, one more than before the clock gating). The read region's columns are
+#            placed so that a pagate's input and output sit near its lines; the write region's lower-only
+#            PA columns are spread among its through tracks: they are the strip router's met2 lanes.
 #   outputs  C: RS bar straight right; B: RS bar, jog at the B/C boundary to y_mid; A: RS bar left to
 #            a jog at the column's left edge down to y_lo; the three met1 lines cross to the output zone, go to met2
 #            (via1) and end as met2 lines at the bitcell's RS0/RS1/WWL heights at x = XD.
 #   supply   every rowdrv has its VGND and VPWR stack at the shared top edge; vertical met3 straps
 #            (0.33 wide) over all six stacks (3 VGND, 3 VPWR) through the full height; two met1 bars in
 #            the strip tie the six straps (one net each without the lead's met4 stripes).
-#   strip    ckbuf x3 and drvdly x2 stacked under the tracks; RCLK0/RCLK1/WCLK come up on met3 over a
-#            region's CK column (no bottom pin there, so every pin has its own x), step over in the strip
-#            and land (via2/via1) in the neighbouring lower-only PA column, free in the strip; ckbuf CK and drvdly A go to the
-#            port's CK track; CKB0, CKD0, CK1, CKB1, CKD1 go right to met2 spines in free columns
-#            (region C's stack and PA columns, the output zone), which end in the met1 stubs to x = XD at
-#            the periphery's heights; the CK0 stub leaves the CK0 track (region C) directly.
-
+#   strip    see "the strip section": 21 cells in five bands (port 1's on the left, port 0's on the
+#            right), wired by a grid router; the ten strip-net stubs at the right, x_stub0 .. XD, right
+#            of every cell. RCLK0/RCLK1/WCLK come up on met3 from their bottom pins (over a pinless column
+#            of their region) to a via2 landing at their clock buffer's input row.
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib.tcl]
 namespace import -force lay::R lay::C lay::g
@@ -84,7 +98,6 @@ proc R {layer x1 y1 x2 y2} {
 }
 proc max {args} { return [tcl::mathfunc::max {*}$args] }
 proc min {args} { return [tcl::mathfunc::min {*}$args] }
-proc fail {msg} { puts "ERROR: $msg"; error $msg }
 
 # ------------------------------------------------------------------ devices from the schematic
 proc devs_of {file sub expect} {
@@ -363,28 +376,32 @@ proc draw_rowdrv {} {
 }
 
 # ================================================================== strip cells: standard-cell rows
-# The style of the old ckbuf/drvdly (draw_invrow), generalised to NAND/NOR stages: a cell is one
+# The style of the old ckbuf/drvdly rows (draw_invrow), generalised to NAND/NOR stages: a cell is one
 # horizontal row, VGND rail (met1, y 0..0.30), N diffusion top-aligned at yN1 (each device its own width
 # downwards), a 0.60 gap with the gate contacts at y1 = yN1 + 0.275 (0.19 from ndiff, 0.235 from pdiff),
 # P diffusion bottom-aligned at yP0 = yN1 + 0.60, VPWR rail centred at yvp = yP1 + 0.25, top hc = yP1 +
-# 0.40; nwell over the P half; a p-tap and an n-tap at the right end.
+# 0.40; nwell over the P half; a p-tap and an n-tap at the right end; 0.20 margins, the width rounded up
+# to the router's 0.35 column pitch.
 # Stages left to right, each a diffusion island (0.27 apart) given as a slot list: even slots are contact
 # columns {Nnet Pnet} (net: contacted, "~": shared and uncontacted, "-": no diffusion), odd slots gate
 # columns {Ndev Pdev} ("DEV/k": one of k fingers of W/k). isle checks every slot against the schematic
 # (the nets on both sides of a device are its drain and source) and cell_done that every device is drawn
-# once (all its fingers). VGND contacts strap down to the VGND rail on li, VPWR contacts up. Contact
-# columns are 0.28 wide (0.34 where a device width steps, 0.40 between a standard and an hvt pfet:
-# hvtp.4), uncontacted ones 0.25. Each cell draws its own gate contacts (in the gap, over a column whose
-# li does not cross the gap, with a poly bar to its gates), li/met1 wiring and pins.
-# Pins: every pin is a met1 line at y1 + k*0.40 (k = -2..2) that reaches the cell's left or right edge,
-# so that the strip router (met1 rows 0.40 apart) meets it there or wherever its column is free; an
-# output bar runs at y3 = y1 + 0.40, inside the P diffusion's height.
-#   ckbuf    INV -> INV (3 fingers): A (left, y1), CK (right, y3); CKN (stage 1 output) is a li pin
-#   drvdly   the delay element `dly`: three inverters and the 2-finger driver: A (left, y1), Y (right, y3)
-#   pagate   NAND2 (PA over CK) + INV: PA (left, y1), CK (right, y1-0.4), PAC (right, y3)
-#   halfclk  NOR2 (A, B) + INV: A (left, y1), B (left, y1+0.8), PCKN (left, y1-0.4), PCK (right, y3)
-#   gblpre   NAND3 (CK over PCKNA over PCKNB): CK (left, y1), PCKNA (left, y1-0.4), PCKNB (left,
-#            y1-0.8), PREN (right, y3)
+# once (all its fingers). VGND contacts strap down to the VGND rail on li, VPWR contacts up; a column with
+# the same net on both sides (an inverter's output) has its li across the gap. Contact columns are 0.28
+# wide (0.34 where a device width steps, 0.40 between a standard and an hvt pfet: hvtp.4), uncontacted
+# ones 0.25. Each cell draws its own gate contacts (in the gap, over a column whose li does not cross the
+# gap, with a poly bar to its gates), li/met1 wiring and pins.
+# Pins: every pin is a 0.26 met1 line at y1 + k*0.40 (k = -2..2, "row k") that reaches the cell's left or
+# right edge, so that the strip router (met1 rows 0.40 apart) meets it there or wherever its column is
+# free; an output bar runs on row +1 (y3 = y1 + 0.40), inside the P diffusion's height.
+#   ckbuf    INV -> INV (2 fingers): A (left, row 0), CK (right, row +1); CKN (stage 1 output) is a li
+#            pin. Its N and P rows are padded to the gblpre's (1.68): the two share a band, rails in line
+#   drvdly   the delay element `dly`: three inverters and the 2-finger driver: A (left, row +1, where an
+#            abutting halfclk's PCK bar meets it), Y (right, row +1)
+#   pagate   NAND2 (PA over CK) + INV (2 fingers): PA (left, row 0), CK (right, row -1), PAC (right, +1)
+#   halfclk  NOR2 (A, B) + INV: A (left, row +1), B (left, row +2), PCKN (left, row -1), PCK (right, +1)
+#   gblpre   NAND3 (CK over PCKNA over PCKNB): CK (left, row 0), PCKNA (left, row -1), PCKNB (left,
+#            row -2), PREN (right, row +1)
 set RCQ 0.40                                 ;# row pitch of the strip router = pin pitch of the cells
 proc rc_dev {set it} {
   # "DEV" or "DEV/k" -> {name k wfinger l model gate drain source}
@@ -599,7 +616,7 @@ proc cell_done {name xend pins} {
   array set CELLS [list $name,W $wc $name,H [g $RC(hc)] $name,y1 $RC(y1) $name,yvp $RC(yvp) $name,hc $RC(hc) $name,yP0 $RC(yP0)]
   return [finish_cell $name $wc $RC(hc)]
 }
-# ---- ckbuf: A -> INV -> CKN -> INV (fingers no wider than 0.84) -> CK
+# ---- ckbuf: A -> INV -> CKN -> INV (fingers no wider than 1.26 P / 0.63 N) -> CK
 proc draw_ckbuf {} {
   global RC
   set nf [nfing ckbuf XN2 XP2 0.63 1.26]
@@ -810,11 +827,15 @@ proc gridpt {x} { global P gx0; return [expr {abs(($x - $gx0)/$P - round(($x - $
 proc gceil {x} { global P gx0; return [expr {$gx0 + ceil(($x - $gx0)/$P - 1e-6)*$P}] }
 proc inlist {l x} { foreach v $l { if {abs($v - $x) < 1e-6} { return 1 } }; return 0 }
 
-# ---- the track columns of a region, left to right: {name lower upper} = the net of the column's met2
-# track in the lower array (words NH..NW-1) and in the upper array (words 0..NH-1), "" where it has none.
-# Read region (32 words): PAC3 PAC2 PA3 PA2 (lower only; the PAC3 and PAC2 columns carry PAC1 and PAC0
+# ---- the track columns of a region: {name lower upper} = the net of the column's met2 track in the
+# lower array (words NH..NW-1) and in the upper array (words 0..NH-1), "" where it has none.
+# Read region (32 words): PAC3 PAC2 PA3 PA2 (lower only; the PAC3 and PAC2 columns carry PAC0 and PAC1
 # in the upper array), PA0 PA1 (through), PB0..7. Write region: WCK (through) PA2 PA3 (lower only) PA0
 # PA1 (through) PB0..7. 16 words: PAC1 PA1 | PA0 | PB (PAC0 above in PAC1's column); WCK PA1 PA0 PB.
+# build_drvcol orders them left to right: read region: the far lower group's PA line first, the first
+# upper group's next, the PAC columns 7 and 8 tracks further (under the left pagate's output), the
+# other PA lines 11 and 12; write region: WCK, the landing column of WCLK, the other lower-only
+# columns spread among the through tracks.
 proc region_cols {r} {
   global NW
   set NPA [expr {$NW/8}]; set half [expr {$NW/2}]
@@ -876,9 +897,9 @@ proc build_drvcol {} {
     set freec {}; set thru {}
     foreach c $cols { lassign $c nm lo up; if {$lo ne $up} { lappend freec $c } else { lappend thru $c } }
     if {$r ne "B"} {
-      # read region: a PA group's pagate sits with its left edge at its PA line and its PAC output bar
-      # (the right half of the cell) over its PAC column: the far lower group's PA line first, the first
-      # upper group's next to it, the PAC columns 7 and 8 tracks further, the other PA lines 11 and 12
+      # read region: the far lower group's PA line first, the first upper group's next to it (the left
+      # edges of the left pagates of the bottom and top bands), the PAC columns 7 and 8 tracks further
+      # (under those pagates' output bars), the other PA lines 11 and 12 (near the right pagates)
       set want [dict create]
       set NPA [expr {$NW/8}]
       set g3 [expr {$NPA - 1}]; set g2 [expr {$NPA/2}]
@@ -1063,31 +1084,44 @@ proc strip_enters {r n hf} {
 # Between the arrays (y = Ys .. Ys + Hs) drvcol holds the clocking of the ports (netlist/drivers.sp):
 # per read port its clock buffer (ckbuf), the clock-gated PA lines (pagate, one per PA group), the two
 # LBL-half precharge clocks (halfclk), the GBL precharge-pulse gate (gblpre) and the two delay elements
-# (drvdly); the write port's clock buffer. The cells sit in horizontal bands (strip_bands), port 1's on
-# the left (near region A's PA/PAC tracks), port 0's on the right (region C), under the met2 tracks that
-# cross the strip; every cell is placed with its left edge on a slot boundary of the router grid and its
-# pin rows on router rows. Everything between them is wired by a grid router (sr_*):
+# (drvdly); the write port's clock buffer. The cells sit in five horizontal bands (strip_bands), port 1's
+# on the left (near region A's PA/PAC tracks), port 0's on the right (region C), under the met2 tracks
+# that cross the strip: the far and near lower groups' pagates at the bottom (their PA lines come up from
+# the lower array, their PAC lines go down into it), the B halves' halfclk + delay element (abutting:
+# the halfclk's PCK output bar meets the delay element's input), the clock buffers and gblpre in the
+# middle, the A halves' halfclk + delay element, the upper groups' pagates at the top. Cells in a band
+# are packed left to right, a requested gap widened until it holds a column free of through tracks;
+# bands are stacked with as many free router rows between them as the strip height allows (STRIPCHMAX
+# down to STRIPCHMIN); one nwell covers each band. Every cell's left edge is on a slot boundary of the
+# router grid and its pin rows are router rows. Everything between them is wired by a grid router:
 #   met1 on rows y = Ys + SRY0 + j*RCQ (0.40 apart), met2 on the track columns x = gx0 + k*P, via1 at
-#   their crossings. A slot (row j, column k) of met1 covers x_k +- P/2 and is drawn as a 0.14 line (0.26
-#   at a via or where it joins a pin); a met2 slot covers y_j +- RCQ/2. Slots of two nets on one row /
-#   column keep a free slot between them; two vias keep one free column or row between them in both
-#   directions. Every fixed shape (cells' met1, rails and their via stacks, the supply bars, the tracks
-#   crossing the strip, the track ends, the clock landings, the stubs) marks the slots it overlaps as its
-#   net's and blocks the slots within 0.14 of it (a slot that only touches a shape end-on is its net's).
-#   Nets are routed one connection at a time (Dijkstra from the net's tree to the next pin).
+#   their crossings, met1 jogs (0.14) between two rows where nothing fixed is near. A met1 slot (row j,
+#   column k) covers x_k +- P/2 and is drawn 0.26 tall (as the pins: no steps along a row); a met2 slot
+#   covers y_j +- RCQ/2, drawn 0.14 wide (0.26 at a via). Slots of two nets on one row / column keep a
+#   free slot between them; two vias keep one free column or row between them in both directions. Every
+#   fixed shape (the cells' met1, rails, their extensions and via stacks, the supply bars, the tracks that
+#   cross the strip, the track ends, the clock landings, the stubs) marks the slots it overlaps as its
+#   net's and blocks the slots within 0.14 of it (a slot that touches a shape end-on, or ends within 0.14
+#   of its own net's shape while overlapping it across by 0.14, is its net's: a filler closes the gap).
+#   Nets are routed one connection at a time (Dijkstra from the net's tree to its next terminal, the
+#   driver first); a net that finds no path goes first in the next round, up to SRROUNDS rounds.
 # Fixed parts: the tracks that cross the strip (PB, the through PA lines, WCK) run straight across; the
 # PA/PAC tracks that end in the strip (lower-only PA lines up to it, lower PAC lines down from it, upper
-# PAC lines up from it) stop at the router's first / last row, where the router meets them; RCLK0/RCLK1/
-# WCLK come up from their bottom pins on met3 (over a pinless column of their region: a lower PAC line or
-# WCK) to a via2 landing at the height of their clock buffer's input; each strip net has a met1 stub from
-# x_stub0 (right of every cell, left of the spine columns) to x = XD at the periphery's height, which the
-# router reaches on a row that overlaps it; every cell's VGND/VPWR rail reaches a met3 strap of its net
-# (via1 + via2 stack, the rail extended over the gap when no strap of the net crosses the cell); two
-# met1 bars (VGND at the strip bottom, VPWR at its top) tie the straps of each net.
-set SRY0 1.10                   ;# first router row above the strip bottom (0.14 clear of the VGND bar's via stacks)
+# PAC lines up from it) reach ENDROWS rows into it, where the router meets them; RCLK0/RCLK1 come up from
+# their bottom pins on met3 over a pinless column of their region (a lower PAC line, free in the strip
+# between its ends) to a via2 landing at the row of their clock buffer's input, WCLK over WCK and steps on
+# met3 to the free column right of it; each strip net has a met1 stub from x_stub0 (0.70 right of every
+# cell, NSPINE router columns before x = XD) to x = XD at the periphery's height, which the router meets
+# on a row that overlaps it; every cell's VGND/VPWR rail reaches a met3 strap of its net (via1 + via2
+# stack; the rail extended over the gap when no strap of the net crosses the cell; else a bridge to the
+# next cell's rail); two met1 bars (VGND at the strip bottom, VPWR at its top) tie the straps of each net.
+# When the router does not get through, drvcol is built again with one more stub column (up to 3 more).
+set SRY0 0.30                   ;# first router row above the strip bottom (rows near the bars and the arrays' shapes are
+                                ;# blocked where those are; in the stub columns they reach lines near the strip edges)
 
-# ---- the cell bands: {row of y1 (0 = first router row), orientation, cells left to right}; a cell is
-# an instance name or "+N" (N free slots). Port 1 (region A) on the left, port 0 (region C) on the right.
+# ---- the cell bands, from the strip bottom up: {lowest router row of y1, orientation, cells left to
+# right}; a cell is an instance name or "+N" (N free slots before the next cell). Port 1 (region A) on
+# the left, port 0 (region C) on the right.
 proc strip_bands {} {
   global NW
   if {$NW == 32} {
@@ -1105,11 +1139,11 @@ proc strip_bands {} {
     [list 0 0 [list XHC1A XDLY1A +1 XHC0A XDLY0A]] \
     [list 0 0 [list XPGR1_0 +1 XPGR0_0]]]
 }
-# channel rows kept free between two bands (router rows between the upper rail of one band and the lower
-# rail of the next), and the rows kept free below the first band / above the last one
-set STRIPCH {3 3 3 3 3 3 3}
-set ENDROWS 4
-set NSPINE 3                    ;# router columns between the cells and x = XD (the stubs run over them)
+# router rows kept free between two bands (between the upper rail of one band and the lower rail of the
+# next): as many as the strip height allows, STRIPCHMIN .. STRIPCHMAX (strip_plan)
+set STRIPCHMIN 1; set STRIPCHMAX 4
+set ENDROWS 6
+set NSPINE 3                    ;# router columns between the cells and x = XD (the stub columns: the stubs run over them)
 
 # strip instances: the macro schematic's instances that are not row drivers; cell, pin -> net
 proc strip_insts {} {
@@ -1158,12 +1192,6 @@ proc strip_place {} {
     foreach c $cells {
       if {[regexp {^\+(\d+)$} $c -> n]} { incr k $n; set gap 1; continue }
       set cell $SINST($c,cell)
-      # a pagate's left edge at its PA line (its PA pin meets the track end-on)
-      if {0 && [regexp {^XPG(R[01])_(\d+)$} $c -> pp gg]} {
-        set r [expr {$pp eq "R1" ? "A" : "C"}]
-        set cn [expr {[info exists ::COL($r,lo,PA$gg)] ? $::COL($r,lo,PA$gg) : $::COL($r,up,PA$gg)}]
-        set k [max $k [expr {int(round(($::TX($r,$cn) - $gx0)/$P))}]]
-      }
       # a gap holds at least one column that is free in the strip (not a through track)
       if {$gap} { while {![gap_free $kend $k]} { incr k } }
       set gap 0
@@ -1202,16 +1230,22 @@ proc gap_free {ka kb} {
   }
   return 0
 }
-# x of the strip's right part: cells, then the spine columns and the stubs; returns XD (at least xmin)
+# x of the strip's right part: cells, then the stub columns (NSPINE) and x = XD; returns XD (at least xmin)
 proc strip_plan {xmin} {
   global SR P gx0 NSPINE Ys Hs STRIPCH RCQ SRB
+  # channel rows between the bands: as many as the strip height allows (at most STRIPCHMAX, at least
+  # STRIPCHMIN); the last band's top rail 0.14 from the VPWR bar, its nwell 1.27 from the upper array's
+  # (which reaches 0.33 into the strip)
+  set STRIPCH [lrepeat 8 $::STRIPCHMIN]
   lassign [strip_place] xr ytop
-  # the last band: its top (nwell) 1.6 below the upper array's rows, which reach 0.33 into the strip
-  # the last band: its top rail 0.14 from the VPWR bar, its nwell 1.27 from the upper array's (0.33 into
-  # the strip)
-  set need [expr {max($ytop + 0.84, $SRB(nwtop) + 1.6) - $Ys}]
-  if {$need > $Hs + 1e-6} { error "strip: Hs = $Hs too small for the driver column's strip section: it needs Hs >= [format %.2f $need] um" }
-  set SR(hsneed) $need
+  set SR(hsneed) [expr {max($ytop + 0.84, $SRB(nwtop) + 1.6) - $Ys}]
+  if {$SR(hsneed) > $Hs + 1e-6} { error "strip: Hs = $Hs too small for the driver column's strip section: it needs Hs >= [format %.2f $SR(hsneed)] um" }
+  for {set c $::STRIPCHMAX} {$c >= $::STRIPCHMIN} {incr c -1} {
+    set STRIPCH [lrepeat 8 $c]
+    lassign [strip_place] xr ytop
+    if {max($ytop + 0.84, $SRB(nwtop) + 1.6) - $Ys <= $Hs + 1e-6} break
+  }
+  set SR(chrows) $c
   # stubs from a slot boundary 0.70 right of the cells (the slot that meets a stub end-on is drawn to
   # the stub's height)
   set ks [expr {int(ceil(($xr + 0.70 - $gx0)/$P + 0.5 - 1e-6))}]
@@ -1467,6 +1501,7 @@ proc build_strip {pfxl XD} {
   array unset SRSH; array unset VIA; array unset ::JOG
   set SR(x0) $gx0; set SR(nk) [expr {int(floor(($XD - 0.30 - $gx0)/$P + 1e-6)) + 1}]
   set SR(y0) [expr {$Ys + $SRY0}]; set SR(nj) [expr {int(floor(($Hs - 2*$SRY0)/$RCQ + 1e-6)) + 1}]
+  if {$Ys + $Hs - [sr_y [expr {$SR(nj)-1}]] < $SRY0 - 1e-6} { incr SR(nj) -1 }
   # the PA/PAC tracks that end in the strip reach ENDROWS rows into it (past the first band's rail stacks)
   set SR(ylo) [sr_y $::ENDROWS]; set SR(yhi) [sr_y [expr {$SR(nj) - 1 - $::ENDROWS}]]
   set straps {}
@@ -1625,8 +1660,9 @@ proc build_strip {pfxl XD} {
   set ys {}
   foreach n $STRIPNETS {
     set yk [expr {$Ys + $PG($n)}]; set wk $PG($n,w)
-    if {$PG($n) < 1.0 || $PG($n) > $Hs - 1.0} { error "strip line $n at $PG($n) is closer than 1.0 um to the strip edge" }
-    foreach o $ys { if {abs($o - $yk) < 0.40 - 1e-6} { error "strip lines closer than 0.40 um (at [format %.3f [expr {$o - $Ys}]] and $PG($n))" } }
+    # (a router row must overlap the stub and keep 0.14 from every other stub: lines 0.60 apart at least)
+    if {$PG($n) < $::SRY0 + 0.15 || $PG($n) > $Hs - $::SRY0 - 0.15} { error "strip line $n at $PG($n) is closer than [expr {$::SRY0 + 0.15}] um to the strip edge" }
+    foreach o $ys { if {abs($o - $yk) < 0.60 - 1e-6} { error "strip lines closer than 0.60 um (at [format %.3f [expr {$o - $Ys}]] and $PG($n)): the driver column's router reaches each on its own row" } }
     lappend ys $yk
     hline m1 $SR(xstub0) $XD $yk $wk
     sr_shape m1 $SR(xstub0) [expr {$yk - $wk/2.0}] $XD [expr {$yk + $wk/2.0}] $n stub/$n
@@ -1676,7 +1712,11 @@ proc build_strip {pfxl XD} {
   }
   set DG(strip,rounds) [min $round $::SRROUNDS]
   sr_draw
-  set DG(strip,xstub0) [g $SR(xstub0)]; set DG(strip,hsneed) [g $SR(hsneed)]
+  # routed wire per net in the strip (met1 slots x P + met2 slots x RCQ; the cells' own pins not counted)
+  foreach key [array names M1] { if {[string index $M1($key) 0] eq "r"} { set n [lindex $M1($key) 1]; set WL($n) [expr {([info exists WL($n)] ? $WL($n) : 0) + $P}] } }
+  foreach key [array names M2] { if {[string index $M2($key) 0] eq "r"} { set n [lindex $M2($key) 1]; set WL($n) [expr {([info exists WL($n)] ? $WL($n) : 0) + $RCQ}] } }
+  foreach n [array names WL] { set DG(wire,$n) [g $WL($n)] }
+  set DG(strip,xstub0) [g $SR(xstub0)]; set DG(strip,hsneed) [g $SR(hsneed)]; set DG(strip,chrows) $SR(chrows)
   if {[llength $fails]} {
     set msg "strip router: [llength $fails] net(s) not routed: [join $fails {; }]"
     # (DRVCOL_KEEP=1: go on and write the unfinished layout, to look at it)
@@ -1751,8 +1791,15 @@ dict for {c n} $ncell { if {$n} { puts "ERROR: leaf cell DRC ($c $n)" } }
 if {[info exists env(DRVCOL_STAGE)] && $env(DRVCOL_STAGE) eq "cells"} { quit -noprompt }
 load_pgeom
 set COLPINS [colpins]
-cellname create drvcol; load drvcol; drc off
-set XD [build_drvcol]
+# the stub columns: NSPINE, one more (drvcol 0.35 wider) while the strip router does not get through
+set nspine0 $NSPINE
+while 1 {
+  cellname create drvcol; load drvcol; drc off
+  if {![catch {build_drvcol} XD]} break
+  if {![string match "strip router:*" $XD] || $NSPINE >= $nspine0 + 3} { error $XD }
+  puts "INFO: $XD -- again with [incr NSPINE] stub columns"
+  load rowdrv; cellname delete drvcol
+}
 lay::box 0 0 $XD $DG(H)
 property FIXED_BBOX [lmap v [box values] {expr {$v/2}}]
 set ncol "-"

@@ -1,20 +1,23 @@
 #!/usr/bin/env tclsh
 # tests/t_layout_drvcol.tcl : the macro's left driver column drvcol (layout/drvcol.tcl).
 #  1. generates the bitcell, the periphery (layout/periph.tcl, when present: the real strip heights) and
-#     then rowdrv, ckbuf, drvdly and drvcol into build/tests/t_layout_drvcol/w32 (RF_WORDS=32) and
-#     .../w16 (RF_WORDS=16); the generator's own Magic DRC of the leaf cells is 0
-#  2. Magic full DRC + KLayout sky130A_mr feol/beol/offgrid (signoff/drc.tcl): 0 and 0 on rowdrv, ckbuf,
-#     drvdly and on drvcol for 32 and 16 words
-#  3. LVS (signoff/lvs.tcl, with its hard-connection check): rowdrv / ckbuf / drvdly against
-#     netlist/drivers.sp (rowdrv, ckbuf, dly), drvcol (32 and 16 words) against the drvcol.sp the generator
-#     wrote + netlist/drivers.sp; rowdrv compared as a subcell (3 x words instances)
+#     then rowdrv, ckbuf, drvdly, pagate, halfclk, gblpre and drvcol into build/tests/t_layout_drvcol/w32
+#     (RF_WORDS=32) and .../w16 (RF_WORDS=16); the generator's own Magic DRC of the leaf cells is 0. When
+#     the periphery generator fails or its colstrip has not the strip nets drvcol drives (PREN0 PCK0A ..
+#     CKD1B), drvcol is built against its placeholder strip and the abutment below leaves colstrip out
+#  2. Magic full DRC + KLayout sky130A_mr feol/beol/offgrid (signoff/drc.tcl): 0 and 0 on the six leaf
+#     cells and on drvcol for 32 and 16 words
+#  3. LVS (signoff/lvs.tcl, with its hard-connection check): the leaf cells against netlist/drivers.sp
+#     (rowdrv, ckbuf, pagate, halfclk, gblpre; drvdly against dly), drvcol (32 and 16 words) against the
+#     drvcol.sp the generator wrote + netlist/drivers.sp; rowdrv, ckbuf, pagate, halfclk and gblpre
+#     compared as subcells (3 x words, 3, 2 x words/8, 4, 2 instances)
 #  4. abutment: drvcol (32 words) with two bitcell columns at x = XD (column 0 unmirrored, column 1
 #     mirrored in X), bitcell rows beside words 0-2, 14-15, 16-18 and 30-31 (both halves, both row
 #     mirrorings, next to the strip and at both ends) and, when layout/periph.tcl produced it, the two
 #     columns' colstrip at y = Ys: Magic + KLayout DRC 0; extracted, every bitcell row sits on its
-#     word's three lines and every colstrip clock on drvcol's stub of that name
+#     word's three lines and every colstrip strip net on drvcol's stub of that name
 #  5. geometry: pins on the bottom edge on the 0.35 um grid (x = gx0 + k*P), word-line stubs at the bitcell's heights,
-#     strip stubs at the periphery's heights, straps >= 0.33 wide (drvcol.geom.tcl)
+#     the ten strip stubs at the periphery's heights, straps >= 0.33 wide (drvcol.geom.tcl)
 #  6. planted fault on a COPY: the met1 stub from word 5's port-0 rowdrv PB pad to its R0_PB5 track cut
 #     (the rowdrv's PB input floats) -> LVS must fail
 # Prints one line per check and finally "t_layout_drvcol: PASS|FAIL"; exit 1 on failure.
@@ -32,6 +35,8 @@ proc magic {script {envset {}}} {
 }
 set t0 [clock milliseconds]
 set N netlist
+set STRIPNETS {PREN0 PCK0A PCK0B CKD0A CKD0B PREN1 PCK1A PCK1B CKD1A CKD1B}
+set LEAVES {rowdrv ckbuf drvdly pagate halfclk gblpre}
 
 # ---------------------------------------------------------------- 1. generate
 # the periphery generator (layout/periph.tcl, someone else's) runs first when present, so that drvcol
@@ -43,20 +48,29 @@ foreach nw {32 16} {
     set pout [magic layout/periph.tcl [list RF_LAYOUT_OUT=$lay]]
     set f [open $T/periph_w$nw.log w]; puts $f $pout; close $f
   }
+  # the periphery counts only when it wrote a colstrip with the strip nets drvcol drives; else drvcol
+  # takes its placeholder strip (and the periphery's files are moved aside)
   set colstrip [expr {[file readable $lay/colstrip.mag] && [file readable $lay/periph.geom.tcl]}]
+  if {$colstrip} {
+    array unset pgeom; source $lay/periph.geom.tcl
+    foreach n [concat H $STRIPNETS] { if {![info exists pgeom(colstrip,$n)]} { set colstrip 0 } }
+  }
+  if {!$colstrip} { foreach f [glob -nocomplain $lay/periph.geom.tcl $lay/colstrip.mag] { file rename -force $f $f.unused } }
+  set COLSTRIP($nw) $colstrip
   append out [magic layout/drvcol.tcl [list RF_LAYOUT_OUT=$lay RF_WORDS=$nw DRVCOL_NODRC=1]]
   set f [open $T/generate_w$nw.log w]; puts $f $out; close $f
   set g [regexp {CELL drvcol W (\S+) H (\S+) DRC \S+ WORDS (\d+) STRIP (\S+)} $out -> w h wn src]
   ok [expr {$g && $wn == $nw && [file readable $lay/drvcol.mag] && [file readable $lay/drvcol.sp] && [file readable $lay/drvcol.geom.tcl]}] \
      "generated drvcol $nw words: [expr {$g ? "XD $w um, height $h um, strip from $src" : "no CELL line (log $T/generate_w$nw.log)"}]"
   if {$nw == 32} {
-    foreach c {rowdrv ckbuf drvdly} {
+    foreach c $LEAVES {
       set g [regexp "CELL $c W (\\S+) H (\\S+) DRC (\\d+)" $out -> cw ch n]
       ok [expr {$g && $n == 0}] "generated $c: [expr {$g ? "$cw x $ch um, generator's Magic DRC $n" : "no CELL line"}]"
     }
   }
 }
 if {$bad} { puts "t_layout_drvcol: FAIL"; exit 1 }
+set colstrip $COLSTRIP(32)
 source $T/w32/rf_bitcell_2r1w.geom.tcl
 source $T/w32/drvcol.geom.tcl
 
@@ -109,11 +123,11 @@ proc collect {} {
 }
 set res [dict create]
 set DRV $N/drivers.sp
-foreach c {rowdrv ckbuf drvdly} { job drc_$c [list tclsh signoff/drc.tcl $c -dir $T/w32 -out $T/drc_$c] }
+foreach c $LEAVES { job drc_$c [list tclsh signoff/drc.tcl $c -dir $T/w32 -out $T/drc_$c] }
 foreach nw {32 16} { job drc_drvcol$nw [list tclsh signoff/drc.tcl drvcol -dir $T/w$nw -out $T/drc_drvcol$nw] }
 job drc_abut [list tclsh signoff/drc.tcl drvcol_abut -dir $ab -out $T/drc_abut]
 collect
-foreach {c sub} {rowdrv rowdrv ckbuf ckbuf drvdly dly} { job lvs_$c [list tclsh signoff/lvs.tcl $c -dir $T/w32 -sch $DRV -subckt $sub -out $T/lvs_$c] }
+foreach {c sub} {rowdrv rowdrv ckbuf ckbuf drvdly dly pagate pagate halfclk halfclk gblpre gblpre} { job lvs_$c [list tclsh signoff/lvs.tcl $c -dir $T/w32 -sch $DRV -subckt $sub -out $T/lvs_$c] }
 foreach nw {32 16} { job lvs_drvcol$nw [list tclsh signoff/lvs.tcl drvcol -dir $T/w$nw -sch [list $T/w$nw/drvcol.sp $DRV] -subckt drvcol -out $T/lvs_drvcol$nw] }
 job lvs_pbopen [list tclsh signoff/lvs.tcl drvcol -dir $fd -sch [list $T/w32/drvcol.sp $DRV] -subckt drvcol -out $fd/lvs]
 collect
@@ -121,7 +135,7 @@ proc last {name} { global res; return [lindex [split [lindex [dict get $res $nam
 proc rc {name} { global res; return [lindex [dict get $res $name] 0] }
 
 # ---------------------------------------------------------------- verdicts
-foreach c {rowdrv ckbuf drvdly} { ok [expr {[last drc_$c] eq "drc $c magic 0 klayout 0" && ![rc drc_$c]}] [last drc_$c] }
+foreach c $LEAVES { ok [expr {[last drc_$c] eq "drc $c magic 0 klayout 0" && ![rc drc_$c]}] [last drc_$c] }
 foreach nw {32 16} { ok [expr {[last drc_drvcol$nw] eq "drc drvcol magic 0 klayout 0" && ![rc drc_drvcol$nw]}] "[last drc_drvcol$nw] ($nw words)" }
 ok [expr {[last drc_abut] eq "drc drvcol_abut magic 0 klayout 0" && ![rc drc_abut] && $nuse == 2*[llength $words]}] \
    "abutment, drvcol + 2 bitcell columns (unmirrored, mirrored in X) beside words $words ($nuse bitcells)[expr {$colstrip ? " + 2 colstrip at the strip" : ""}]: [last drc_abut]"
@@ -153,19 +167,22 @@ if {[file readable $ab/drvcol_abut.spice]} {
   }
   foreach wd $words { if {[llength [lsearch -all $seen $wd]] != 2} { lappend cbad "word $wd: [llength [lsearch -all $seen $wd]] bitcells" } }
   foreach st $strips {
-    foreach k {CK0 CKB0 CKD0 CK1 CKB1 CKD1} { if {[dict get $st $k] ne [dict get $dc $k]} { lappend cbad "colstrip $k" } }
+    foreach k $STRIPNETS { if {![dict exists $st $k] || [dict get $st $k] ne [dict get $dc $k]} { lappend cbad "colstrip $k" } }
   }
 } else { lappend cbad "no extraction" }
-ok [expr {![llength $cbad]}] "abutment connectivity: each bitcell row on its word's RS0/RS1/WWL stubs[expr {$colstrip ? ", both colstrips' six clocks on drvcol's stubs" : ""}][expr {[llength $cbad] ? " -- [lrange $cbad 0 5]" : ""}]"
-foreach c {rowdrv ckbuf drvdly} {
+ok [expr {![llength $cbad]}] "abutment connectivity: each bitcell row on its word's RS0/RS1/WWL stubs[expr {$colstrip ? ", both colstrips' ten strip nets on drvcol's stubs" : ""}][expr {[llength $cbad] ? " -- [lrange $cbad 0 5]" : ""}]"
+foreach c $LEAVES {
   ok [expr {[last lvs_$c] eq "lvs $c PASS" && ![rc lvs_$c]}] "[last lvs_$c] (netlist/drivers.sp)"
 }
 foreach nw {32 16} {
   set o $T/lvs_drvcol$nw/drvcol.out
-  set sub 0
-  if {[file readable $o]} { set f [open $o]; set sub [regexp "rowdrv \\([expr {3*$nw}]\\)" [read $f]]; close $f }
+  # every leaf but the delay element (drvdly against dly: flattened) compared as a subcell
+  set want [list rowdrv [expr {3*$nw}] ckbuf 3 pagate [expr {2*$nw/8}] halfclk 4 gblpre 2]
+  set sub 1; set txt ""
+  if {[file readable $o]} { set f [open $o]; set txt [read $f]; close $f }
+  foreach {c n} $want { if {![regexp "(^|\\s)$c \\($n\\)" $txt]} { set sub 0 } }
   ok [expr {[last lvs_drvcol$nw] eq "lvs drvcol PASS" && ![rc lvs_drvcol$nw] && $sub}] \
-     "[last lvs_drvcol$nw] ($nw words; [expr {3*$nw}] rowdrv compared as subcells; [expr {[regexp {hard connections: the (\d+) nets} [lindex [dict get $res lvs_drvcol$nw] 1] -> nn] ? "$nn nets stay whole without the well/substrate ties" : "hard-connection line missing"}])"
+     "[last lvs_drvcol$nw] ($nw words; [join [lmap {c n} $want {format "%d %s" $n $c}] {, }] compared as subcells[expr {$sub ? "" : ": NOT all"}]; [expr {[regexp {hard connections: the (\d+) nets} [lindex [dict get $res lvs_drvcol$nw] 1] -> nn] ? "$nn nets stay whole without the well/substrate ties" : "hard-connection line missing"}])"
 }
 # ---- geometry from drvcol.geom.tcl
 foreach nw {32 16} {
@@ -192,13 +209,18 @@ foreach nw {32 16} {
     }
   }
   ok [expr {![llength $badw]}] "$nw words: the [expr {3*$nw}] word-line stubs end at x = XD at the bitcell rows' RS0/RS1/WWL heights[expr {[llength $badw] ? " (wrong: [lrange $badw 0 5])" : ""}]"
+  # the strip stubs: at the periphery's heights (or the placeholder's), ending at x = XD
   set bads {}
-  foreach n {CK0 CKB0 CKD0 CK1 CKB1 CKD1} {
+  set pgf [file join $T w$nw periph.geom.tcl]
+  array unset pgeom; if {[file readable $pgf]} { source $pgf }
+  foreach n $STRIPNETS {
+    if {![info exists dgeom(stub,$n)]} { lappend bads "$n missing"; continue }
     lassign $dgeom(stub,$n) ya yr wd
     if {abs($ya - $dgeom(Ys) - $yr) > 1e-3} { lappend bads $n }
+    if {[info exists pgeom(colstrip,$n)] && abs($yr - $pgeom(colstrip,$n)) > 1e-3} { lappend bads "$n not at the periphery's [lindex $pgeom(colstrip,$n) 0]" }
   }
-  ok [expr {![llength $bads]}] "$nw words: strip stubs CK0 CKB0 CKD0 CK1 CKB1 CKD1 at Ys + [join [lmap n {CK0 CKB0 CKD0 CK1 CKB1 CKD1} {lindex $dgeom(stub,$n) 1}] /] um ($dgeom(pgeom_src))"
-  puts "info $nw words: XD $dgeom(XD) um, height $dgeom(H) um (Ys $dgeom(Ys), Hs $dgeom(Hs)); met3 straps VGND x = $dgeom(strap,VGND), VPWR x = $dgeom(strap,VPWR)"
+  ok [expr {![llength $bads]}] "$nw words: strip stubs $STRIPNETS at Ys + [join [lmap n $STRIPNETS {expr {[info exists dgeom(stub,$n)] ? [lindex $dgeom(stub,$n) 1] : "?"}}] /] um ($dgeom(pgeom_src))[expr {[llength $bads] ? " -- $bads" : ""}]"
+  puts "info $nw words: XD $dgeom(XD) um, height $dgeom(H) um (Ys $dgeom(Ys), Hs $dgeom(Hs); the strip section needs Hs >= $dgeom(strip,hsneed)); met3 straps VGND x = $dgeom(strap,VGND), VPWR x = $dgeom(strap,VPWR)"
 }
 ok [expr {[string match "lvs drvcol FAIL*" [last lvs_pbopen]] && [rc lvs_pbopen]}] \
    "fault: word 5's R0 PB stub cut (x [format %.2f $x1]..[format %.2f $x2], y [format %.3f $yf]) -> [last lvs_pbopen]"
