@@ -79,8 +79,9 @@ namespace eval plan {
   # ---- precharge clock of an LBL half (halfclk): PCK = PACa | PACb, NOR2 + inverter; drives the half's 8
   #      LBL precharge pfets and its delay element
   variable hc_nor_n   {nfet_01v8     0.42 0.15}
-  variable hc_nor_p   {pfet_01v8_hvt 0.84 0.15}
-  variable hc_inv_n   {nfet_01v8     0.84 0.15}
+  #      the falling edge (series pfets, inverter nfet) sized for a quick reset of the precharge and keeper clocks
+  variable hc_nor_p   {pfet_01v8_hvt 1.68 0.15}
+  variable hc_inv_n   {nfet_01v8     1.26 0.15}
   variable hc_inv_p   {pfet_01v8_hvt 1.68 0.15}
   # ---- GBL precharge pulse (gblpre): PREN = NAND3(CK, PCKN_A, PCKN_B), drives 8 GBL precharge pfets and feet
   variable gp_n       {nfet_01v8     1.68 0.15}

@@ -642,7 +642,8 @@ proc draw_ckbuf {} {
   set ::RNET CK; R m1 [expr {[lindex $ds 0] - 0.16}] [expr {$y3 - 0.13}] $wc [expr {$y3 + 0.13}]
   return [cell_done ckbuf $xe [list [list A L $y1 input] [list CK R $y3 output]]]
 }
-# ---- drvdly: the delay element dly, its inverters in a row (the driver in fingers no wider than 0.84)
+# ---- drvdly: the delay element dly, its inverters in a row (the driver in fingers no wider than 0.84),
+# its rows padded to the halfclk's (the pair abuts in a band)
 proc draw_drvdly {} {
   global RC TOPO
   set nst [expr {[llength $TOPO(dly)]/4}]
@@ -650,7 +651,11 @@ proc draw_drvdly {} {
   for {set k 1} {$k < $nst} {incr k} { lappend sl [list {VGND VPWR} [list XN$k XP$k] [list D$k D$k]] }
   set nf [nfing dly XN$nst XP$nst 0.84 0.84]
   lappend sl [inv_slots XN$nst XP$nst $nf Y]
-  rc_geom dly $sl; set RC(cell) drvdly
+  # rows padded to the halfclk's (it abuts the delay element in its band: their rails in line)
+  set nfh [nfing halfclk XIN XIP 0.84 0.84]
+  set hw [list [max [W halfclk XN1] [W halfclk XN2] [expr {[W halfclk XIN]/double($nfh)}]] \
+               [max [W halfclk XP1] [W halfclk XP2] [expr {[W halfclk XIP]/double($nfh)}]]]
+  rc_geom dly $sl $hw; set RC(cell) drvdly
   set y1 $RC(y1); set y3 $RC(y3)
   set x 0.20; set is {}
   foreach s $sl { set r [isle $x $s]; lappend is $r; set x [expr {[dict get $r x1] + 0.27}] }

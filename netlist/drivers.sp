@@ -57,14 +57,16 @@ XIN RS RSN VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 * precharge clock of one LBL half: PCK = PACa | PACb (NOR2 + inverter), the two PA groups of the half.
 * Only the half that holds the word is clocked: its LBL precharge devices and its delay element; the
 * other half keeps its precharge on and its keeper NANDs quiet. The NOR output PCKN (high while the half
-* is not clocked) also ends the port's GBL precharge pulse (gblpre).
+* is not clocked) also ends the port's GBL precharge pulse (gblpre). The falling PCK (the NOR's series
+* pfets, the inverter's nfet) is sized for a quick reset: it starts the LBL precharge and the release of
+* the keeper clock, which must be down before the next evaluation (0.3 ns from the PAC line at ss/-40 C).
 .subckt halfclk A B PCK PCKN VPWR VGND
-XP1 PN A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
-XP2 PCKN B PN VPWR sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+XP1 PN A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15
+XP2 PCKN B PN VPWR sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15
 XN1 PCKN A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XN2 PCKN B VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XIP PCK PCKN VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15
-XIN PCK PCKN VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XIN PCK PCKN VGND VGND sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 .ends halfclk
 
 * write driver per column: WD -> two inverters -> WBL (WBL follows WD; WD is low when not writing)

@@ -28,10 +28,10 @@ Symbols: W, L in um; currents from the runs are quoted at their corner.
 | gp_ckp | pfet_01v8 | 0.84/0.15 | 0.477 V | 110 uA | 88.9 nA |
 | gp_n | nfet_01v8 | 1.68/0.15 | 0.709 V | 513 uA | 244 pA |
 | gp_p | pfet_01v8_hvt | 1.68/0.15 | 0.778 V | 157 uA | 129 pA |
-| hc_inv_n | nfet_01v8 | 0.84/0.15 | 0.724 V | 237 uA | 92.2 pA |
+| hc_inv_n | nfet_01v8 | 1.26/0.15 | 0.723 V | 373 uA | 167 pA |
 | hc_inv_p | pfet_01v8_hvt | 1.68/0.15 | 0.778 V | 157 uA | 129 pA |
 | hc_nor_n | nfet_01v8 | 0.42/0.15 | 0.777 V | 102 uA | 40.3 pA |
-| hc_nor_p | pfet_01v8_hvt | 0.84/0.15 | 0.750 V | 75 uA | 355 pA |
+| hc_nor_p | pfet_01v8_hvt | 1.68/0.15 | 0.778 V | 157 uA | 129 pA |
 | inv_n | nfet_01v8 | 0.42/0.15 | 0.777 V | 102 uA | 40.3 pA |
 | inv_p | pfet_01v8_hvt | 0.84/0.15 | 0.750 V | 75 uA | 355 pA |
 | knand_n | nfet_01v8 | 0.42/0.15 | 0.777 V | 102 uA | 40.3 pA |
@@ -161,10 +161,10 @@ Case 1 (only PK1 on during T_keeper): LBL droop integrated from VDD with Vn_ref 
 C_LBL dV/dt = W1 I_K(V_NAND(V), VDD - V) - 16 I_stack(Vn_ref), until T_keeper at FF; PK1 is the
 smallest width (>= 0.42) with V_NAND(T_keeper) <= Vn_ref.
 
-- T_keeper at FF = 204 ps; droop with W1 = 0.42: V_LBL = 1.962 V, V_NAND = 0.000 V (limit 0.400 V).
+- T_keeper at FF = 207 ps; droop with W1 = 0.42: V_LBL = 1.962 V, V_NAND = 0.000 V (limit 0.400 V).
 - with a minimum PK1 (0.42): V_NAND = 0.000 V; the criterion alone would accept PK1 down to W = 0.0 um.
 - **W(PK1) = 0.42, W(PK2) = 0.42, lambda = W1/W2 = 1.000** (paper: 0.25/0.75 = 0.333).
-- Case 1 does not bind at the reference level: 16 I_stack(Vn_ref) T_keeper / C_LBL = 0.023 V of droop
+- Case 1 does not bind at the reference level: 16 I_stack(Vn_ref) T_keeper / C_LBL = 0.024 V of droop
   without any keeper. PK1 is kept at the minimum width against coupling and charge-sharing noise at the start
   of evaluation (the paper: the standard keeper is required for the 2-3 inversion delays before PK2), and
   PK2 is the smallest device the UGNM allows: the target needs W(PK0) >= 0.42, so PK2 = max(0.42, 0.42 - W(PK1)).
@@ -172,7 +172,7 @@ smallest width (>= 0.42) with V_NAND(T_keeper) <= Vn_ref.
   72.9 fJ per 8-bit access at FF against 24.3 fJ, for UGNM the target does not need.
   Re-derived **lambda = 1.000** (the minimum devices bind, not case 1).
 - Case-1 UGN level of this design (noise at which the NAND output reaches the noise by T_keeper, PK1 alone):
-  **0.642 V**; with PK1 at a quarter of its strength 0.632 V; with T_keeper doubled 0.600 V.
+  **0.641 V**; with PK1 at a quarter of its strength 0.630 V; with T_keeper doubled 0.599 V.
   The CKP design's robustness is min(case 1, case 2) = 0.582 V at FF.
 
 ## 5. T_MAX, the delay element and T_keeper/T_MAX
@@ -187,49 +187,49 @@ The clock buffer and the PA gate (shown for the budget) are common to both:
 | term | load | current | value at SS |
 |---|---|---|---|
 | (clock buffer, 2 inverters, not in T_MAX) | CK 14.1 fF (4 PA-gate inputs 6.16 fF, GBL pulse gate 2.27 fF, wire 5.67 fF) | ckb2_p 219 uA | 92.9 ps |
-| (PA gate NAND2 + inverter, not in T_MAX) | PAC line 29 fF (8 row inputs, the half clock's input, wire) | pag_inv_p 219 uA | 141 ps |
+| (PA gate NAND2 + inverter, not in T_MAX) | PAC line 29.9 fF (8 row inputs, the half clock's input, wire) | pag_inv_p 219 uA | 144 ps |
 | row driver NAND2 + inverter | RS line 13.3 fF (8 select gates + wire) | row_inv_p 219 uA | 91.2 ps |
 | LBL to VDD/2 | C_LBL 18 fF | stack 96.3 uA - PK1 7.37 uA | 164 ps |
 | **T_MAX** | | | **255 ps** |
 
 Delay element: a chain of 4 inverters, 3 of them n 0.42/0.25, p 0.42/0.25 (standard pfet; stage delay 32 ps at SS),
 the last the CKD driver n 0.84/0.18, p 1.68/0.18 into C_CKD = 12.2 fF (the 8 keeper-NAND inputs of its LBL half and its line across the strip);
-T_keeper = t_PCK + T_delay + T_NAND = 145 ps + 194 ps + 17.4 ps = 356 ps (t_PCK: PCK line 16.4 fF);
+T_keeper = t_PCK + T_delay + T_NAND = 152 ps + 194 ps + 17.4 ps = 363 ps (t_PCK: PCK line 16.6 fF);
 the stage count is the smallest even number with T_keeper >= 1.25 T_MAX at SS.
 
 Tracking over the 27 PVT points (T_MAX and T_keeper at each):
 
 | corner | T_MAX | T_keeper | T_keeper/T_MAX |
 |---|---|---|---|
-| tt/-40/1.62 | 175 ps | 348 ps | 1.99 |
-| tt/-40/1.80 | 146 ps | 272 ps | 1.86 |
-| tt/-40/1.98 | 128 ps | 229 ps | 1.79 |
-| tt/27/1.62 | 188 ps | 318 ps | 1.69 |
-| tt/27/1.80 | 159 ps | 260 ps | 1.64 |
-| tt/27/1.98 | 141 ps | 226 ps | 1.60 |
-| tt/110/1.62 | 205 ps | 294 ps | 1.43 |
-| tt/110/1.80 | 177 ps | 251 ps | 1.42 |
-| tt/110/1.98 | 158 ps | 224 ps | 1.41 |
-| ss/-40/1.62 | 219 ps | 424 ps | 1.94 |
-| ss/-40/1.80 | 177 ps | 321 ps | 1.81 |
-| ss/-40/1.98 | 153 ps | 266 ps | 1.73 |
-| ss/27/1.62 | 234 ps | 387 ps | 1.65 |
-| ss/27/1.80 | 194 ps | 309 ps | 1.59 |
-| ss/27/1.98 | 170 ps | 264 ps | 1.55 |
-| ss/110/1.62 | 255 ps | 356 ps | 1.40 |
-| ss/110/1.80 | 216 ps | 299 ps | 1.38 |
-| ss/110/1.98 | 192 ps | 263 ps | 1.37 |
-| ff/-40/1.62 | 147 ps | 298 ps | 2.02 |
-| ff/-40/1.80 | 124 ps | 238 ps | 1.91 |
-| ff/-40/1.98 | 110 ps | 204 ps | 1.85 |
-| ff/27/1.62 | 154 ps | 271 ps | 1.76 |
-| ff/27/1.80 | 133 ps | 227 ps | 1.70 |
-| ff/27/1.98 | 120 ps | 201 ps | 1.67 |
-| ff/110/1.62 | 170 ps | 258 ps | 1.52 |
-| ff/110/1.80 | 149 ps | 225 ps | 1.50 |
-| ff/110/1.98 | 136 ps | 204 ps | 1.50 |
+| tt/-40/1.62 | 175 ps | 353 ps | 2.01 |
+| tt/-40/1.80 | 146 ps | 275 ps | 1.89 |
+| tt/-40/1.98 | 128 ps | 233 ps | 1.81 |
+| tt/27/1.62 | 188 ps | 322 ps | 1.72 |
+| tt/27/1.80 | 159 ps | 264 ps | 1.66 |
+| tt/27/1.98 | 141 ps | 229 ps | 1.63 |
+| tt/110/1.62 | 205 ps | 299 ps | 1.46 |
+| tt/110/1.80 | 177 ps | 255 ps | 1.44 |
+| tt/110/1.98 | 158 ps | 228 ps | 1.44 |
+| ss/-40/1.62 | 219 ps | 430 ps | 1.96 |
+| ss/-40/1.80 | 177 ps | 326 ps | 1.84 |
+| ss/-40/1.98 | 153 ps | 270 ps | 1.76 |
+| ss/27/1.62 | 234 ps | 393 ps | 1.68 |
+| ss/27/1.80 | 194 ps | 315 ps | 1.62 |
+| ss/27/1.98 | 170 ps | 269 ps | 1.58 |
+| ss/110/1.62 | 255 ps | 363 ps | 1.43 |
+| ss/110/1.80 | 216 ps | 305 ps | 1.41 |
+| ss/110/1.98 | 192 ps | 268 ps | 1.40 |
+| ff/-40/1.62 | 147 ps | 301 ps | 2.05 |
+| ff/-40/1.80 | 124 ps | 241 ps | 1.94 |
+| ff/-40/1.98 | 110 ps | 206 ps | 1.87 |
+| ff/27/1.62 | 154 ps | 275 ps | 1.78 |
+| ff/27/1.80 | 133 ps | 230 ps | 1.73 |
+| ff/27/1.98 | 120 ps | 203 ps | 1.70 |
+| ff/110/1.62 | 170 ps | 262 ps | 1.54 |
+| ff/110/1.80 | 149 ps | 228 ps | 1.53 |
+| ff/110/1.98 | 136 ps | 207 ps | 1.52 |
 
-Re-derived: **T_keeper/T_MAX = 1.40 at SS** (design point), 1.37..2.02 over the corners (lowest at ss/110/1.98).
+Re-derived: **T_keeper/T_MAX = 1.43 at SS** (design point), 1.40..2.05 over the corners (lowest at ss/110/1.98).
 The precharge clock and the row driver leave the PAC line together, so T_keeper already holds t_PCK ~ t_row
 before the delay element; the inverter chain (nfet + standard pfet) and the LBL path (nfet/LVT stack) track
 within this band. The paper's 1.25 is kept as the SS design point because the ratio stays >= 1 at every
@@ -241,17 +241,17 @@ sweeps the keeper clock and confirms.
 | stage | load | value |
 |---|---|---|
 | clock buffer | see section 5 | 92.9 ps |
-| PA gate | see section 5 | 141 ps |
+| PA gate | see section 5 | 144 ps |
 | row driver + LBL (T_MAX) | see section 5 | 255 ps |
 | NAND merge output rise | GBL pull-down gate + keeper gates 6.9 fF | 52.7 ps |
 | GBL fall (pull-down and foot in series) | 10.9 fF (with port 0's output driver) | 78.9 ps |
 | GB inverter + output driver (port 1; port 0 drives from the GBL) | pin load 5.0 fF | 88.8 ps |
-| **clock to read data** | spec 1.6 ns | **709 ps** |
+| **clock to read data** | spec 1.6 ns | **712 ps** |
 
-Precharge of the LBL (pfet W=0.52): 247 ps (plus the clock buffer, the PA gate and the half clock 379 ps).
+Precharge of the LBL (pfet W=0.52): 247 ps (plus the clock buffer, the PA gate and the half clock 389 ps).
 The GBL is precharged by a pulse at the start of the evaluation (PREN: from CK rising until the accessed half's PAC
 line has risen; pfet W=0.84 hvt, 128 ps to VDD/2 at SS); it is inside t_eval.
-Hand fmax at SS = 1 / (2 max(t_eval, t_pre)) = 705 MHz (spec 250 MHz).
+Hand fmax at SS = 1 / (2 max(t_eval, t_pre)) = 702 MHz (spec 250 MHz).
 LBL evaluation (the PAC line to LBL at 50 %) = T_MAX = 255 ps against 600 ps.
 
 ## 7. Read energy per 8-bit port access (supply charge x VDD, clock and precharge included)
@@ -259,8 +259,8 @@ LBL evaluation (the PAC line to LBL at 50 %) = T_MAX = 255 ps against 600 ps.
 | part | TT | ff/-40 C/1.98 V |
 |---|---|---|
 | clock buffer and CK (C VDD^2 per cycle) | 63.7 fJ | 76.5 fJ |
-| one clock-gated PA line | 105 fJ | 127 fJ |
-| the clocked LBL half's precharge clock | 70.7 fJ | 85.4 fJ |
+| one clock-gated PA line | 108 fJ | 131 fJ |
+| the clocked LBL half's precharge clock | 72.4 fJ | 87.3 fJ |
 | the GBL precharge pulse line | 88.7 fJ | 107 fJ |
 | one read-select line + its driver | 53.1 fJ | 63.9 fJ |
 | 8 selected LBLs, 1/2 discharge | 220 fJ | 252 fJ |
@@ -268,7 +268,7 @@ LBL evaluation (the PAC line to LBL at 50 %) = T_MAX = 255 ps against 600 ps.
 | PK2 gates of clocked LBLs that stay high | 10.1 fJ | 11.4 fJ |
 | the half's delay element and keeper-NAND inputs | 68.2 fJ | 81.8 fJ |
 | output pins, 1/2 toggle | 77 fJ | 91.1 fJ |
-| **total** | **958 fJ** | **1.14 pJ** |
+| **total** | **962 fJ** | **1.14 pJ** |
 
 Spec: 1.5 pJ. Contention (keeper against the falling LBL) and short-circuit currents are left to the bench.
 
@@ -316,9 +316,9 @@ x 1.2 um^2 = 1.44e+03 um^2; +25 % for power straps and pins:
 | row | brief | project limit | hand figure | decision |
 |---|---|---|---|---|
 | supply | 1.62 1.98 V | 1.62 1.98 V | all rows evaluated at 1.62 and 1.98 V | confirmed |
-| fread | 250 MHz | 250 MHz | 705 MHz | confirmed |
+| fread | 250 MHz | 250 MHz | 702 MHz | confirmed |
 | tlbl | 600 ps | 600 ps | 255 ps | confirmed |
-| tcq | 1.6 ns | 1.6 ns | 0.709 ns | confirmed |
+| tcq | 1.6 ns | 1.6 ns | 0.712 ns | confirmed |
 | ugnm | 0.35 V | 0.35 V | 0.582 V (CKP, min of case 1 and case 2) | confirmed |
 | snm | 250 mV | 250 mV | left to the butterfly bench (latch of minimum devices, hvt pull-ups) | confirmed |
 | wtrip | 0.2 VDD | 0.2 VDD | left to the write-trip bench | confirmed |
@@ -357,10 +357,10 @@ by the benches and the datasheet. A limit is revised only with a reason recorded
 | gp_ckp | pfet_01v8 | 0.84 | 0.15 |
 | gp_n | nfet_01v8 | 1.68 | 0.15 |
 | gp_p | pfet_01v8_hvt | 1.68 | 0.15 |
-| hc_inv_n | nfet_01v8 | 0.84 | 0.15 |
+| hc_inv_n | nfet_01v8 | 1.26 | 0.15 |
 | hc_inv_p | pfet_01v8_hvt | 1.68 | 0.15 |
 | hc_nor_n | nfet_01v8 | 0.42 | 0.15 |
-| hc_nor_p | pfet_01v8_hvt | 0.84 | 0.15 |
+| hc_nor_p | pfet_01v8_hvt | 1.68 | 0.15 |
 | inv_n | nfet_01v8 | 0.42 | 0.15 |
 | inv_p | pfet_01v8_hvt | 0.84 | 0.15 |
 | knand_n | nfet_01v8 | 0.42 | 0.15 |
