@@ -1,5 +1,6 @@
 # signoff/render.py -- PNG of a GDS cell with the kit's KLayout layer colours (used for reports/).
 #   klayout -zz -r signoff/render.py -rd gds=FILE -rd png=FILE ?-rd cell=TOP? ?-rd width=1200? ?-rd lyp=FILE?
+#     ?-rd box=X1,Y1,X2,Y2?  (a region of the cell, um; default the whole cell)
 import pya, os
 gds = gds; png = png
 cell = globals().get("cell", "")
@@ -16,8 +17,15 @@ cv = lv.cellview(idx)
 if cell:
     cv.cell = cv.layout().cell(cell)
 lv.max_hier()
-lv.zoom_fit()
-bb = cv.cell.bbox()
-h = max(200, int(width * bb.height() / max(1, bb.width())))
+box = globals().get("box", "")
+if box:
+    x1, y1, x2, y2 = [float(v) for v in box.split(",")]
+    bb = pya.DBox(x1, y1, x2, y2)
+    lv.zoom_box(bb)
+    h = max(200, int(width * bb.height() / max(1e-3, bb.width())))
+else:
+    lv.zoom_fit()
+    bb = cv.cell.bbox()
+    h = max(200, int(width * bb.height() / max(1, bb.width())))
 lv.save_image(png, width, h)
 print("render: %s -> %s (%d x %d px)" % (gds, png, width, h))

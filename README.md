@@ -79,8 +79,12 @@ netlist folder or a missing PDK stops a bench with one line naming the problem.
 ## Organisation (32 words)
 
 Per bit and read port: two 16-cell LBLs (words 0-15 and 16-31), merged by a static NAND2 that drives
-a one-input dynamic GBL and a latch. Read selects are decoded in the macro from predecoded lines
-(`PA` = one-hot of addr[4:3], `PB` = one-hot of addr[2:0]) gated with the port's read clock.
+a one-input dynamic GBL; the GBL holds the read data through the precharge phase (it is precharged by a
+pulse at the start of each evaluation), so there is no separate output latch. Read selects are decoded
+in the macro from predecoded lines (`PA` = one-hot of addr[4:3], `PB` = one-hot of addr[2:0]): the
+port's read clock gates the four PA lines, and a clocked PA line clocks its 8 rows and, with its
+neighbour, the precharge clock of its LBL half; only the half that holds the word is clocked (its
+precharge devices, its delay element and keeper NANDs). Porting note 3g has the why.
 The controller (`rtl/rf_ctrl.v`) latches addresses while `clk` is high and raises the read clocks
 `rclk0`, `rclk1` and the write clock `wclk` while `clk` is low; read data is valid at the next
 rising edge. A read of the word being written in the same cycle returns undefined data.
@@ -99,11 +103,11 @@ Controller pins: `clk`, `rst_n`, `ren0`, `raddr0[4:0]`, `ren1`, `raddr1[4:0]`, `
 | `R1_PA0..3`, `R1_PB0..7` | in | port 1, the same |
 | `W_PA0..3`, `W_PB0..7` | in | write port, the same |
 | `WD0..7` | in | write data (low when not writing) |
-| `DOUT0_0..7`, `DOUT1_0..7` | out | read data of port 0 / 1, latched: valid from the end of the evaluate phase until the next one |
+| `DOUT0_0..7`, `DOUT1_0..7` | out | read data of port 0 / 1, held: valid from t_clk2q after the read clock's rise until the next rise |
 | `VPWR`, `VGND` | power | 1.8 V supply and ground: met4 stripes (interleaved combs) over every met3 strap |
 
-Layout: 47.94 x 116.36 um drawn (GDS bounding box 48.03 x 116.36 um = 0.00559 mm^2, array efficiency
-0.45). Address and clock pins on the bottom edge (drvcol, met2/met3), `DOUT` on the bottom edge (met3),
+Layout: 52.045 x 114.30 um drawn (GDS bounding box 52.135 x 114.30 um = 0.00596 mm^2, array efficiency
+0.42). Address and clock pins on the bottom edge (drvcol, met2/met3), `DOUT` on the bottom edge (met3),
 `WD` on the top edge (met3), supply on met4; met5 is free for the chip's PDN.
 
 ## Layout of the repository

@@ -365,6 +365,56 @@ at ss/110 C), not in the stage count. The next layout iteration (the plan's one 
 and a hand model calibrated against the benches come first; the stage count must still come from the
 hand analysis, not from a fit to the bench.
 
+## 3g. The read clocking redesigned for the energy row (2026-12-17)
+
+Sections 3d-3f describe the design before this change; their figures are history.
+
+**Why.** The energy row failed at every 1.98 V point (1.60-1.79 pJ on the column bench, limit 1.5 pJ) and
+after layout at every short corner (2.2-3.5 pJ). A supply split of the column bench at ff/110 C/1.98 V
+showed where it went: the port's clock buffer 623 fJ (36 %; the clock reached the 32 row drivers, the 16
+LBL precharge devices, 8 GBL precharge devices and feet and the 8 output latches through a 25 um
+second stage), the delay element and the CKD line 173 fJ, the row driver 100 fJ, the eight columns 847 fJ
+(of which the keeper-NAND pulses of the LBL half that was not read and the output latch). Sizing could not
+close it: each of the measured what-ifs of section 3e gave 2-10 %.
+
+**What changed** (netlist/drivers.sp, read_path.sp, lbl_periph.sp; the macro schematic
+bench/gen_macro.tcl; the layouts):
+
+1. *Clock-gated PA lines.* A read port's clock reaches its rows only through four PA gates (pagate:
+   PAC = PA and CK, NAND2 + inverter); a row's NAND3 takes its group's PAC line on its clock input (its
+   PA input is then redundant; the cell is the write port's, whose clock stays the write clock). One PAC
+   line of 8 row inputs toggles per access instead of 32 row inputs on the port clock.
+2. *Per-half precharge clocks and delay elements.* The PAC lines of an LBL half make that half's
+   precharge clock (halfclk: PCK = PAC_a or PAC_b, NOR2 + inverter). Only the half that holds the word is
+   released from precharge; the other half stays precharged, its keeper NANDs quiet. Each half has its own
+   delay element (PCK -> CKD), driving that half's 8 keeper NANDs and one CKD line.
+3. *The GBL holds the data; no output latch.* The GBL is precharged by a pulse at the start of each
+   evaluation (gblpre: PREN = NAND3(CK, PCKN_A, PCKN_B), low from the clock edge until the accessed half's
+   PAC line has risen) and is then pulled down by the NAND merge through a foot on PREN; a pfet keeper and a
+   footed nfet keeper on GB hold either value through the precharge phase and standby. Port 0's output
+   driver takes GBL, port 1's GB. The four clocked latch devices per bit and the inverted clock line are
+   gone, and the port clock no longer crosses the strip: CK drives four PA gates and the pulse gate, all in
+   the driver column. The pulse ends with the read select (both two gates after the PAC line), before the
+   selected LBL can have fallen, and the feet keep a late edge from fighting the precharge.
+4. *Clock buffer* sized for that load: 0.84/0.42 and 2.52/1.26 (it was 4.2/2.1 and 16.8/8.4).
+5. *Delay element* (per half): the hand analysis re-derives its stage count with T_MAX and T_keeper both
+   from the PAC line, T_keeper = t(PAC -> PCK) + T_delay + T_NAND: four stages, 1.43 at SS by its model.
+6. *Keepers at L = 0.55.* sky130's `pfet_01v8_hvt` at W = 0.42, L = 0.5 (the keepers' drawn size) is a
+   broken model bin at the ss corner: at ss/110 C it drives 3.5 times its tt current (71 uA against 20 uA
+   at Vgs = Vds = 1.8 V) and leaks 1.2-2 uA with its gate at the source (tt, ff: 2-4 pA); L = 0.35 and 0.45
+   are also off at ss/-40 C, while L = 0.55, W = 0.50 and W = 0.84 are normal. Every ss bench before this
+   change simulated strong, leaky keepers (and in the first cut of the new GBL its keeper leaked 2 uA
+   while the GBL held a 0, most of the ss excess energy). The hand analysis now checks the model of the drawn keeper at every length and
+   corner (section 4 of reports/hand_analysis.md) and picks L = 0.55, the first consistent length within
+   the 10 % contention budget; PK0, PK1, PK2 and the GBL keeper are drawn at 0.55.
+7. *The half clock's falling edge* (the NOR's series pfets 1.68, the inverter's nfet 1.26) is sized for a
+   quick reset: on the first extracted macro the keeper clock of a half that had just been read (its PK2
+   on) fell only 1.4-1.8 ns after the clock at ss, so PK2's gate was still low at the next clock edge
+   (pk2_gate_min -0.04 VDD at ss/-40 C; it recovered 0.2 ns later, before the read select rose). The
+   column bench: PAC falling -> PCK falling 0.51 -> 0.30 ns, -> CKD falling 1.03 -> 0.79 ns at ss/-40 C.
+
+**Results.** TBD_3G
+
 ## 4. The paper's relative gains (Table 1): to compare later, never pass marks
 
 | (normalised to standard all-LVT) | LVT standard | LVT CKP | DVT standard | DVT CKP |

@@ -11,8 +11,8 @@ to `build/layout/`. Checks: `tests/t_layout_bitcell.tcl` and `tests/t_layout_lbl
 | rf_bitcell_2r1w | 3.81 x 2.58 um = 9.83 um^2 | 4.16 x 3.03 | 0 | 0 | match |
 | rf_bitcell_tile (3x3, mirrored) | 11.43 x 7.74 | | 0 | 0 | match, rails hard-connected |
 | lbl16_pk0 | 3.81 wide; 16 x 2.58 = 41.28 of cells + 6.875 periphery | 4.16 x 48.46 | 0 | 0 | match, rails hard-connected |
-| lbl16_ckp | 3.81 wide; 41.28 of cells + 6.555 periphery, + dly cell below | 6.315 x 51.26 | 0 | 0 | match, rails hard-connected |
-| dly (6 inverters, L = 0.25) | 6.15 x 2.86 | | 0 | 0 | (inside lbl16_ckp) |
+| lbl16_ckp | 3.81 wide; 41.28 of cells + 6.555 periphery, + dly cell below | 5.475 x 52.94 | 0 | 0 | match, rails hard-connected |
+| dly (4 inverters: three L = 0.25, the CKD driver L = 0.18) | 5.31 x 4.54 | | 0 | 0 | (inside lbl16_ckp) |
 
 The pitch did not change when the met3 supply straps were added (see "Supply straps" below). The drawn
 width grew from 4.14 to 4.16 um, because the VPWR via2 pad at x = W is half-shared with the neighbour.
@@ -20,7 +20,7 @@ width grew from 4.14 to 4.16 um, because the VPWR via2 pad at x = W is half-shar
 For the slices, "periphery" is the height from the first bitcell row down to the pin row. Everything in
 it stays inside the 3.81 um column, apart from shared edge shapes: the VPWR met2/via at x = W and the
 nwell, which are meant to merge with the neighbour mirrored in X. The delay element does not fit in the
-column (6 stages at L = 0.25 need 6.15 um in one row). It is therefore its own cell `dly`, placed below
+column (its four stages in one row need 5.31 um). It is therefore its own cell `dly`, placed below
 the CK/CKD rails, and makes the CKP slice's bounding box wider. In the macro a single `dly` serves all 8
 bits of a port. Two `lbl16_pk0` slices placed side by side, mirrored in X, are Magic-DRC clean (checked
 in the test). The CKP slices cannot be tiled that way as they stand, because each carries its own `dly`
@@ -231,26 +231,28 @@ elements). Picture: `signoff/render.py` (KLayout, the kit's layer colours).
 
 | item | value |
 |---|---|
-| drawn box (Magic) | 47.935 x 116.360 um |
-| GDS bounding box (implants grown on output) | 48.025 x 116.360 um = 0.00559 mm^2 (limit 0.02, target 0.006) |
-| array efficiency (256 x 9.83 um^2 / GDS box) | 0.45 |
-| driver column `drvcol` | 17.29 um wide: three 4.36 um row-driver regions (RS1, WWL, RS0) with their met2 predecode tracks, clock buffers and delay elements at the strip's height |
+| drawn box (Magic) | 52.045 x 114.300 um |
+| GDS bounding box (implants grown on output) | 52.135 x 114.300 um = 0.00596 mm^2 (limit 0.02, target 0.006) |
+| array efficiency (256 x 9.83 um^2 / GDS box) | 0.42 |
+| driver column `drvcol` | 21.40 um wide: three row-driver regions (RS1, WWL, RS0) with their met2 predecode tracks (a read region has 14: PB0-7, PA0-3 and two clocked-PA columns), and at the strip's height the 21 clock cells of porting note 3g (3 clock buffers, 8 PA gates, 4 half clocks, 4 delay elements, 2 GBL pulse gates) in five bands, wired by the generator's grid router |
 | bit columns | 8 x 3.81 um, odd columns mirrored in X |
-| lower array / strip / upper array | 16 x 2.58 = 41.28 / 33.07 / 41.28 um (the strip grew 0.86 um when the output drivers got two pfet fingers) |
+| lower array / strip / upper array | 16 x 2.58 = 41.28 / 31.01 / 41.28 um (the output latches left the strip; the GBL cell grew by its hold latch) |
 | Magic DRC / KLayout sky130A_mr (feol, beol, offgrid) | 0 / 0 |
-| LVS (netgen, pins and sizes, hard connections) | match, 931 devices (bitcells, rowdrv, ckbuf compared as subcells), 2003 device nets whole without the 2722 tap contacts |
+| LVS (netgen, pins and sizes, hard connections) | match, 857 devices (bitcells and the driver column's leaf cells compared as subcells), 2001 device nets whole without the 2722 tap contacts |
 
 Floorplan: words 16-31 below and 0-15 above a central strip; each array half presents the bitcell's LBL0 /
-n-tap edge to the strip, whose cells (from the bottom: L0B, N0, L0A, G0, R0, O0, W, O1, R1, G1, L1B, N1,
-L1A) hold the precharge and conditional keepers of the four LBLs, the NAND merges, GBLs, output latches
-and drivers of both ports and the write driver. Word lines are met2 from `drvcol` at x = 17.29 um;
+n-tap edge to the strip, whose cells (from the bottom: L0B, N0, L0A, G0, O0, W, O1, G1, L1B, N1, L1A)
+hold the precharge and conditional keepers of the four LBLs, the NAND merges, the GBLs with their hold
+latches, the output drivers of both ports and the write driver; every clock net of the strip (an LBL's
+precharge and keeper clocks, a port's GBL pulse) is one full-width met1 line of one cell, met from
+`drvcol` by a stub at its height. Word lines are met2 from `drvcol` at x = 21.40 um;
 bitlines met1; met3 carries the supply straps of every column and the DOUT (down) and WD (up) bars; met4
 the supply combs (VGND from the bottom bar, VPWR from the top bar), which tie `drvcol`'s straps to the
 array's by metal. Pins: address and clocks on the bottom edge in `drvcol` (met2 / met3), DOUT on the
 bottom edge, WD on the top edge (met3), VPWR / VGND on met4; met5 free.
 
 Planted layout faults in `tests/t_layout_macro.tcl` (all caught): LBL1B shorted to GBL0 by one via1 in
-the strip (LVS: 419 vs 427 nets), word 5's RS0 met2 stub cut in `drvcol` (LVS), PK1 drawn at 0.84 um for
+the strip (LVS: 393 vs 401 nets), word 5's RS0 met2 stub cut in `drvcol` (LVS), PK1 drawn at 0.84 um for
 0.42 (LVS property error); the unmodified copy through the same overlay passes.
 
 Known pin limits (from the LEF test, `views/rf32x8_2r1w.lef`): the predecode pins sit on a 0.35 um grid,
