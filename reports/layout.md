@@ -22,7 +22,7 @@ it stays inside the 3.81 um column, apart from shared edge shapes: the VPWR met2
 nwell, which are meant to merge with the neighbour mirrored in X. The delay element does not fit in the
 column (its four stages in one row need 5.31 um). It is therefore its own cell `dly`, placed below
 the CK/CKD rails, and makes the CKP slice's bounding box wider. In the macro a single `dly` serves all 8
-bits of a port. Two `lbl16_pk0` slices placed side by side, mirrored in X, are Magic-DRC clean (checked
+bits of a port and LBL half (four in all). Two `lbl16_pk0` slices placed side by side, mirrored in X, are Magic-DRC clean (checked
 in the test). The CKP slices cannot be tiled that way as they stand, because each carries its own `dly`
 and two of them would overlap.
 

@@ -34,62 +34,62 @@ Post-layout column: rows of benches read -> macro, energy -> macro, ugnm -> ugnm
 | supply | ff/110/1.62 | func_ok | 1 | not run | 1 at 1.62..1.98 V | 1.62 1.98 V | - | PASS |
 | supply | ff/110/1.80 | func_ok | 1 | not run | 1 at 1.62..1.98 V | 1.62 1.98 V | - | PASS |
 | supply | ff/110/1.98 | func_ok | 1 | 1 | 1 at 1.62..1.98 V | 1.62 1.98 V | - | PASS |
-| fread | ss/110/1.62 | fmax_read | 452.3 MHz | - | 250 MHz | 250 MHz | +80.9 % | PASS |
-| tlbl | tt/-40/1.62 | t_lbl | 315.1 ps | not run | 600 ps | 600 ps | +47.5 % | PASS |
-| tlbl | tt/-40/1.80 | t_lbl | 247.5 ps | not run | 600 ps | 600 ps | +58.8 % | PASS |
-| tlbl | tt/-40/1.98 | t_lbl | 209.4 ps | not run | 600 ps | 600 ps | +65.1 % | PASS |
-| tlbl | tt/27/1.62 | t_lbl | 321.1 ps | not run | 600 ps | 600 ps | +46.5 % | PASS |
-| tlbl | tt/27/1.80 | t_lbl | 261 ps | 364.6 ps (+39.2 %) | 600 ps | 600 ps | +56.5 % | PASS |
-| tlbl | tt/27/1.98 | t_lbl | 224.4 ps | not run | 600 ps | 600 ps | +62.6 % | PASS |
-| tlbl | tt/110/1.62 | t_lbl | 334.8 ps | not run | 600 ps | 600 ps | +44.2 % | PASS |
-| tlbl | tt/110/1.80 | t_lbl | 279.8 ps | not run | 600 ps | 600 ps | +53.4 % | PASS |
-| tlbl | tt/110/1.98 | t_lbl | 244.4 ps | not run | 600 ps | 600 ps | +59.3 % | PASS |
-| tlbl | ss/-40/1.62 | t_lbl | 392.8 ps | 550.3 ps (+8.3 %) | 600 ps | 600 ps | +34.5 % | PASS |
-| tlbl | ss/-40/1.80 | t_lbl | 299.8 ps | not run | 600 ps | 600 ps | +50.0 % | PASS |
-| tlbl | ss/-40/1.98 | t_lbl | 248.8 ps | not run | 600 ps | 600 ps | +58.5 % | PASS |
-| tlbl | ss/27/1.62 | t_lbl | 395.4 ps | not run | 600 ps | 600 ps | +34.1 % | PASS |
-| tlbl | ss/27/1.80 | t_lbl | 314.9 ps | not run | 600 ps | 600 ps | +47.5 % | PASS |
-| tlbl | ss/27/1.98 | t_lbl | 266.9 ps | not run | 600 ps | 600 ps | +55.5 % | PASS |
-| tlbl | ss/110/1.62 | t_lbl | 407.3 ps | 579.2 ps (+3.5 %) | 600 ps | 600 ps | +32.1 % | PASS |
-| tlbl | ss/110/1.80 | t_lbl | 335.7 ps | not run | 600 ps | 600 ps | +44.0 % | PASS |
-| tlbl | ss/110/1.98 | t_lbl | 290.3 ps | not run | 600 ps | 600 ps | +51.6 % | PASS |
-| tlbl | ff/-40/1.62 | t_lbl | 276.7 ps | not run | 600 ps | 600 ps | +53.9 % | PASS |
-| tlbl | ff/-40/1.80 | t_lbl | 220.8 ps | not run | 600 ps | 600 ps | +63.2 % | PASS |
-| tlbl | ff/-40/1.98 | t_lbl | 187.8 ps | 253.5 ps (+57.8 %) | 600 ps | 600 ps | +68.7 % | PASS |
-| tlbl | ff/27/1.62 | t_lbl | 275.8 ps | not run | 600 ps | 600 ps | +54.0 % | PASS |
-| tlbl | ff/27/1.80 | t_lbl | 228 ps | not run | 600 ps | 600 ps | +62.0 % | PASS |
-| tlbl | ff/27/1.98 | t_lbl | 198.2 ps | not run | 600 ps | 600 ps | +67.0 % | PASS |
-| tlbl | ff/110/1.62 | t_lbl | 292.8 ps | not run | 600 ps | 600 ps | +51.2 % | PASS |
-| tlbl | ff/110/1.80 | t_lbl | 248 ps | not run | 600 ps | 600 ps | +58.7 % | PASS |
-| tlbl | ff/110/1.98 | t_lbl | 219.2 ps | 301.1 ps (+49.8 %) | 600 ps | 600 ps | +63.5 % | PASS |
-| tcq | tt/-40/1.62 | t_clk2q | 0.8592 ns | not run | 1.6 ns | 1.6 ns | +46.3 % | PASS |
-| tcq | tt/-40/1.80 | t_clk2q | 0.6664 ns | not run | 1.6 ns | 1.6 ns | +58.4 % | PASS |
-| tcq | tt/-40/1.98 | t_clk2q | 0.5533 ns | not run | 1.6 ns | 1.6 ns | +65.4 % | PASS |
-| tcq | tt/27/1.62 | t_clk2q | 0.8453 ns | not run | 1.6 ns | 1.6 ns | +47.2 % | PASS |
-| tcq | tt/27/1.80 | t_clk2q | 0.6766 ns | 1.209 ns (+24.4 %) | 1.6 ns | 1.6 ns | +57.7 % | PASS |
-| tcq | tt/27/1.98 | t_clk2q | 0.5735 ns | not run | 1.6 ns | 1.6 ns | +64.2 % | PASS |
-| tcq | tt/110/1.62 | t_clk2q | 0.841 ns | not run | 1.6 ns | 1.6 ns | +47.4 % | PASS |
-| tcq | tt/110/1.80 | t_clk2q | 0.6942 ns | not run | 1.6 ns | 1.6 ns | +56.6 % | PASS |
-| tcq | tt/110/1.98 | t_clk2q | 0.6007 ns | not run | 1.6 ns | 1.6 ns | +62.5 % | PASS |
-| tcq | ss/-40/1.62 | t_clk2q | 1.146 ns | 2.135 ns (-33.4 %) | 1.6 ns | 1.6 ns | +28.4 % | FAIL |
-| tcq | ss/-40/1.80 | t_clk2q | 0.8532 ns | not run | 1.6 ns | 1.6 ns | +46.7 % | PASS |
-| tcq | ss/-40/1.98 | t_clk2q | 0.6901 ns | not run | 1.6 ns | 1.6 ns | +56.9 % | PASS |
-| tcq | ss/27/1.62 | t_clk2q | 1.108 ns | not run | 1.6 ns | 1.6 ns | +30.8 % | PASS |
-| tcq | ss/27/1.80 | t_clk2q | 0.8594 ns | not run | 1.6 ns | 1.6 ns | +46.3 % | PASS |
-| tcq | ss/27/1.98 | t_clk2q | 0.7107 ns | not run | 1.6 ns | 1.6 ns | +55.6 % | PASS |
-| tcq | ss/110/1.62 | t_clk2q | 1.076 ns | 1.959 ns (-22.4 %) | 1.6 ns | 1.6 ns | +32.8 % | FAIL |
-| tcq | ss/110/1.80 | t_clk2q | 0.8673 ns | not run | 1.6 ns | 1.6 ns | +45.8 % | PASS |
-| tcq | ss/110/1.98 | t_clk2q | 0.7362 ns | not run | 1.6 ns | 1.6 ns | +54.0 % | PASS |
-| tcq | ff/-40/1.62 | t_clk2q | 0.7269 ns | not run | 1.6 ns | 1.6 ns | +54.6 % | PASS |
-| tcq | ff/-40/1.80 | t_clk2q | 0.5775 ns | not run | 1.6 ns | 1.6 ns | +63.9 % | PASS |
-| tcq | ff/-40/1.98 | t_clk2q | 0.4876 ns | 0.8827 ns (+44.8 %) | 1.6 ns | 1.6 ns | +69.5 % | PASS |
-| tcq | ff/27/1.62 | t_clk2q | 0.7102 ns | not run | 1.6 ns | 1.6 ns | +55.6 % | PASS |
-| tcq | ff/27/1.80 | t_clk2q | 0.582 ns | not run | 1.6 ns | 1.6 ns | +63.6 % | PASS |
-| tcq | ff/27/1.98 | t_clk2q | 0.5024 ns | not run | 1.6 ns | 1.6 ns | +68.6 % | PASS |
-| tcq | ff/110/1.62 | t_clk2q | 0.7255 ns | not run | 1.6 ns | 1.6 ns | +54.7 % | PASS |
-| tcq | ff/110/1.80 | t_clk2q | 0.6118 ns | not run | 1.6 ns | 1.6 ns | +61.8 % | PASS |
-| tcq | ff/110/1.98 | t_clk2q | 0.5382 ns | 0.9641 ns (+39.7 %) | 1.6 ns | 1.6 ns | +66.4 % | PASS |
-| ugnm | ff/110/1.62 | ugnm | 0.5500 V | not run | 0.35 V | 0.35 V | +57.1 % | PASS |
+| fread | ss/110/1.62 | fmax_read | 443 MHz | - | 250 MHz | 250 MHz | +77.2 % | PASS |
+| tlbl | tt/-40/1.62 | t_lbl | 324.1 ps | not run | 600 ps | 600 ps | +46.0 % | PASS |
+| tlbl | tt/-40/1.80 | t_lbl | 255.5 ps | not run | 600 ps | 600 ps | +57.4 % | PASS |
+| tlbl | tt/-40/1.98 | t_lbl | 217.1 ps | not run | 600 ps | 600 ps | +63.8 % | PASS |
+| tlbl | tt/27/1.62 | t_lbl | 331.6 ps | not run | 600 ps | 600 ps | +44.7 % | PASS |
+| tlbl | tt/27/1.80 | t_lbl | 270.5 ps | 376.3 ps (+37.3 %) | 600 ps | 600 ps | +54.9 % | PASS |
+| tlbl | tt/27/1.98 | t_lbl | 233.6 ps | not run | 600 ps | 600 ps | +61.1 % | PASS |
+| tlbl | tt/110/1.62 | t_lbl | 347.1 ps | not run | 600 ps | 600 ps | +42.1 % | PASS |
+| tlbl | tt/110/1.80 | t_lbl | 291.1 ps | not run | 600 ps | 600 ps | +51.5 % | PASS |
+| tlbl | tt/110/1.98 | t_lbl | 255.5 ps | not run | 600 ps | 600 ps | +57.4 % | PASS |
+| tlbl | ss/-40/1.62 | t_lbl | 398.2 ps | 551.8 ps (+8.0 %) | 600 ps | 600 ps | +33.6 % | PASS |
+| tlbl | ss/-40/1.80 | t_lbl | 304 ps | not run | 600 ps | 600 ps | +49.3 % | PASS |
+| tlbl | ss/-40/1.98 | t_lbl | 252.9 ps | not run | 600 ps | 600 ps | +57.9 % | PASS |
+| tlbl | ss/27/1.62 | t_lbl | 401.6 ps | not run | 600 ps | 600 ps | +33.1 % | PASS |
+| tlbl | ss/27/1.80 | t_lbl | 320.6 ps | not run | 600 ps | 600 ps | +46.6 % | PASS |
+| tlbl | ss/27/1.98 | t_lbl | 272.7 ps | not run | 600 ps | 600 ps | +54.5 % | PASS |
+| tlbl | ss/110/1.62 | t_lbl | 415.5 ps | 590.2 ps (+1.6 %) | 600 ps | 600 ps | +30.8 % | PASS |
+| tlbl | ss/110/1.80 | t_lbl | 343.8 ps | not run | 600 ps | 600 ps | +42.7 % | PASS |
+| tlbl | ss/110/1.98 | t_lbl | 298.6 ps | not run | 600 ps | 600 ps | +50.2 % | PASS |
+| tlbl | ff/-40/1.62 | t_lbl | 285.1 ps | not run | 600 ps | 600 ps | +52.5 % | PASS |
+| tlbl | ff/-40/1.80 | t_lbl | 228.3 ps | not run | 600 ps | 600 ps | +61.9 % | PASS |
+| tlbl | ff/-40/1.98 | t_lbl | 195 ps | 252.0 ps (+58.0 %) | 600 ps | 600 ps | +67.5 % | PASS |
+| tlbl | ff/27/1.62 | t_lbl | 286 ps | not run | 600 ps | 600 ps | +52.3 % | PASS |
+| tlbl | ff/27/1.80 | t_lbl | 237.2 ps | not run | 600 ps | 600 ps | +60.5 % | PASS |
+| tlbl | ff/27/1.98 | t_lbl | 207.2 ps | not run | 600 ps | 600 ps | +65.5 % | PASS |
+| tlbl | ff/110/1.62 | t_lbl | 305.3 ps | not run | 600 ps | 600 ps | +49.1 % | PASS |
+| tlbl | ff/110/1.80 | t_lbl | 259.8 ps | not run | 600 ps | 600 ps | +56.7 % | PASS |
+| tlbl | ff/110/1.98 | t_lbl | 231 ps | 305.7 ps (+49.0 %) | 600 ps | 600 ps | +61.5 % | PASS |
+| tcq | tt/-40/1.62 | t_clk2q | 0.9274 ns | not run | 1.6 ns | 1.6 ns | +42.0 % | PASS |
+| tcq | tt/-40/1.80 | t_clk2q | 0.7297 ns | not run | 1.6 ns | 1.6 ns | +54.4 % | PASS |
+| tcq | tt/-40/1.98 | t_clk2q | 0.6171 ns | not run | 1.6 ns | 1.6 ns | +61.4 % | PASS |
+| tcq | tt/27/1.62 | t_clk2q | 0.9161 ns | not run | 1.6 ns | 1.6 ns | +42.7 % | PASS |
+| tcq | tt/27/1.80 | t_clk2q | 0.7445 ns | 1.25 ns (+21.9 %) | 1.6 ns | 1.6 ns | +53.5 % | PASS |
+| tcq | tt/27/1.98 | t_clk2q | 0.6394 ns | not run | 1.6 ns | 1.6 ns | +60.0 % | PASS |
+| tcq | tt/110/1.62 | t_clk2q | 0.9178 ns | not run | 1.6 ns | 1.6 ns | +42.6 % | PASS |
+| tcq | tt/110/1.80 | t_clk2q | 0.7673 ns | not run | 1.6 ns | 1.6 ns | +52.0 % | PASS |
+| tcq | tt/110/1.98 | t_clk2q | 0.6702 ns | not run | 1.6 ns | 1.6 ns | +58.1 % | PASS |
+| tcq | ss/-40/1.62 | t_clk2q | 1.155 ns | 1.985 ns (-24.1 %) | 1.6 ns | 1.6 ns | +27.8 % | FAIL |
+| tcq | ss/-40/1.80 | t_clk2q | 0.8775 ns | not run | 1.6 ns | 1.6 ns | +45.2 % | PASS |
+| tcq | ss/-40/1.98 | t_clk2q | 0.725 ns | not run | 1.6 ns | 1.6 ns | +54.7 % | PASS |
+| tcq | ss/27/1.62 | t_clk2q | 1.127 ns | not run | 1.6 ns | 1.6 ns | +29.6 % | PASS |
+| tcq | ss/27/1.80 | t_clk2q | 0.8935 ns | not run | 1.6 ns | 1.6 ns | +44.2 % | PASS |
+| tcq | ss/27/1.98 | t_clk2q | 0.7539 ns | not run | 1.6 ns | 1.6 ns | +52.9 % | PASS |
+| tcq | ss/110/1.62 | t_clk2q | 1.114 ns | 1.894 ns (-18.4 %) | 1.6 ns | 1.6 ns | +30.4 % | FAIL |
+| tcq | ss/110/1.80 | t_clk2q | 0.9155 ns | not run | 1.6 ns | 1.6 ns | +42.8 % | PASS |
+| tcq | ss/110/1.98 | t_clk2q | 0.7884 ns | not run | 1.6 ns | 1.6 ns | +50.7 % | PASS |
+| tcq | ff/-40/1.62 | t_clk2q | 0.8096 ns | not run | 1.6 ns | 1.6 ns | +49.4 % | PASS |
+| tcq | ff/-40/1.80 | t_clk2q | 0.651 ns | not run | 1.6 ns | 1.6 ns | +59.3 % | PASS |
+| tcq | ff/-40/1.98 | t_clk2q | 0.5564 ns | 0.9006 ns (+43.7 %) | 1.6 ns | 1.6 ns | +65.2 % | PASS |
+| tcq | ff/27/1.62 | t_clk2q | 0.7891 ns | not run | 1.6 ns | 1.6 ns | +50.7 % | PASS |
+| tcq | ff/27/1.80 | t_clk2q | 0.656 ns | not run | 1.6 ns | 1.6 ns | +59.0 % | PASS |
+| tcq | ff/27/1.98 | t_clk2q | 0.5726 ns | not run | 1.6 ns | 1.6 ns | +64.2 % | PASS |
+| tcq | ff/110/1.62 | t_clk2q | 0.8147 ns | not run | 1.6 ns | 1.6 ns | +49.1 % | PASS |
+| tcq | ff/110/1.80 | t_clk2q | 0.6962 ns | not run | 1.6 ns | 1.6 ns | +56.5 % | PASS |
+| tcq | ff/110/1.98 | t_clk2q | 0.6197 ns | 0.9982 ns (+37.6 %) | 1.6 ns | 1.6 ns | +61.3 % | PASS |
+| ugnm | ff/110/1.62 | ugnm | 0.5990 V | not run | 0.35 V | 0.35 V | +71.1 % | PASS |
 | ugnm | ff/110/1.80 | ugnm | 0.6000 V | not run | 0.35 V | 0.35 V | +71.4 % | PASS |
 | ugnm | ff/110/1.98 | ugnm | 0.6000 V | 0.6000 V (+71.4 %) | 0.35 V | 0.35 V | +71.4 % | PASS |
 | snm | ss/-40/1.62 | snm_hold | 666.8 mV | - | 250 mV | 250 mV | +166.7 % | PASS |
@@ -128,64 +128,64 @@ Post-layout column: rows of benches read -> macro, energy -> macro, ugnm -> ugnm
 | wtrip | ff/110/1.62 | wtrip_frac | 0.327 VDD | - | 0.2 VDD | 0.2 VDD | +63.5 % | PASS |
 | wtrip | ff/110/1.80 | wtrip_frac | 0.341 VDD | - | 0.2 VDD | 0.2 VDD | +70.5 % | PASS |
 | wtrip | ff/110/1.98 | wtrip_frac | 0.345 VDD | - | 0.2 VDD | 0.2 VDD | +72.5 % | PASS |
-| ileak | ff/110/1.62 | i_standby | 0.09492 uA | - | 2 uA | 2 uA | +95.3 % | PASS |
-| ileak | ff/110/1.80 | i_standby | 0.1118 uA | - | 2 uA | 2 uA | +94.4 % | PASS |
-| ileak | ff/110/1.98 | i_standby | 0.129 uA | - | 2 uA | 2 uA | +93.5 % | PASS |
-| eread | tt/-40/1.62 | e_read | 1.039 pJ | not run | 1.5 pJ | 1.5 pJ | +30.7 % | PASS |
-| eread | tt/-40/1.80 | e_read | 1.305 pJ | not run | 1.5 pJ | 1.5 pJ | +13.0 % | PASS |
-| eread | tt/-40/1.98 | e_read | 1.603 pJ | not run | 1.5 pJ | 1.5 pJ | -6.9 % | FAIL |
-| eread | tt/27/1.62 | e_read | 1.058 pJ | not run | 1.5 pJ | 1.5 pJ | +29.5 % | PASS |
-| eread | tt/27/1.80 | e_read | 1.329 pJ | 2.679 pJ (-78.6 %) | 1.5 pJ | 1.5 pJ | +11.4 % | FAIL |
-| eread | tt/27/1.98 | e_read | 1.637 pJ | not run | 1.5 pJ | 1.5 pJ | -9.1 % | FAIL |
-| eread | tt/110/1.62 | e_read | 1.088 pJ | not run | 1.5 pJ | 1.5 pJ | +27.5 % | PASS |
-| eread | tt/110/1.80 | e_read | 1.369 pJ | not run | 1.5 pJ | 1.5 pJ | +8.7 % | PASS |
-| eread | tt/110/1.98 | e_read | 1.691 pJ | not run | 1.5 pJ | 1.5 pJ | -12.7 % | FAIL |
-| eread | ss/-40/1.62 | e_read | 1.106 pJ | 2.207 pJ (-47.1 %) | 1.5 pJ | 1.5 pJ | +26.3 % | FAIL |
-| eread | ss/-40/1.80 | e_read | 1.371 pJ | not run | 1.5 pJ | 1.5 pJ | +8.6 % | PASS |
-| eread | ss/-40/1.98 | e_read | 1.689 pJ | not run | 1.5 pJ | 1.5 pJ | -12.6 % | FAIL |
-| eread | ss/27/1.62 | e_read | 1.105 pJ | not run | 1.5 pJ | 1.5 pJ | +26.3 % | PASS |
-| eread | ss/27/1.80 | e_read | 1.391 pJ | not run | 1.5 pJ | 1.5 pJ | +7.3 % | PASS |
-| eread | ss/27/1.98 | e_read | 1.724 pJ | not run | 1.5 pJ | 1.5 pJ | -14.9 % | FAIL |
-| eread | ss/110/1.62 | e_read | 1.129 pJ | 2.267 pJ (-51.1 %) | 1.5 pJ | 1.5 pJ | +24.7 % | FAIL |
-| eread | ss/110/1.80 | e_read | 1.431 pJ | not run | 1.5 pJ | 1.5 pJ | +4.6 % | PASS |
-| eread | ss/110/1.98 | e_read | 1.786 pJ | not run | 1.5 pJ | 1.5 pJ | -19.1 % | FAIL |
-| eread | ff/-40/1.62 | e_read | 1.047 pJ | not run | 1.5 pJ | 1.5 pJ | +30.2 % | PASS |
-| eread | ff/-40/1.80 | e_read | 1.316 pJ | not run | 1.5 pJ | 1.5 pJ | +12.3 % | PASS |
-| eread | ff/-40/1.98 | e_read | 1.623 pJ | 3.264 pJ (-117.6 %) | 1.5 pJ | 1.5 pJ | -8.2 % | FAIL |
-| eread | ff/27/1.62 | e_read | 1.069 pJ | not run | 1.5 pJ | 1.5 pJ | +28.7 % | PASS |
-| eread | ff/27/1.80 | e_read | 1.347 pJ | not run | 1.5 pJ | 1.5 pJ | +10.2 % | PASS |
-| eread | ff/27/1.98 | e_read | 1.668 pJ | not run | 1.5 pJ | 1.5 pJ | -11.2 % | FAIL |
-| eread | ff/110/1.62 | e_read | 1.108 pJ | not run | 1.5 pJ | 1.5 pJ | +26.1 % | PASS |
-| eread | ff/110/1.80 | e_read | 1.402 pJ | not run | 1.5 pJ | 1.5 pJ | +6.5 % | PASS |
-| eread | ff/110/1.98 | e_read | 1.743 pJ | 3.48 pJ (-132.0 %) | 1.5 pJ | 1.5 pJ | -16.2 % | FAIL |
+| ileak | ff/110/1.62 | i_standby | 0.09569 uA | - | 2 uA | 2 uA | +95.2 % | PASS |
+| ileak | ff/110/1.80 | i_standby | 0.1128 uA | - | 2 uA | 2 uA | +94.4 % | PASS |
+| ileak | ff/110/1.98 | i_standby | 0.1338 uA | - | 2 uA | 2 uA | +93.3 % | PASS |
+| eread | tt/-40/1.62 | e_read | 0.795 pJ | not run | 1.5 pJ | 1.5 pJ | +47.0 % | PASS |
+| eread | tt/-40/1.80 | e_read | 1.002 pJ | not run | 1.5 pJ | 1.5 pJ | +33.2 % | PASS |
+| eread | tt/-40/1.98 | e_read | 1.235 pJ | not run | 1.5 pJ | 1.5 pJ | +17.7 % | PASS |
+| eread | tt/27/1.62 | e_read | 0.8078 pJ | not run | 1.5 pJ | 1.5 pJ | +46.1 % | PASS |
+| eread | tt/27/1.80 | e_read | 1.018 pJ | 1.857 pJ (-23.8 %) | 1.5 pJ | 1.5 pJ | +32.1 % | FAIL |
+| eread | tt/27/1.98 | e_read | 1.258 pJ | not run | 1.5 pJ | 1.5 pJ | +16.1 % | PASS |
+| eread | tt/110/1.62 | e_read | 0.8279 pJ | not run | 1.5 pJ | 1.5 pJ | +44.8 % | PASS |
+| eread | tt/110/1.80 | e_read | 1.047 pJ | not run | 1.5 pJ | 1.5 pJ | +30.2 % | PASS |
+| eread | tt/110/1.98 | e_read | 1.3 pJ | not run | 1.5 pJ | 1.5 pJ | +13.3 % | PASS |
+| eread | ss/-40/1.62 | e_read | 0.7823 pJ | 1.444 pJ (+3.7 %) | 1.5 pJ | 1.5 pJ | +47.8 % | PASS |
+| eread | ss/-40/1.80 | e_read | 0.9881 pJ | not run | 1.5 pJ | 1.5 pJ | +34.1 % | PASS |
+| eread | ss/-40/1.98 | e_read | 1.219 pJ | not run | 1.5 pJ | 1.5 pJ | +18.7 % | PASS |
+| eread | ss/27/1.62 | e_read | 0.799 pJ | not run | 1.5 pJ | 1.5 pJ | +46.7 % | PASS |
+| eread | ss/27/1.80 | e_read | 1.007 pJ | not run | 1.5 pJ | 1.5 pJ | +32.9 % | PASS |
+| eread | ss/27/1.98 | e_read | 1.243 pJ | not run | 1.5 pJ | 1.5 pJ | +17.1 % | PASS |
+| eread | ss/110/1.62 | e_read | 0.9107 pJ | 1.509 pJ (-0.6 %) | 1.5 pJ | 1.5 pJ | +39.3 % | FAIL |
+| eread | ss/110/1.80 | e_read | 1.033 pJ | not run | 1.5 pJ | 1.5 pJ | +31.1 % | PASS |
+| eread | ss/110/1.98 | e_read | 1.277 pJ | not run | 1.5 pJ | 1.5 pJ | +14.9 % | PASS |
+| eread | ff/-40/1.62 | e_read | 0.8065 pJ | not run | 1.5 pJ | 1.5 pJ | +46.2 % | PASS |
+| eread | ff/-40/1.80 | e_read | 1.016 pJ | not run | 1.5 pJ | 1.5 pJ | +32.3 % | PASS |
+| eread | ff/-40/1.98 | e_read | 1.255 pJ | 2.248 pJ (-49.9 %) | 1.5 pJ | 1.5 pJ | +16.3 % | FAIL |
+| eread | ff/27/1.62 | e_read | 0.8205 pJ | not run | 1.5 pJ | 1.5 pJ | +45.3 % | PASS |
+| eread | ff/27/1.80 | e_read | 1.036 pJ | not run | 1.5 pJ | 1.5 pJ | +30.9 % | PASS |
+| eread | ff/27/1.98 | e_read | 1.286 pJ | not run | 1.5 pJ | 1.5 pJ | +14.3 % | PASS |
+| eread | ff/110/1.62 | e_read | 0.8496 pJ | not run | 1.5 pJ | 1.5 pJ | +43.4 % | PASS |
+| eread | ff/110/1.80 | e_read | 1.078 pJ | not run | 1.5 pJ | 1.5 pJ | +28.1 % | PASS |
+| eread | ff/110/1.98 | e_read | 1.344 pJ | 2.381 pJ (-58.7 %) | 1.5 pJ | 1.5 pJ | +10.4 % | FAIL |
 | abit | -/-/- | a_bitcell | 9.830 um^2 | - | 30 um^2 | 30 um^2 | +67.2 % | PASS |
-| amacro | -/-/- | a_macro | 0.005588 mm^2 | - | 0.02 mm^2 | 0.02 mm^2 | +72.1 % | PASS |
-| ckp_race | tt/-40/1.62 | tk_ratio | 1.861 ratio | not run | 1.0 ratio | - (design rule) | +86.1 % | PASS |
-| ckp_race | tt/-40/1.80 | tk_ratio | 1.793 ratio | not run | 1.0 ratio | - (design rule) | +79.3 % | PASS |
-| ckp_race | tt/-40/1.98 | tk_ratio | 1.731 ratio | not run | 1.0 ratio | - (design rule) | +73.1 % | PASS |
-| ckp_race | tt/27/1.62 | tk_ratio | 1.708 ratio | not run | 1.0 ratio | - (design rule) | +70.8 % | PASS |
-| ckp_race | tt/27/1.80 | tk_ratio | 1.671 ratio | 2.064 ratio (+106.4 %) | 1.0 ratio | - (design rule) | +67.1 % | PASS |
-| ckp_race | tt/27/1.98 | tk_ratio | 1.638 ratio | not run | 1.0 ratio | - (design rule) | +63.8 % | PASS |
-| ckp_race | tt/110/1.62 | tk_ratio | 1.554 ratio | not run | 1.0 ratio | - (design rule) | +55.4 % | PASS |
-| ckp_race | tt/110/1.80 | tk_ratio | 1.544 ratio | not run | 1.0 ratio | - (design rule) | +54.4 % | PASS |
-| ckp_race | tt/110/1.98 | tk_ratio | 1.533 ratio | not run | 1.0 ratio | - (design rule) | +53.3 % | PASS |
-| ckp_race | ss/-40/1.62 | tk_ratio | 1.803 ratio | 2.345 ratio (+134.5 %) | 1.0 ratio | - (design rule) | +80.3 % | PASS |
-| ckp_race | ss/-40/1.80 | tk_ratio | 1.753 ratio | not run | 1.0 ratio | - (design rule) | +75.3 % | PASS |
-| ckp_race | ss/-40/1.98 | tk_ratio | 1.701 ratio | not run | 1.0 ratio | - (design rule) | +70.1 % | PASS |
-| ckp_race | ss/27/1.62 | tk_ratio | 1.680 ratio | not run | 1.0 ratio | - (design rule) | +68.0 % | PASS |
-| ckp_race | ss/27/1.80 | tk_ratio | 1.653 ratio | not run | 1.0 ratio | - (design rule) | +65.3 % | PASS |
-| ckp_race | ss/27/1.98 | tk_ratio | 1.624 ratio | not run | 1.0 ratio | - (design rule) | +62.4 % | PASS |
-| ckp_race | ss/110/1.62 | tk_ratio | 1.548 ratio | 1.899 ratio (+89.9 %) | 1.0 ratio | - (design rule) | +54.8 % | PASS |
-| ckp_race | ss/110/1.80 | tk_ratio | 1.542 ratio | not run | 1.0 ratio | - (design rule) | +54.2 % | PASS |
-| ckp_race | ss/110/1.98 | tk_ratio | 1.532 ratio | not run | 1.0 ratio | - (design rule) | +53.2 % | PASS |
-| ckp_race | ff/-40/1.62 | tk_ratio | 1.773 ratio | not run | 1.0 ratio | - (design rule) | +77.3 % | PASS |
-| ckp_race | ff/-40/1.80 | tk_ratio | 1.711 ratio | not run | 1.0 ratio | - (design rule) | +71.1 % | PASS |
-| ckp_race | ff/-40/1.98 | tk_ratio | 1.665 ratio | 2.095 ratio (+109.5 %) | 1.0 ratio | - (design rule) | +66.5 % | PASS |
-| ckp_race | ff/27/1.62 | tk_ratio | 1.661 ratio | not run | 1.0 ratio | - (design rule) | +66.1 % | PASS |
-| ckp_race | ff/27/1.80 | tk_ratio | 1.622 ratio | not run | 1.0 ratio | - (design rule) | +62.2 % | PASS |
-| ckp_race | ff/27/1.98 | tk_ratio | 1.590 ratio | not run | 1.0 ratio | - (design rule) | +59.0 % | PASS |
-| ckp_race | ff/110/1.62 | tk_ratio | 1.494 ratio | not run | 1.0 ratio | - (design rule) | +49.4 % | PASS |
-| ckp_race | ff/110/1.80 | tk_ratio | 1.480 ratio | not run | 1.0 ratio | - (design rule) | +48.0 % | PASS |
-| ckp_race | ff/110/1.98 | tk_ratio | 1.466 ratio | 1.778 ratio (+77.8 %) | 1.0 ratio | - (design rule) | +46.6 % | PASS |
+| amacro | -/-/- | a_macro | 0.005959 mm^2 | - | 0.02 mm^2 | 0.02 mm^2 | +70.2 % | PASS |
+| ckp_race | tt/-40/1.62 | tk_ratio | 2.034 ratio | not run | 1.0 ratio | - (design rule) | +103.4 % | PASS |
+| ckp_race | tt/-40/1.80 | tk_ratio | 1.983 ratio | not run | 1.0 ratio | - (design rule) | +98.3 % | PASS |
+| ckp_race | tt/-40/1.98 | tk_ratio | 1.936 ratio | not run | 1.0 ratio | - (design rule) | +93.6 % | PASS |
+| ckp_race | tt/27/1.62 | tk_ratio | 1.895 ratio | not run | 1.0 ratio | - (design rule) | +89.5 % | PASS |
+| ckp_race | tt/27/1.80 | tk_ratio | 1.864 ratio | 1.986 ratio (+98.6 %) | 1.0 ratio | - (design rule) | +86.4 % | PASS |
+| ckp_race | tt/27/1.98 | tk_ratio | 1.833 ratio | not run | 1.0 ratio | - (design rule) | +83.3 % | PASS |
+| ckp_race | tt/110/1.62 | tk_ratio | 1.746 ratio | not run | 1.0 ratio | - (design rule) | +74.6 % | PASS |
+| ckp_race | tt/110/1.80 | tk_ratio | 1.734 ratio | not run | 1.0 ratio | - (design rule) | +73.4 % | PASS |
+| ckp_race | tt/110/1.98 | tk_ratio | 1.719 ratio | not run | 1.0 ratio | - (design rule) | +71.9 % | PASS |
+| ckp_race | ss/-40/1.62 | tk_ratio | 2.052 ratio | 2.225 ratio (+122.5 %) | 1.0 ratio | - (design rule) | +105.2 % | PASS |
+| ckp_race | ss/-40/1.80 | tk_ratio | 2.007 ratio | not run | 1.0 ratio | - (design rule) | +100.7 % | PASS |
+| ckp_race | ss/-40/1.98 | tk_ratio | 1.963 ratio | not run | 1.0 ratio | - (design rule) | +96.3 % | PASS |
+| ckp_race | ss/27/1.62 | tk_ratio | 1.931 ratio | not run | 1.0 ratio | - (design rule) | +93.1 % | PASS |
+| ckp_race | ss/27/1.80 | tk_ratio | 1.900 ratio | not run | 1.0 ratio | - (design rule) | +90.0 % | PASS |
+| ckp_race | ss/27/1.98 | tk_ratio | 1.869 ratio | not run | 1.0 ratio | - (design rule) | +86.9 % | PASS |
+| ckp_race | ss/110/1.62 | tk_ratio | 1.792 ratio | 1.903 ratio (+90.3 %) | 1.0 ratio | - (design rule) | +79.2 % | PASS |
+| ckp_race | ss/110/1.80 | tk_ratio | 1.775 ratio | not run | 1.0 ratio | - (design rule) | +77.5 % | PASS |
+| ckp_race | ss/110/1.98 | tk_ratio | 1.758 ratio | not run | 1.0 ratio | - (design rule) | +75.8 % | PASS |
+| ckp_race | ff/-40/1.62 | tk_ratio | 1.960 ratio | not run | 1.0 ratio | - (design rule) | +96.0 % | PASS |
+| ckp_race | ff/-40/1.80 | tk_ratio | 1.916 ratio | not run | 1.0 ratio | - (design rule) | +91.6 % | PASS |
+| ckp_race | ff/-40/1.98 | tk_ratio | 1.877 ratio | 2.090 ratio (+109.0 %) | 1.0 ratio | - (design rule) | +87.7 % | PASS |
+| ckp_race | ff/27/1.62 | tk_ratio | 1.852 ratio | not run | 1.0 ratio | - (design rule) | +85.2 % | PASS |
+| ckp_race | ff/27/1.80 | tk_ratio | 1.823 ratio | not run | 1.0 ratio | - (design rule) | +82.3 % | PASS |
+| ckp_race | ff/27/1.98 | tk_ratio | 1.796 ratio | not run | 1.0 ratio | - (design rule) | +79.6 % | PASS |
+| ckp_race | ff/110/1.62 | tk_ratio | 1.712 ratio | not run | 1.0 ratio | - (design rule) | +71.2 % | PASS |
+| ckp_race | ff/110/1.80 | tk_ratio | 1.701 ratio | not run | 1.0 ratio | - (design rule) | +70.1 % | PASS |
+| ckp_race | ff/110/1.98 | tk_ratio | 1.688 ratio | 1.805 ratio (+80.5 %) | 1.0 ratio | - (design rule) | +68.8 % | PASS |
 
 Rows held: 12, passed 10, failed 2 (11 specification rows of the brief, 1 design rules: ckp_race; brief "-" marks a design rule).
