@@ -68,7 +68,8 @@ keeper [3, 4]. That changes how the keepers are sized (section 3).
   hvt pfet's ss corner is not slower than its tt one, so an hvt chain would not track the LBL path) and a
   CKD driver (1.68/0.84, L = 0.18) for the half's 8 keeper-NAND inputs and its CKD line. The hand
   analysis picks the four stages (T_keeper/T_MAX 1.40 at SS by its model); measured T_keeper/T_MAX
-  (bench/read.tcl) is TBD_TK. T_keeper holds the half's precharge-clock path (PAC -> PCK), which runs beside
+  (bench/read.tcl) is 1.79 at ss/110 C/1.62 V and 1.69..2.05 over the 27 points, lowest at ff/110 C/1.98 V
+  (reports/spec_check.md, rule ckp_race), and 1.81..2.23 on the extracted macro at the short corners. T_keeper holds the half's precharge-clock path (PAC -> PCK), which runs beside
   the row driver (PAC -> RS): even without the delay element PK2 would turn on about when a worst-case LBL
   crosses its midpoint (section 3b).
 
@@ -413,7 +414,43 @@ bench/gen_macro.tcl; the layouts):
    (pk2_gate_min -0.04 VDD at ss/-40 C; it recovered 0.2 ns later, before the read select rose). The
    column bench: PAC falling -> PCK falling 0.51 -> 0.30 ns, -> CKD falling 1.03 -> 0.79 ns at ss/-40 C.
 
-**Results.** TBD_3G
+**Results** (column benches over the 27 points, `make spec-report`, reports/spec_check.md; the extracted
+macro through its pins at the short corners, `make post-macro`, reports/post_layout_macro.md):
+
+| figure, corner | before: column / extracted macro | after: column / extracted macro | limit |
+|---|---|---|---|
+| e_read ff/110 C/1.98 V | 1.743 / 3.48 pJ | **1.344** / 2.381 pJ | 1.5 pJ |
+| e_read ff/-40 C/1.98 V | 1.623 / 3.264 pJ | 1.255 / 2.248 pJ | 1.5 pJ |
+| e_read tt/27 C/1.80 V | 1.329 / 2.679 pJ | 1.018 / 1.857 pJ | 1.5 pJ |
+| e_read ss/110 C/1.62 V | 1.129 / 2.267 pJ | 0.911 / 1.509 pJ | 1.5 pJ |
+| e_read ss/-40 C/1.62 V | 1.106 / 2.207 pJ | 0.782 / 1.444 pJ | 1.5 pJ |
+| t_clk2q ss/110 C/1.62 V | 1.076 / 1.959 ns | 1.114 / 1.894 ns | 1.6 ns |
+| t_clk2q ss/-40 C/1.62 V | 1.146 / 2.135 ns | 1.155 / 1.985 ns | 1.6 ns |
+| t_lbl ss/110 C/1.62 V | 407 / 579 ps | 416 / 590 ps | 600 ps |
+| T_keeper/T_MAX (27 points / short corners) | 1.47-1.86 / 1.78-2.35 | 1.69-2.05 / 1.81-2.23 | >= 1 |
+| standby, ff/110 C/1.98 V | 0.129 uA | 0.134 uA | 2 uA |
+| macro (GDS box) | 0.00559 mm^2 | 0.00596 mm^2 (drvcol 17.29 -> 21.40 um wide, the strip 33.07 -> 31.01 um tall) | 0.02 mm^2 |
+
+Every pre-layout row now passes at all 27 points: the read energy is at most 1.344 pJ (1.22-1.34 pJ at
+1.98 V, at most 1.08 pJ at 1.80 V). After layout the read energy drops by 31-34 % at every short corner
+but still fails at four of them (tt, ss/110 C/1.62 V by 0.6 %, both ff); clock-to-data still fails at ss
+(1.89 / 1.99 ns), about where it was. Both are wire-bound, as section 3d found: the extracted netlist has
+about twice the column bench's switched capacitance. The next layout iteration's targets are the PAC and
+half-clock tracks (they run along 16 rows of the driver column), the LBL routes through the strip, the
+DOUT bars and the read-select lines.
+
+Keeper clock reset after layout: bench/macro.tcl's pk2_gate_min is the lowest PK2 gate voltage of a
+discharging LBL from the clock's rising edge to the end of its evaluation. At ss/-40 C/1.62 V it is
+0.39 VDD on the extracted macro, in cycle G, whose LBL half was read in F with its PK2 on: the keeper clock
+is still falling at the clock edge. It is back at VDD 0.2 ns after the edge and 0.35 ns before the clocked
+PA line starts the read select (waveform of build/netdir/macropex at that corner: K2 1.60 V at 34.2 ns,
+PAC0_2 rising from 34.45 ns), so PK2 is off before the LBL can start to fall; at 250 MHz the margin is that
+0.35 ns. A keeper clock released at once by the half clock's falling edge (CKD = PCK and its delayed copy,
+or a chain skewed for a fast fall: 0.79 -> 0.60 ns reset on the column at ss/-40 C, +10 fJ per access) is
+the remedy if the macro is clocked faster.
+
+Planted faults: the brief's "delay element halved" no longer breaks a row (section 3b: T_keeper holds the
+half clock's path); the keeper clock stuck high is the fault that shows `ckp_race` catching a fighting PK2.
 
 ## 4. The paper's relative gains (Table 1): to compare later, never pass marks
 

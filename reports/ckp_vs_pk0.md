@@ -9,34 +9,34 @@ Normalised to the standard all-LVT design, as the paper does. The paper's figure
 
 | comparison (normalised to LVT standard) | LVT standard | LVT CKP | DVT standard | DVT CKP | paper (LVT std, LVT CKP, DVT std, DVT CKP) |
 |---|---|---|---|---|---|
-| Bit-line evaluation delay (only) | 1.00 | 0.92 | 1.01 | 1.00 | 1, 0.81, 1.12, 0.93 |
-| Total local read operation delay | 1.00 | 0.83 | 0.94 | 0.90 | 1, 0.90, 1.05, 0.96 |
-| Robustness (UGNM) | 1.00 | 0.88 | 1.09 | 1.06 | 1, 1, 1.96, 1.96 |
-| Contention (keeper charge) | 1.00 | 0.34 | 0.34 | 0.45 | 1, 0.24, 0.95, 0.17 |
+| Bit-line evaluation delay (only) | 1.00 | 0.94 | 1.01 | 0.99 | 1, 0.81, 1.12, 0.93 |
+| Total local read operation delay | 1.00 | 0.84 | 0.95 | 0.87 | 1, 0.90, 1.05, 0.96 |
+| Robustness (UGNM) | 1.00 | 0.98 | 1.09 | 1.07 | 1, 1, 1.96, 1.96 |
+| Contention (keeper charge) | 1.00 | 0.33 | 0.33 | 0.16 | 1, 0.24, 0.95, 0.17 |
 | Leakage power (standby, whole array) | 1.00 | 1.00 | 0.49 | 0.49 | 1, 1, 0.21, 0.21 |
 
 Raw figures:
 
 | figure | corner | LVT standard | LVT CKP | DVT standard | DVT CKP |
 |---|---|---|---|---|---|
-| t_lbl | ss_110_1.62 | 406.8 | 375.9 | 410.6 | 407.3 |
-| t_local | ss_110_1.62 | 633.6 | 525.8 | 594.7 | 572.3 |
-| ugnm | ff_110_1.98 | 0.5686 | 0.5 | 0.6216 | 0.6 |
-| q_cont | ss_110_1.62 | 14.99 | 5.157 | 5.113 | 6.759 |
-| i_standby | ff_110_1.98 | 0.2658 | 0.2658 | 0.129 | 0.129 |
+| t_lbl | ss_110_1.62 | 419.3 | 392.4 | 425.2 | 415.5 |
+| t_local | ss_110_1.62 | 640 | 538.4 | 608.6 | 557.8 |
+| ugnm | ff_110_1.98 | 0.5615 | 0.55 | 0.6144 | 0.6 |
+| q_cont | ss_110_1.62 | 11.81 | 3.923 | 3.932 | 1.892 |
+| i_standby | ff_110_1.98 | 0.2711 | 0.2711 | 0.1338 | 0.1338 |
 
 UGNM sweep (bench/ugnm.tcl, DC sweep of Vn on all 32 read selects): ![ugnm sweep](ugnm_sweep.png)
 
-T_keeper/T_MAX sweep (bench/tkeeper.tcl; noise = the standard keeper's UGN level at the corner, 0.622 V at FF): ![tkeeper sweep](tkeeper_sweep.png)
+T_keeper/T_MAX sweep (bench/tkeeper.tcl; noise = the standard keeper's UGN level at the corner, 0.614 V at FF): ![tkeeper sweep](tkeeper_sweep.png)
 
 | T_keeper/T_MAX at ss/110/1.62 | LBL delay (ps) | NAND noise at PK2 on (V) |
 |---|---|---|
-| 0.70 | 337.6 | -0.0061 |
-| 0.95 | 332.6 | -0.0039 |
-| 1.20 | 334.9 | -0.0014 |
-| 1.45 | 334.9 | 0.0013 |
-| 1.70 | 334.9 | 0.0041 |
-| 1.95 | 334.9 | 0.0067 |
-| 2.20 | 334.9 | 0.0091 |
+| 0.69 | 353.2 | 1.6200 |
+| 0.94 | 352.0 | 1.6200 |
+| 1.20 | 354.2 | 1.6200 |
+| 1.44 | 354.2 | 1.6200 |
+| 1.69 | 354.2 | 1.6200 |
+| 1.95 | 354.2 | 1.6200 |
+| 2.19 | 354.2 | 1.6200 |
 
-Design point: the delay element gives T_keeper/T_MAX = 1.55 at ss/110 C/1.62 V and 1.47 at ff/110 C/1.98 V (bench/read.tcl).
+Design point: the delay element gives T_keeper/T_MAX = 1.79 at ss/110 C/1.62 V and 1.69 at ff/110 C/1.98 V (bench/read.tcl).
