@@ -17,7 +17,8 @@ check, generates the layouts (bitcell, LBL slices, periphery strip, driver colum
 `rf32x8_2r1w` and the trimmed `rf16x8_2r1w`) in `build/layout*/`, signs them off (`make drc lvs`),
 regenerates the hand-over views (`make views`: LEF, symbol, behavioural Verilog, Liberty from the
 committed characterisation results, datasheet) and ends with the short spec check, which exits
-non-zero while any row fails (today: the read energy at 1.98 V, see Known limits). `make test` is the CI
+non-zero while any row fails (it holds the pre-layout rows and the extracted LBL slice; every one passes
+today; the extracted macro's rows are in `make spec-report`, see Known limits). `make test` is the CI
 form (`.ci/run` calls it); its last line is `N passed, N failed` and it exits non-zero on any
 failure. `make -j$(nproc) test` runs the independent parts in parallel.
 
@@ -126,18 +127,23 @@ points, mismatch Monte Carlo (500 seeds in `reports/mc.md`), layout of the bitce
 whole macro (DRC/LVS clean, `make test` signs it off with planted faults), the co-simulation proof on the
 extracted trimmed macro, the behavioural view.
 
-**Known limits (`reports/spec_check.md`, `reports/post_layout_macro.md`, porting note 3d-3f).** The read
-energy row fails: pre-layout at every 1.98 V point (1.60-1.79 pJ, limit 1.5 pJ; every 1.62 V and 1.80 V
-point passes, at most 1.43 pJ), and on the extracted macro at every short corner (2.2-3.5 pJ). On the
-extracted macro the read path is about twice as slow and twice as costly as the schematic: the extracted
-wiring capacitance (clock lines, LBL routes through the strip, DOUT bars) roughly equals the gate load.
-It reads correctly at 250 MHz at every short corner and meets t_lbl (ss: 579 / 550 ps), but
-clock-to-read-data is 1.96 / 2.14 ns at ss/110 C / ss/-40 C (limit 1.6 ns). The limits stay; `make` and
-`make test` end with the spec check failing on the energy row. DOUT is valid from t_clk2q after the read
-clock's rising edge until the next rising edge: when the evaluate phase opens, the output latch passes its
-precharged input, so a port-0 output pulses low on a 1 -> 1 read and a port-1 output pulses high on a 0 -> 0
-read (about a tenth of the post-layout read energy, by hand). Porting note 3e gives where the energy goes and the
-changes measured toward it. The Liberty views describe the macro as built (its real, slower timing).
-The conditional keeper turns on later than the paper's design point: T_keeper/T_MAX is 1.47-1.86 on the
-column benches and 1.78-2.35 on the extracted macro (design point 1.25, rule >= 1 met everywhere); it
-costs no delay, and the transient noise margin stays at 0.55 V or more (limit 0.35 V; porting note 3f).
+**Known limits (`reports/spec_check.md`, `reports/post_layout_macro.md`, porting note 3d-3g).** Every
+row passes before layout at all 27 PVT points (the read energy at most 1.344 pJ, ff/110 C/1.98 V) and
+on the column with the extracted LBL slice. On the extracted macro, driven through its pins at the five
+short corners, the read path is still about twice as costly and 1.7 times as slow as before layout
+(the extracted wiring roughly equals the gate load): the read energy fails at tt/27 C/1.80 V (1.86 pJ),
+ss/110 C/1.62 V (1.51 pJ) and both ff corners (2.25 / 2.38 pJ; limit 1.5 pJ, passes at ss/-40 C, 1.44 pJ),
+and clock-to-read-data at ss/110 C and ss/-40 C (1.89 / 1.99 ns; limit 1.6 ns). It reads correctly at
+250 MHz at every short corner and meets t_lbl (at most 590 ps). The limits stay. The read clocking of
+porting note 3g (clock-gated PA lines, per-half precharge clocks and delay elements, a GBL that holds
+the data) took 31-34 % off the post-layout read energy; the next layout iteration targets the wiring.
+DOUT is valid from t_clk2q after the read clock's rising edge until the next rising edge: the GBL is
+precharged by a pulse when the evaluate phase opens, so a port-0 output pulses low on a 1 -> 1 read and a
+port-1 output pulses high on a 0 -> 0 read. The Liberty views describe the macro as built (its real,
+slower timing). The conditional keeper turns on later than the paper's design point: T_keeper/T_MAX is
+1.69-2.05 on the column benches and 1.81-2.23 on the extracted macro (design point 1.25, rule >= 1 met
+everywhere); at ss/-40 C the keeper clock of a half read in the previous cycle is still falling at the
+next clock edge and back at VDD 0.35 ns before the next read select (porting note 3g). sky130's
+pfet_01v8_hvt model is broken at the ss corner for W = 0.42 and L = 0.35-0.5 (uA off-current, 3.5 times
+the typical drive); the keepers are drawn at L = 0.55, and the hand analysis checks every keeper length's
+model.
