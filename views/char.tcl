@@ -21,7 +21,7 @@
 # themselves; read experiments are checked on the DOUT pins.
 # Words: F = 9 (all 1: for port 0 it discharges the LBL: DOUT0 rises late, the "slow" read), Z = 16 (all 0:
 # for port 1 the discharging read: DOUT1 falls late). A non-discharging read shows its value as soon as the
-# output latch opens (GBL precharged high -> latch input low).
+# GBL is precharged by its pulse at the start of the evaluation.
 #
 # Decks (per corner):
 #   delay_s<i>  one per clock slew: both ports read F/Z alternately (every DOUT rises and falls twice, each

@@ -457,12 +457,12 @@ L "RCLK0/1     [wave w_rclk]   low = precharge, high = evaluate"
 L "R*_PA/PB    $a   one-hot, set up before RCLK rises"
 L "WCLK        [wave w_rclk]   high = write"
 L "W_PA/PB, WD $wd   set up before WCLK rises (WD low when not writing)"
-L "DOUT        $d   latched until the next evaluate"
+L "DOUT        $d   held until the next evaluate"
 L [string trimright "            $mk"]
 L "```" ""
 set tq_pm [lindex [lindex $pmac(tcq) 0] $ix(layout)]
 L "- Evaluate (RCLK high): the selected row's read select rises, the local bitlines evaluate, DOUT follows after t_clk2q: [lindex [lindex $srow [lsearch -exact $ids tcq]] 6] typical pre-layout (tt/27/1.80, drawn above to scale), worst [lindex [lindex $srow [lsearch -exact $ids tcq]] 7] pre-layout; [lindex [lindex $pmac(tcq) 0] $ix(layout)] ns on the extracted macro at [lindex [lindex $pmac(tcq) 0] $ix(corner)] (limit [limtxt [lindex $SPEC [lsearch -exact $ids tcq]] limit])."
-L "- Precharge (RCLK low): the bitlines are restored; DOUT holds the last read value (output latch)."
+L "- Precharge (RCLK low): the local bitlines are restored; DOUT holds the last read value (the GBL's hold latch; the GBL is precharged by a pulse when RCLK rises)."
 L "- Write (WCLK high): the word selected by W_PA/W_PB takes WD. A read of the word being written in the same cycle returns undefined data."
 if {[llength [glob -nocomplain -directory [src -libdir] rf32x8_2r1w__*.lib]]} {
   L "- Set-up and hold of the predecoded lines and the write data, minimum pulse widths, pin capacitances, internal energy and leakage: in the Liberty views ([rel [src -libdir]]/, characterised on the extracted macro; their header states the method and any sweep limit reached)." ""

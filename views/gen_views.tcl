@@ -72,12 +72,13 @@ set V [subst -nocommands {// $cell -- behavioural model of the SKY130 $words-wor
 //
 // Pins: RCLKp, WCLK phase clocks (high = evaluate / write). Rp_PAi, Rp_PBi, W_PAi, W_PBi
 // predecoded one-hot row lines, word w = $npb*PA + PB (PA = addr[msb:3], PB = addr[2:0]).
-// WDb write data. DOUTp_b read data of port p, latched.
+// WDb write data. DOUTp_b read data of port p, held.
 //
 // Cycle behaviour (as the transistor macro, netlist/rf_col.sp and netlist/read_path.sp):
-//  * Read port p: while RCLKp is high the selected word is evaluated and the output latch is
-//    transparent, so DOUTp follows the selected word; at the falling edge of RCLKp the latch closes
-//    and DOUTp holds until RCLKp rises again (a port whose RCLKp stays low keeps its last data).
+//  * Read port p: while RCLKp is high the selected word is evaluated (the GBL is precharged by a pulse
+//    when RCLKp rises, then follows the word), so DOUTp follows the selected word; at the falling edge
+//    of RCLKp the GBL's latch holds it and DOUTp holds until RCLKp rises again (a port whose RCLKp stays
+//    low keeps its last data).
 //    Before the first read DOUTp is X.
 //  * Read select: word w is selected when Rp_PA[w/8] & Rp_PB[w%8]. Exactly one word selected ->
 //    its data; none selected, more than one selected, or any select line X/Z -> DOUTp = X for
@@ -140,7 +141,7 @@ for {set p 0} {$p < $nrp} {incr p} {
   set dl {}; for {set i [expr {$nb-1}]} {$i >= 0} {incr i -1} { lappend dl DOUT${p}_$i }
   set DL [join $dl {, }]; set RPA [bus R${p}_PA $npa]; set RPB [bus R${p}_PB 8]
   append V [subst -nocommands {
-  // ---- read port $p: evaluate while RCLK$p is high, output latch transparent then, holds while low
+  // ---- read port $p: evaluate while RCLK$p is high, the output follows then, holds while low
   wire \[NPA-1:0\] r${p}_pa = $RPA;
   wire \[7:0\]     r${p}_pb = $RPB;
   wire \[WORDS-1:0\] r${p}_sel = dec(r${p}_pa, r${p}_pb);

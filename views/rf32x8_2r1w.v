@@ -5,12 +5,13 @@
 //
 // Pins: RCLKp, WCLK phase clocks (high = evaluate / write). Rp_PAi, Rp_PBi, W_PAi, W_PBi
 // predecoded one-hot row lines, word w = 8*PA + PB (PA = addr[msb:3], PB = addr[2:0]).
-// WDb write data. DOUTp_b read data of port p, latched.
+// WDb write data. DOUTp_b read data of port p, held.
 //
 // Cycle behaviour (as the transistor macro, netlist/rf_col.sp and netlist/read_path.sp):
-//  * Read port p: while RCLKp is high the selected word is evaluated and the output latch is
-//    transparent, so DOUTp follows the selected word; at the falling edge of RCLKp the latch closes
-//    and DOUTp holds until RCLKp rises again (a port whose RCLKp stays low keeps its last data).
+//  * Read port p: while RCLKp is high the selected word is evaluated (the GBL is precharged by a pulse
+//    when RCLKp rises, then follows the word), so DOUTp follows the selected word; at the falling edge
+//    of RCLKp the GBL's latch holds it and DOUTp holds until RCLKp rises again (a port whose RCLKp stays
+//    low keeps its last data).
 //    Before the first read DOUTp is X.
 //  * Read select: word w is selected when Rp_PA[w/8] & Rp_PB[w%8]. Exactly one word selected ->
 //    its data; none selected, more than one selected, or any select line X/Z -> DOUTp = X for
@@ -137,7 +138,7 @@ module rf32x8_2r1w (
     end
   end
 
-  // ---- read port 0: evaluate while RCLK0 is high, output latch transparent then, holds while low
+  // ---- read port 0: evaluate while RCLK0 is high, the output follows then, holds while low
   wire [NPA-1:0] r0_pa = {R0_PA3, R0_PA2, R0_PA1, R0_PA0};
   wire [7:0]     r0_pb = {R0_PB7, R0_PB6, R0_PB5, R0_PB4, R0_PB3, R0_PB2, R0_PB1, R0_PB0};
   wire [WORDS-1:0] r0_sel = dec(r0_pa, r0_pb);
@@ -159,7 +160,7 @@ module rf32x8_2r1w (
   end
   assign {DOUT0_7, DOUT0_6, DOUT0_5, DOUT0_4, DOUT0_3, DOUT0_2, DOUT0_1, DOUT0_0} = q0;
 
-  // ---- read port 1: evaluate while RCLK1 is high, output latch transparent then, holds while low
+  // ---- read port 1: evaluate while RCLK1 is high, the output follows then, holds while low
   wire [NPA-1:0] r1_pa = {R1_PA3, R1_PA2, R1_PA1, R1_PA0};
   wire [7:0]     r1_pb = {R1_PB7, R1_PB6, R1_PB5, R1_PB4, R1_PB3, R1_PB2, R1_PB1, R1_PB0};
   wire [WORDS-1:0] r1_sel = dec(r1_pa, r1_pb);
