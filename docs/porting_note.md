@@ -133,9 +133,9 @@ and `make mc500` (500 seeds, 18 min on 6 jobs) run UGNM, hold SNM, write trip an
 | write-driver pull-up XP2 (pfet_01v8_hvt) | 1.68/0.15 | 2.52/0.15 | 500 seeds at ss/-40 C/1.62 V: 5 cells could not be written to 1 through the 1.68 um pull-up (WBL sagged under the cell's pull-down fight); write trip mean - 3 sigma 0.199 VDD < 0.2 | one device per bit column (8 in the macro): +0.84 um of gate width, about 0.3 um^2 per column in the periphery strip; none in the bitcell |
 
 After the change the 500-seed run passes every figure: write trip min 0.261 VDD (mean - 3 sigma
-0.255), SNM min 564 mV, UGNM min 0.45 V (mean 0.567), LBL delay max 454 ps (mean + 3 sigma 447 ps; re-run
-2026-12-17 with the corrected bench loads, the sized delay element and the CKD wire, sections 3e-3f). No keeper or latch
-needed resizing for mismatch.
+0.255), SNM min 564 mV, UGNM min 0.53 V (mean 0.561), LBL delay max 464 ps (mean + 3 sigma 454 ps; re-run
+2026-12-17 on the redesigned read clocking of section 3g: gated PA lines, per-half precharge clocks, L = 0.55 um
+keepers). No keeper or latch needed resizing for mismatch.
 
 ## 3d. The macro after layout: what extraction showed (issue 6)
 

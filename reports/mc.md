@@ -8,27 +8,27 @@ figure when any sample fails the limit (or is unmeasured) or when mean - 3 sigma
 
 | figure | corner | n | mean | sigma | min | max | mean -/+ 3 sigma | limit | failing samples | result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ugnm (ugnm) | ff 110 C 1.98 V | 500 | 0.567 V | 0.0102 V | 0.4523 V | 0.5829 V | 0.5364 V | >= 0.35 V | 0 | PASS |
+| ugnm (ugnm) | ff 110 C 1.98 V | 500 | 0.5612 V | 0.006685 V | 0.5326 V | 0.5828 V | 0.5411 V | >= 0.35 V | 0 | PASS |
 | snm (snm_hold) | ss -40 C 1.62 V | 500 | 646.6 mV | 26.5 mV | 563.5 mV | 722.5 mV | 567.1 mV | >= 250 mV | 0 | PASS |
 | wtrip (wtrip_frac) | ss -40 C 1.62 V | 500 | 0.3089 VDD | 0.0179 VDD | 0.2608 VDD | 0.358 VDD | 0.2552 VDD | >= 0.2 VDD | 0 | PASS |
-| tlbl (t_lbl) | ss 110 C 1.62 V | 500 | 415 ps | 10.52 ps | 385.2 ps | 453.6 ps | 446.5 ps | <= 600 ps | 0 | PASS |
+| tlbl (t_lbl) | ss 110 C 1.62 V | 500 | 423.3 ps | 10.17 ps | 394.6 ps | 463.7 ps | 453.8 ps | <= 600 ps | 0 | PASS |
 
 ## ugnm
 
-- run: 2026-12-17 00:25:36Z, commit 5561c9d, library ff_mm, netlist folder netlist, 500 samples
+- run: 2026-12-17 05:54:06Z, commit a511587, library ff_mm, netlist folder netlist, 500 samples
 - spec row ugnm: ugnm >= 0.35 V
 - parts of a sample:
 
 | part | mean | sigma | min | max |
 |---|---|---|---|---|
-| ugnm_case2 | 0.6214 V | 0.01136 V | 0.4523 V | 0.643 V |
-| ugnm_pk1 | 0.5673 V | 0.008809 V | 0.4724 V | 0.5829 V |
+| ugnm_case2 | 0.615 V | 0.007011 V | 0.5927 V | 0.633 V |
+| ugnm_pk1 | 0.5612 V | 0.006685 V | 0.5326 V | 0.5828 V |
 
 ![ugnm histogram](mc_ugnm.png)
 
 ## snm
 
-- run: 2026-12-17 00:26:56Z, commit 5561c9d, library ss_mm, netlist folder netlist, 500 samples
+- run: 2026-12-17 05:55:22Z, commit a511587, library ss_mm, netlist folder netlist, 500 samples
 - spec row snm: snm_hold >= 250 mV
 - parts of a sample:
 
@@ -41,7 +41,7 @@ figure when any sample fails the limit (or is unmeasured) or when mean - 3 sigma
 
 ## wtrip
 
-- run: 2026-12-17 00:28:31Z, commit 5561c9d, library ss_mm, netlist folder netlist, 500 samples
+- run: 2026-12-17 05:57:04Z, commit a511587, library ss_mm, netlist folder netlist, 500 samples
 - spec row wtrip: wtrip_frac >= 0.2 VDD
 - parts of a sample:
 
@@ -54,14 +54,14 @@ figure when any sample fails the limit (or is unmeasured) or when mean - 3 sigma
 
 ## tlbl
 
-- run: 2026-12-17 00:37:09Z, commit 5561c9d, library ss_mm, netlist folder netlist, 500 samples
+- run: 2026-12-17 06:10:39Z, commit a511587, library ss_mm, netlist folder netlist, 500 samples
 - spec row tlbl: t_lbl <= 600 ps
 - parts of a sample:
 
 | part | mean | sigma | min | max |
 |---|---|---|---|---|
-| t_lbl0 | 408.5 ps | 12.42 ps | 376.2 ps | 453.6 ps |
-| t_lbl1 | 407.5 ps | 12.38 ps | 376.8 ps | 447.7 ps |
+| t_lbl0 | 416.6 ps | 11.93 ps | 387 ps | 454.1 ps |
+| t_lbl1 | 417 ps | 11.52 ps | 386.3 ps | 463.7 ps |
 
 ![tlbl histogram](mc_tlbl.png)
 
