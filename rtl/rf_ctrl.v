@@ -4,7 +4,7 @@
 //   clk HIGH  (precharge/decode): the macro precharges LBL/GBL; the input latches are
 //             transparent, so the predecode outputs follow ren*/raddr*/wen/waddr/wdata.
 //   clk LOW   (evaluate/write):   latches hold; rclkP = ~clk & ren_latched[P],
-//             wclk = ~clk & wen_latched. Read data is valid in the macro's output latch
+//             wclk = ~clk & wen_latched. Read data is valid at the macro's outputs (GBL hold latch)
 //             before the next rising clk edge and held while clk is high.
 // User view: inputs set up before the FALLING edge of clk (held until it), read data
 // captured at the next RISING edge. rst_n is sampled like the enables: low during a

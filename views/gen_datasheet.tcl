@@ -524,7 +524,7 @@ L ""
 L "## Known limits" ""
 L "From README.md:" "" "> [string map [list \n "\n> "] $knownlim]" ""
 L "From [rel [src -layout]] (LEF pins):" "" "> [string map [list \n "\n> "] $pinlimits]" ""
-L "The measured steps toward closing the post-layout gap are in docs/porting_note.md, section 3d." ""
+L "The measured steps toward closing the post-layout gap are in docs/porting_note.md, sections 3d-3g." ""
 
 L "## Views" ""
 L [row {view file}] "|---|---|"

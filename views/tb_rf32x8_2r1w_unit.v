@@ -1,5 +1,5 @@
 // tb_rf32x8_2r1w_unit -- directed checks of the rules stated in views/rf32x8_2r1w.v, driving the macro's
-// pins directly: read/write, output latch transparent while RCLKp high and holding while low, no / two
+// pins directly: read/write, output (GBL hold latch) transparent while RCLKp high and holding while low, no / two
 // read selects -> X, select moved during evaluate -> X, read-during-write of the same word -> X (other
 // word fine), write with two words selected -> both X, no write while WCLK low, ports independent.
 // One "FAIL <what>: got G expected E" line per failed check; last line

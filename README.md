@@ -4,7 +4,7 @@ A 32-word x 8-bit register-file macro with two read ports and one write port for
 ported from the 0.13 um dynamic register file with a conditional keeper (CKP) of Alvandpour et al.
 (`docs/references/`). Read path: single-ended read selects, 16-cell dynamic local bitlines (LBL)
 with a fixed keeper PK1 and a conditional keeper PK2, a two-way static NAND merge, a dynamic global
-bitline (GBL) and an output latch. The customer's brief is `../shared/brief/customer_brief.md`;
+bitline (GBL) that holds the read data (a keeper latch; no separate output latch). The customer's brief is `../shared/brief/customer_brief.md`;
 the specification table is `spec/spec.tcl`.
 
 ## Set-up on a fresh machine
