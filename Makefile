@@ -23,7 +23,7 @@ PDK_FILES := sky130A/libs.tech/combined/sky130.lib.spice \
 
 export PDK_ROOT SHARED
 
-.PHONY: all preflight refs hand spec-table rtl-test cosim macro post-macro lef lib views datasheet layout-cell layout drc lvs pex post-short mc mc500 bench-short sweep spec-short spec-report ckp-report faults-brief faults test clean
+.PHONY: all preflight refs hand spec-table rtl-test cosim macro post-macro post-energy lef lib views datasheet layout-cell layout drc lvs pex post-short mc mc500 bench-short sweep spec-short spec-report ckp-report faults-brief faults test clean
 .DELETE_ON_ERROR:
 
 all: preflight hand spec-table layout drc lvs views spec-short
@@ -240,6 +240,17 @@ MACRO_SHORT := $(foreach c,$(CORNERS_SHORT),$(B)/results/sch/macro/$(c).txt $(B)
 # reports/post_layout_macro.md: column benches (pre-layout), macro schematic, macro extracted, per row and corner
 post-macro: $(MACRO_SHORT) bench/report_macro.tcl
 	tclsh bench/report_macro.tcl -results $(B)/results -out reports/post_layout_macro.md
+# reports/post_layout_energy.md: where the extracted macro's read energy goes, by net class (wire
+# capacitance x VDD x rising steps; signoff/wire_energy.py on a transient of bench/macro.tcl -raw)
+ENERGY_CORNERS := tt_27_1.80 ff_110_1.98
+$(B)/post_energy/%.md: $(MACPEX)/rf32x8_2r1w.sp bench/macro.tcl bench/lib.tcl signoff/wire_energy.py
+	@mkdir -p $(dir $@)
+	@tclsh bench/macro.tcl $(subst _, ,$*) -netdir $(MACPEX) -raw $(B)/post_energy/$*.raw -out $(B)/post_energy/$*.txt > $(B)/post_energy/$*.log 2>&1 || { tail -5 $(B)/post_energy/$*.log; exit 1; }
+	python3 signoff/wire_energy.py $(B)/post_energy/$*.raw $(MACPEX)/rf32x8_2r1w.sp $(word 3,$(subst _, ,$*)) $@ $*
+	@rm -f $(B)/post_energy/$*.raw
+post-energy: $(foreach c,$(ENERGY_CORNERS),$(B)/post_energy/$(c).md)
+	@{ printf '# Post-layout read energy by net class\n\n'; cat $^; } > reports/post_layout_energy.md.tmp && mv reports/post_layout_energy.md.tmp reports/post_layout_energy.md
+	@echo "post-energy: reports/post_layout_energy.md"
 post-short: $(POST_SHORT)
 
 bench-short: $(SHORT_RESULTS)

@@ -45,14 +45,16 @@
 #              fallback drops the nodesets and finds the metastable point). Leakage is a device property;
 #              the column benches' leakage bench holds the row.                             [uA]
 # Output load: -cload (default 5 fF) on every DOUT. -eport 0: port 1 idle in C-F, e_read of port 0 alone.
+# -raw FILE: also write every node voltage and i(VDD) of the transient to FILE (ngspice binary raw; about
+# 130 MB for the extracted macro), for signoff/wire_energy.py.
 # The internal probes (PAC0_0, PAC0_2, LBL0A of bit 0, CKD0B, the PK2 gates of bit 0's port-0 LBLs) are named by
 # DIR/PROBES (Tcl: set probe(ck|lbl|ckd|k2a|k2b) NODE); without that file the schematic's hierarchical
 # names are used.
 source [file join [file dirname [info script]] lib.tcl]
 set opts [bench::init macro $argv]
-set dut rf32x8_2r1w; set tstep 50p; set cload 5f; set eport both; set standby 0
+set dut rf32x8_2r1w; set tstep 50p; set cload 5f; set eport both; set standby 0; set rawout ""
 foreach {k v} $opts {
-  switch -- $k { -standby { set standby $v } -eport { set eport $v } -dut { set dut $v } -tstep { set tstep $v } -cload { set cload $v } default { bench::die "unknown option $k" } }
+  switch -- $k { -raw { set rawout [file normalize $v] } -standby { set standby $v } -eport { set eport $v } -dut { set dut $v } -tstep { set tstep $v } -cload { set cload $v } default { bench::die "unknown option $k" } }
 }
 set V $bench::vdd
 # DUT pins from its subckt line
@@ -198,6 +200,7 @@ if {$flat} {
 for {set i 0} {$i < [llength $ns]} {incr i 200} { lappend L ".ic [join [lrange $ns $i [expr {$i+199}]]]" }
 set tend [expr {$ncyc*$P + $P/2 + 0.1}]
 set C [list ".control" "tran $tstep ${tend}n"]
+if {$rawout ne ""} { file mkdir [file dirname $rawout]; lappend C "set filetype=binary" "write $rawout" }
 set h [expr {$V/2}]
 # function: every read bit 0.4 ns after the next rising edge
 set checks {}

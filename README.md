@@ -52,6 +52,7 @@ through ngspice's d_cosim.
 | `make pex` | RC extraction of the LBL slices; C extraction of the trimmed macro as the co-simulation's DUT (`build/netdir/w16pex`) |
 | `make cosim` | `rf_ctrl` (Verilator, d_cosim) against the extracted trimmed macro: proof pattern at tt, ss/110/1.62, ff/-40/1.98, malformed patterns, planted predecoder fault |
 | `make post-macro` | `bench/macro.tcl` on the macro schematic and on the extracted macro at the short corners -> `reports/post_layout_macro.md` |
+| `make post-energy` | the extracted macro's read energy by net class (wire capacitance x VDD x switching, `signoff/wire_energy.py`, needs python3 with numpy) at tt and ff/110 C/1.98 V -> `reports/post_layout_energy.md` |
 | `make views` | every hand-over view below from its sources |
 | `make lef` / `make datasheet` | `views/rf32x8_2r1w.lef` from the macro GDS / `views/datasheet.md` from the reports |
 | `make lib` | Liberty per corner: `views/char.tcl` characterises the extracted macro through its pins (tt/27/1.80, ss/110/1.62, ff/-40/1.98, ff/110/1.98; about 50 CPU-minutes per corner), `views/gen_lib.tcl` writes `views/lib/rf32x8_2r1w__<corner>.lib`; the results files (`.char`) are committed beside them and carry the design fingerprint their test checks |

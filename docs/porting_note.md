@@ -435,9 +435,24 @@ Every pre-layout row now passes at all 27 points: the read energy is at most 1.3
 1.98 V, at most 1.08 pJ at 1.80 V). After layout the read energy drops by 31-34 % at every short corner
 but still fails at four of them (tt, ss/110 C/1.62 V by 0.6 %, both ff); clock-to-data still fails at ss
 (1.89 / 1.99 ns), about where it was. Both are wire-bound, as section 3d found: the extracted netlist has
-about twice the column bench's switched capacitance. The next layout iteration's targets are the PAC and
-half-clock tracks (they run along 16 rows of the driver column), the LBL routes through the strip, the
-DOUT bars and the read-select lines.
+about twice the column bench's switched capacitance.
+
+**Where the post-layout energy goes** (`make post-energy`, reports/post_layout_energy.md: the extracted
+wire capacitance of every net x VDD x its rising steps over the e_read cycles, nets named by what they
+connect to). Per port access, tt / ff-110 C-1.98 V: supply 1.853 / 2.386 pJ, of which wire 1.009 / 1.201
+pJ, the 5 fF DOUT bench load 0.07 / 0.08 pJ and the devices 0.78 / 1.11 pJ. The wire share by class (tt):
+LBLs 250 fJ (32 nets, 13.8 fF each: met1 along 16 cells under the met2 word lines and met3 straps), DOUT
+bars 179 fJ (16 met3 bars of 12-14 fF from the strip to the bottom edge, and each output rises twice per
+data rise: the GBL pulse), NAND outputs 74, PAC lines 73 (20 fF each), GBL/GB 70, PREN 61 (the pulse
+lines cross all eight columns and toggle every cycle), read selects 61, CKD 53, PCK 52, clock buffer
+output 47, the rest 89 fJ. Two conclusions for the next iteration: (1) at ff/110 C/1.98 V the devices
+alone take 1.11 pJ and the DOUT load 0.08 pJ, so the limit leaves 0.31 pJ of wire per access -- a quarter
+of what the layout has (1.20 pJ); no rerouting of one class closes it, the devices' share must fall too, and (2) the largest single items are the LBL wire (a bitcell with the
+LBLs in met2 or wider-spaced met1) and the DOUT bars with their pulses (an output stage that does not
+pulse, or DOUT pins at the strip). Clock-to-data at ss is wire-bound the same way: at tt the extracted
+chain RCLK -> clock buffer -> PAC -> LBL -> NAND -> GBL -> DOUT takes 152 / 203 / 383 / 179 / 88 / 134
+ps against 95 / 109 / 181 / 76 / 55 / 55 ps on the schematic (the LBL's own wire slows both its fall and
+the NAND that senses it; the output driver, 1.68 / 0.84 um, drives 12-17 fF of DOUT bar and load).
 
 Keeper clock reset after layout: bench/macro.tcl's pk2_gate_min is the lowest PK2 gate voltage of a
 discharging LBL from the clock's rising edge to the end of its evaluation. At ss/-40 C/1.62 V it is
