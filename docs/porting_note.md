@@ -454,6 +454,19 @@ chain RCLK -> clock buffer -> PAC -> LBL -> NAND -> GBL -> DOUT takes 152 / 203 
 ps against 95 / 109 / 181 / 76 / 55 / 55 ps on the schematic (the LBL's own wire slows both its fall and
 the NAND that senses it; the output driver, 1.68 / 0.84 um, drives 12-17 fF of DOUT bar and load).
 
+**Can sizing close clock-to-data at ss? Not within the leakage row** (what-ifs on the extracted netlist:
+device widths or models edited in build/netdir/macropex, the wires as drawn, bench/macro.tcl at
+ss/-40 C/1.62 V, baseline 1.985 ns and 1.444 pJ). The worst transition is port 1's 1 -> 0 (cycle D): its
+data passes the GBL hold latch's inverter (0.84 / 0.42) before the output driver. Doubling one group at a
+time: output drivers 1.995 ns (the GB inverter then drives more), NAND-merge pfets 1.899, PA gates' inverters
+1.885 (t_lbl 551 -> 503 ps), clock buffer 1.938, GB inverter 1.886. All five doubled: 1.637 ns, with the
+GB inverter tripled 1.607 ns, the read energy +4.5 % (1.51 pJ) and PK2's gate dipping to 0.21 VDD at the
+next edge (the read select now starts sooner after the keeper clock's fall). Standard-Vt pfets in the
+NAND merge, the GB inverter and the output drivers on top give 1.536 ns, but these pfets are off in
+standby and `pfet_01v8` leaks 114 nA per um at ff/110 C/1.98 V (W = 2.52: 288 nA, hvt 0.1 nA): 9 uA
+for the NAND-merge pfets alone against the 2 uA row. So clock-to-data needs the same lever as the energy:
+less LBL and DOUT wire (the LBL alone is 383 of the 1138 ps at tt), not bigger gates.
+
 Keeper clock reset after layout: bench/macro.tcl's pk2_gate_min is the lowest PK2 gate voltage of a
 discharging LBL from the clock's rising edge to the end of its evaluation. At ss/-40 C/1.62 V it is
 0.39 VDD on the extracted macro, in cycle G, whose LBL half was read in F with its PK2 on: the keeper clock
