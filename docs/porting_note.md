@@ -124,8 +124,8 @@ checker itself is shown to fail on mis-sized key devices that do cross a limit (
 
 ## 3c. Mismatch Monte Carlo and the resizing it forced (issue 4)
 
-`make mc` (30 fixed seeds, in `make test`; 3.0 min on 2 cores, `taskset -c 0,1 make mc MCJOBS=2`)
-and `make mc500` (500 seeds, 18 min on 6 jobs) run UGNM, hold SNM, write trip and the LBL delay on the
+`make mc` (30 fixed seeds, in `make test`; 5.2 min in the 2-core CI run of 2026-12-17, reports/ci_time.md)
+and `make mc500` (500 seeds, 26 min on 4 jobs) run UGNM, hold SNM, write trip and the LBL delay on the
 `*_mm` models (`reports/mc.md`).
 
 | item | before | after | why | area cost |
